@@ -1,0 +1,46 @@
+"""One transistor PCell with its gates strapped above the active and contacted on Metal1."""
+
+from .. import pcells, route, tech
+
+STRAP_HEIGHT = 0.30
+
+
+def geometry(layout, unit):
+    """Source and drain columns (Metal1), gates (GatPoly) and the Activ width of a transistor PCell, in um."""
+    import klayout.db as db
+
+    def merged(name):
+        region = db.Region(unit.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged()
+        return sorted((shape.bbox().to_dtype(layout.dbu) for shape in region.each()), key=lambda box: box.left)
+
+    width = pcells.bbox(unit, layout.layer(*tech.LAYERS["Activ"])).width()
+    return merged("Metal1"), merged("GatPoly"), width
+
+
+def strap(cell, gates, x, y, height):
+    """Join the gates of a unit placed at (x, y) above its Activ and contact them; returns the Metal1 pad."""
+    bottom = y + height + tech.RULES["Gat.c"]
+    top = bottom + STRAP_HEIGHT
+    left, right = gates[0].left + x, gates[-1].right + x
+    route.box(cell, "GatPoly", left, bottom, right, top)
+
+    size, space = tech.RULES["Cnt.a"], tech.RULES["Cnt.b"]
+    usable = right - left - 2 * tech.RULES["Cnt.d"]
+    contacts = max(1, int((usable + space) / (size + space) + 1e-9))
+    start = tech.snap((left + right) / 2 - (contacts * size + (contacts - 1) * space) / 2)
+    middle = (bottom + top) / 2
+    for number in range(contacts):
+        first = start + number * (size + space)
+        route.box(cell, "Cont", first, middle - size / 2, first + size, middle + size / 2)
+
+    enclosure = tech.RULES["M1.c1"]
+    pad = [start - enclosure, middle - size / 2 - enclosure,
+           start + contacts * size + (contacts - 1) * space + enclosure, middle + size / 2 + enclosure]
+    shortfall = tech.RULES["M1.d"] / (pad[3] - pad[1]) - (pad[2] - pad[0])
+    if shortfall > 0:
+        widen = tech.snap(shortfall / 2 + tech.GRID)
+        pad[0] -= widen
+        pad[2] += widen
+    pad = tuple(pad)
+    route.box(cell, "Metal1", *pad)
+    return pad, top
