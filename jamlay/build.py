@@ -1,4 +1,4 @@
-"""Build reference cells into GDS and SPICE; run as klayout -zz -r jamlay/build.py -rd root=. -rd cells=a,b."""
+"""Build cells into GDS and SPICE under klayout -zz; see the README for the command line."""
 
 import os
 import sys
@@ -11,44 +11,63 @@ from jamlay import cells as catalogue  # noqa: E402
 from jamlay.sizes import SizeError  # noqa: E402
 
 
-def write(name, out):
+def draw(primitive):
     import klayout.db as db
 
-    primitive = catalogue.CELLS[name]()
     layout = db.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
     cell = primitive.build(layout)
-    os.makedirs(os.path.join(out, "gds"), exist_ok=True)
-    os.makedirs(os.path.join(out, "spice"), exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    options.select_all_cells()
+
+    # copy the tree into a clean layout, so the PCell library cells go in as plain geometry
     cell_layout = db.Layout()
     cell_layout.dbu = layout.dbu
-    target = cell_layout.create_cell(name)
+    target = cell_layout.create_cell(primitive.name)
     target.copy_tree(cell)
+    return cell_layout, primitive.subcircuit()
+
+
+def write(name, cell_layout, netlist, out, source):
+    os.makedirs(os.path.join(out, "gds"), exist_ok=True)
+    os.makedirs(os.path.join(out, "spice"), exist_ok=True)
     cell_layout.write(os.path.join(out, "gds", name + ".gds"))
     with open(os.path.join(out, "spice", name + ".spice"), "w") as handle:
-        handle.write(f"* {name}: written by jamlay/build.py from jamlay/cells.py\n")
-        handle.write(primitive.subcircuit())
+        handle.write(f"* {name}: written by jamlay/build.py from {source}\n")
+        handle.write(netlist)
+
+
+def primitives():
+    case = globals().get("case", "")
+    if case:
+        return [catalogue.from_case(case, globals().get("entry", ""))], case
+    names = [name for name in globals().get("cells", "").split(",") if name] or list(catalogue.CELLS)
+    for name in names:
+        if name not in catalogue.CELLS:
+            raise catalogue.CaseError(f"cells: {name!r} is not a reference cell ({', '.join(catalogue.CELLS)})")
+    return [catalogue.CELLS[name]() for name in names], "jamlay/cells.py"
 
 
 def main():
     out = os.path.abspath(globals().get("out", os.path.join(root, "build")))
-    names = [name for name in globals().get("cells", "").split(",") if name] or list(catalogue.CELLS)
+
+    # every cell is drawn before the first file is written, so a refused size leaves nothing
     try:
-        for name in names:
-            if name not in catalogue.CELLS:
-                raise SizeError(f"cells: {name!r} is not a reference cell ({', '.join(catalogue.CELLS)})")
-            write(name, out)
+        chosen, source = primitives()
+        drawn = [(primitive.name, *draw(primitive)) for primitive in chosen]
+        for name, cell_layout, netlist in drawn:
+            write(name, cell_layout, netlist, out, source)
             print(f"built {name}")
     except SizeError as error:
         print(f"jamlay: {error}", file=sys.stderr)
         os._exit(2)
+    except catalogue.CaseError as error:
+        print(f"jamlay: {error}", file=sys.stderr)
+        os._exit(1)
     except Exception:
         traceback.print_exc()
         os._exit(1)
+    sys.stdout.flush()
+    os._exit(0)
 
 
 main()

@@ -1,0 +1,170 @@
+# Sizes just past and just inside each limit that the primitives check.
+# expect = "accepted", or the parameter that the refusal must name and a piece of its limit.
+
+[[case]]
+name = "pair_w_below"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_nmos", w = 0.29, l = 1.0, fingers = 2, units = 2, style = "cc" }
+expect = { refused = "w", limit = "0.3 um" }
+
+[[case]]
+name = "pair_w_min"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_nmos", w = 0.30, l = 1.0, fingers = 2, units = 2, style = "cc" }
+expect = "accepted"
+
+[[case]]
+name = "pair_w_off_grid"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_nmos", w = 0.305, l = 1.0, fingers = 2, units = 2, style = "cc" }
+expect = { refused = "w", limit = "10 nm" }
+
+[[case]]
+name = "pair_w_on_grid"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_nmos", w = 0.31, l = 1.0, fingers = 2, units = 2, style = "cc" }
+expect = "accepted"
+
+[[case]]
+name = "pair_l_n_below"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_nmos", w = 4.0, l = 0.445, fingers = 2, units = 2, style = "cc" }
+expect = { refused = "l", limit = "0.45 um" }
+
+[[case]]
+name = "pair_l_n_min"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_nmos", w = 4.0, l = 0.45, fingers = 2, units = 2, style = "cc" }
+expect = "accepted"
+
+[[case]]
+name = "pair_l_p_below"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_pmos", w = 4.0, l = 0.395, fingers = 2, units = 2, style = "cc" }
+expect = { refused = "l", limit = "0.4 um" }
+
+[[case]]
+name = "pair_l_p_min"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_pmos", w = 4.0, l = 0.40, fingers = 2, units = 2, style = "cc" }
+expect = "accepted"
+
+[[case]]
+name = "pair_l_off_grid"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_nmos", w = 4.0, l = 1.0025, fingers = 2, units = 2, style = "cc" }
+expect = { refused = "l", limit = "5 nm" }
+
+[[case]]
+name = "pair_cc_odd_units"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_nmos", w = 4.0, l = 1.0, fingers = 2, units = 3, style = "cc" }
+expect = { refused = "units", limit = "even" }
+
+[[case]]
+name = "pair_cc_even_units"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_nmos", w = 4.0, l = 1.0, fingers = 2, units = 2, style = "cc" }
+expect = "accepted"
+
+[[case]]
+name = "pair_id_odd_units"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_nmos", w = 4.0, l = 1.0, fingers = 2, units = 3, style = "id" }
+expect = "accepted"
+
+[[case]]
+name = "pair_fingers_odd"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_nmos", w = 4.0, l = 1.0, fingers = 3, units = 2, style = "cc" }
+expect = { refused = "fingers", limit = "even" }
+
+[[case]]
+name = "pair_fingers_one"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_nmos", w = 4.0, l = 1.0, fingers = 1, units = 2, style = "cc" }
+expect = { refused = "fingers", limit = "at least 2" }
+
+[[case]]
+name = "pair_units_zero"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_nmos", w = 4.0, l = 1.0, fingers = 2, units = 0, style = "id" }
+expect = { refused = "units", limit = "at least 1" }
+
+[[case]]
+name = "pair_device_lv"
+primitive = "DiffPair"
+parameters = { device = "sg13_lv_nmos", w = 4.0, l = 1.0, fingers = 2, units = 2, style = "cc" }
+expect = { refused = "device", limit = "sg13_hv_nmos" }
+
+[[case]]
+name = "pair_style_unknown"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_nmos", w = 4.0, l = 1.0, fingers = 2, units = 2, style = "abab" }
+expect = { refused = "style", limit = "cc" }
+
+[[case]]
+name = "ring_contents_over"
+primitive = "GuardRing"
+parameters = { kind = "ptap", hole = [0, 0, 5, 5], contents = [0, 0, 5.005, 5] }
+expect = { refused = "hole", limit = "contents" }
+
+[[case]]
+name = "ring_contents_fit"
+primitive = "GuardRing"
+parameters = { kind = "ptap", hole = [0, 0, 5, 5], contents = [0, 0, 5, 5] }
+expect = "accepted"
+
+[[case]]
+name = "ring_hole_below"
+primitive = "GuardRing"
+parameters = { kind = "ptap", hole = [0, 0, 1.375, 5] }
+expect = { refused = "hole", limit = "1.38" }
+
+[[case]]
+name = "ring_hole_min"
+primitive = "GuardRing"
+parameters = { kind = "ptap", hole = [0, 0, 1.38, 1.38] }
+expect = "accepted"
+
+[[case]]
+name = "ring_ptap_width_below"
+primitive = "GuardRing"
+parameters = { kind = "ptap", hole = [0, 0, 5, 5], width = 0.775 }
+expect = { refused = "width", limit = "0.78 um" }
+
+[[case]]
+name = "ring_ptap_width_min"
+primitive = "GuardRing"
+parameters = { kind = "ptap", hole = [0, 0, 5, 5], width = 0.78 }
+expect = "accepted"
+
+[[case]]
+name = "ring_ntap_width_below"
+primitive = "GuardRing"
+parameters = { kind = "ntap", hole = [0, 0, 5, 5], width = 0.995 }
+expect = { refused = "width", limit = "1.0 um" }
+
+[[case]]
+name = "ring_ntap_width_min"
+primitive = "GuardRing"
+parameters = { kind = "ntap", hole = [0, 0, 5, 5], width = 1.0 }
+expect = "accepted"
+
+[[case]]
+name = "ring_kind_unknown"
+primitive = "GuardRing"
+parameters = { kind = "ptapp", hole = [0, 0, 5, 5] }
+expect = { refused = "kind", limit = "ptap" }
+
+[[case]]
+name = "ringed_w_below"
+primitive = "RingedTransistor"
+parameters = { kind = "ptap", w = 0.29 }
+expect = { refused = "w", limit = "0.3 um" }
+
+[[case]]
+name = "ringed_ntap_w_min"
+primitive = "RingedTransistor"
+parameters = { kind = "ntap", w = 0.30 }
+expect = "accepted"
