@@ -1,0 +1,47 @@
+"""The reference cells' subcircuits: ports, device counts and sizes, and no m= on our own cells."""
+
+import re
+
+import pytest
+
+from jamlay import cells
+
+PORTS = {
+    "diffpair_cc_n": "d1 d2 g1 g2 s vss",
+    "diffpair_id_p": "d1 d2 g1 g2 s vdd",
+    "ring_ptap": "d g s vss",
+    "ring_ntap": "d g s vdd",
+}
+
+
+def instances(netlist):
+    return [line.split() for line in netlist.splitlines() if line.startswith("X")]
+
+
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_ports_and_no_multiplier(name):
+    netlist = cells.CELLS[name]().subcircuit()
+    assert netlist.splitlines()[0] == f".subckt {name} {PORTS[name]}"
+    assert netlist.rstrip().endswith(f".ends {name}")
+    assert not re.search(r"\bm\s*=", netlist)
+
+
+@pytest.mark.parametrize("name, device, size, tie", [
+    ("diffpair_cc_n", "sg13_hv_nmos", ["w=8u", "l=1u", "ng=2"], ["vss", "vss", "ptap1"]),
+    ("diffpair_id_p", "sg13_hv_pmos", ["w=6u", "l=0.5u", "ng=2"], ["vdd", "vdd", "ntap1"]),
+])
+def test_pair_units(name, device, size, tie):
+    rows = instances(cells.CELLS[name]().subcircuit())
+    units = [row for row in rows if len(row) > 5 and row[5] == device]
+    sides = {"d1 g1": 0, "d2 g2": 0}
+    for row in units:
+        assert row[6:] == size, row
+        pins = " ".join(row[1:3])
+        if pins in sides:
+            sides[pins] += 1
+        else:
+            # a dummy has its gate at the bulk and its drain on the shared source
+            assert row[1] == row[3] == "s" and row[2] == row[4], row
+    assert sides == {"d1 g1": 4, "d2 g2": 4}
+    assert len(units) == 8 + (4 if name.endswith("cc_n") else 2)
+    assert [row[1:] for row in rows if row[-1].endswith("tap1")] == [tie]
