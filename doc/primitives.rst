@@ -139,3 +139,534 @@ and so on) and then its limit, and the build exits with status 2. The cases in
 ``tests/cases/sizes.toml`` hold one size just past and one just inside each
 limit, and ``tests/test_sizes.py`` builds every one of them through ``klayout
 -zz`` and checks the message and that no file was written.
+
+Reference instances
+-------------------
+
+The library's configuration ``signoff/primitives.toml`` signs off each
+reference cell alone, with the kit's DRC and LVS decks and an extraction of
+its wiring capacitance. The figures below come from ``signoff run
+signoff/primitives.toml`` on 2026-12-25 (``build/signoff/primitives/report.json``),
+with the offset taken as the row's figure, the larger end of mean ± 3 s over
+40 mismatch samples at tt on the extracted netlist.
+
+.. list-table:: Reference instances
+   :header-rows: 1
+   :widths: 18 32 12 14 12 12
+
+   * - Cell
+     - Contents
+     - Area (um²)
+     - Wiring (fF)
+     - Offset (mV)
+     - gm at tt (uS)
+   * - ``diffpair_cc_n``
+     - NMOS, 4 + 4 units of 8/1 um (2 fingers), ABBA over BAAB, in a ptap ring
+     - 497.2
+     - 61.8
+     - -4.574
+     - 1449.6
+   * - ``diffpair_id_p``
+     - PMOS, 4 + 4 units of 6/0.5 um (2 fingers), ABAB, in an ntap ring
+     - 313.5
+     - 37.9
+     - 7.739
+     - 535.3
+   * - ``ring_ptap``
+     - one NMOS of 1 um at minimum length in a ptap ring
+     - 18.2
+     - 0.46
+     - 
+     - 
+   * - ``ring_ntap``
+     - one PMOS of 1 um at minimum length in an ntap ring
+     - 30.9
+     - 1.06
+     - 
+     - 
+
+The wiring figure is the sum of every extracted coupling capacitor of the
+cell. In ``diffpair_cc_n`` the drain nets do not carry the same wiring yet.
+``d1`` sees 14.2 fF in all and ``d2`` 15.8 fF, and ``d2`` has 2.8 fF to ``g2``
+against 1.8 fF from ``d1`` to ``g1``. The ``d2`` bus of the upper row runs
+beside the gate buses of the lower row, which ``d1`` never does, and we take
+that to be the cause.
+
+Characterisation of the differential pairs
+-------------------------------------------
+
+The two reference pairs, ``diffpair_cc_n`` and ``diffpair_id_p``, each have
+an offset row and a transconductance row in ``signoff/primitives.toml``. Both
+rows are measured by one testbench per pair, ``benches/diffpair_cc_n.sp`` and
+``benches/diffpair_id_p.sp``. The offset row takes 40 mismatch samples at the
+typical corner, and the gm row is measured at tt, slow and fast without
+mismatch.
+
+Testbenches and bias
+~~~~~~~~~~~~~~~~~~~~
+
+Gate ``g1`` is held at a fixed common mode and both drains are held at a fixed
+voltage by sources, so the drain currents are read from those sources. The tail
+is an ideal current source in the testbench. A behavioural source drives ``g2``
+to ``vcm`` plus a large gain times the difference of the drain currents, so
+the operating point settles where the two currents are equal. The correction
+is bounded to 0.5 V by a tanh, because a plain linear source converged to a
+false solution with ``g2`` at hundreds of volts at the fast corner.
+
+The loop actually holds the current difference at a small imposed value, and a
+DC sweep sets it to -5, 0 and +5 uA. The 0 point gives the offset and the
+slope between the outer points gives gm.
+
+``offset_mv``
+   ``v(g2) - v(g1)`` in mV at equal drain currents. It is positive when side B
+   needs more gate drive than side A. For the PMOS pair more drive means a
+   lower gate, so a weak side B shows up as ``g2`` below ``g1``.
+
+``gm_us``
+   The slope of the drain-current difference over ``v(g2) - v(g1)`` at
+   balance, in uS, with the sign chosen so that it is positive. With an ideal
+   tail this equals the gm of one side, not twice it.
+
+.. list-table:: Bias
+   :header-rows: 1
+   :widths: 20 16 16 16 32
+
+   * - Pair
+     - Current per side
+     - ``g1``
+     - Drains
+     - Bulk and tail
+   * - ``diffpair_cc_n``
+     - 0.3 mA
+     - 1.5 V
+     - vdd - 1.0 V
+     - bulk at ground, ideal 0.6 mA tail from ``s`` to ground
+   * - ``diffpair_id_p``
+     - 0.1 mA
+     - 1.2 V
+     - 1.0 V
+     - bulk (NWell) at vdd, ideal 0.2 mA tail from vdd into ``s``
+
+The NMOS current is the amplifier's input-pair current. Its drains sit one
+PMOS diode drop below vdd, as on the amplifier's load mirror, and 1.5 V at the
+gates leaves 0.32 to 0.43 V at the common source, which is room for a real
+tail device with a VDSAT near 0.2 V. The PMOS drains sit about one NMOS diode
+drop above ground, as on an NMOS mirror load. The PMOS pair has no counterpart in the amplifier yet, so
+0.1 mA per side was chosen as a moderate current for its size. Both pairs stay
+in saturation at every corner with more than 1 V to spare. The figures below
+come from ``pytest tests/test_pelgrom.py -k saturated -s`` (2026-12-25), which
+runs each testbench on the schematic at the three corners and requires
+VDS - VDSAT of at least 0.1 V on a unit of each side.
+
+.. list-table:: Operating point on the schematic, one unit of side A (side B is the same)
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Pair
+     - Corner
+     - Source (V)
+     - abs VDS (V)
+     - abs VDSAT (V)
+   * - ``diffpair_cc_n``
+     - tt, 3.3 V, 27 C
+     - 0.373
+     - 1.927
+     - 0.334
+   * - ``diffpair_cc_n``
+     - slow, ss, 3.0 V, 85 C
+     - 0.319
+     - 1.681
+     - 0.377
+   * - ``diffpair_cc_n``
+     - fast, ff, 3.6 V, -40 C
+     - 0.427
+     - 2.173
+     - 0.292
+   * - ``diffpair_id_p``
+     - tt, 3.3 V, 27 C
+     - 2.484
+     - 1.484
+     - 0.279
+   * - ``diffpair_id_p``
+     - slow, ss, 3.0 V, 85 C
+     - 2.440
+     - 1.440
+     - 0.304
+   * - ``diffpair_id_p``
+     - fast, ff, 3.6 V, -40 C
+     - 2.513
+     - 1.513
+     - 0.252
+
+Offset limit
+~~~~~~~~~~~~
+
+The kit draws mismatch for every instance of ``sg13_hv_nmos`` and
+``sg13_hv_pmos`` separately (``sg13g2_moshv_mod_mismatch.lib``). The threshold
+shift and the mobility factor scale with the instance's area, and width and
+length get an absolute spread.
+
+.. math::
+
+   \sigma_{VT} = \frac{\mathrm{delvto\_mm}}{\sqrt{W L}}, \quad
+   \sigma_{\mu}/\mu = \frac{\mathrm{factuo\_mm}}{\sqrt{W L}}, \quad
+   \sigma_W = \mathrm{dw\_mm}, \quad \sigma_L = \mathrm{dl\_mm}
+
+Here W is the instance's total width over all its fingers and W L is in um².
+The values are read from ``sg13g2_moshv_mismatch.lib`` by ``jamlay.pelgrom``,
+which also checks that the subcircuit applies them in exactly these forms and
+raises an error on a missing file or a value it can't parse.
+
+.. list-table:: Kit mismatch parameters, 1 sigma per instance
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Device
+     - delvto_mm (V um)
+     - factuo_mm (um)
+     - dw_mm (m)
+     - dl_mm (m)
+   * - ``sg13_hv_nmos``
+     - 0.007
+     - 0.005
+     - 3e-9
+     - 3e-9
+   * - ``sg13_hv_pmos``
+     - 0.0045
+     - 0.004
+     - 3e-9
+     - 3e-9
+
+A side is N instances in parallel at the same gate and source, so its
+effective shift is the mean of N independent draws. The offset is the
+difference of the two sides, which gives a factor 2/N on the variance. The
+mobility and width terms change the current, and enter the offset through
+ID/gm. The length term uses dVGS/dL at constant current, which also contains
+the threshold's change with length.
+
+.. math::
+
+   \sigma_{os}^2 = \frac{2}{N} \left[ \sigma_{VT}^2
+     + \left(\frac{I_D}{g_m}\right)^2 \left( (\sigma_\mu/\mu)^2 + (\sigma_W/W)^2 \right)
+     + \left(\frac{\partial V_{GS}}{\partial L}\, \sigma_L\right)^2 \right]
+
+``jamlay.pelgrom`` takes gm/ID and dVGS/dL from a nominal operating point of one
+unit at the testbench bias at tt, with copies of the unit at l - 5 nm and l + 5
+nm at the same source voltage. For the PMOS pair at L = 0.5 um, dVGS/dL is
+0.70 mV/nm against 0.37 mV/nm from 1/L in the current alone, so the roll-off of
+the threshold doubles the length term. Leaving it out makes the hand figure
+about 15% low for that pair. At L = 1 um the NMOS slope is 0.243 mV/nm against
+0.207 mV/nm.
+
+The schematic has four instances of two fingers per side. Magic extracts every
+finger as its own instance, so the extracted netlist has eight instances of
+half the width. The area terms are the same either way. The width term grows by
+the square root of 2, and the length term shrinks by the same factor.
+
+.. list-table:: Hand offset, 1 sigma, from ``python -m jamlay.pelgrom`` (2026-12-25)
+   :header-rows: 1
+   :widths: 24 12 12 12 10 10 10 10
+
+   * - Pair and instances
+     - gm/ID (1/V)
+     - dVGS/dL (mV/nm)
+     - sigma (mV)
+     - VT (mV)
+     - mobility (mV)
+     - W (mV)
+     - L (mV)
+   * - ``diffpair_cc_n``, 4 x 8/1 um per side
+     - 4.833
+     - 0.243
+     - 1.843
+     - 1.750
+     - 0.259
+     - 0.055
+     - 0.515
+   * - ``diffpair_cc_n``, 8 x 4/1 um per side
+     - 4.833
+     - 0.243
+     - 1.808
+     - 1.750
+     - 0.259
+     - 0.078
+     - 0.364
+   * - ``diffpair_id_p``, 4 x 6/0.5 um per side
+     - 5.353
+     - 0.701
+     - 2.383
+     - 1.837
+     - 0.305
+     - 0.066
+     - 1.486
+   * - ``diffpair_id_p``, 8 x 3/0.5 um per side
+     - 5.353
+     - 0.701
+     - 2.140
+     - 1.837
+     - 0.305
+     - 0.093
+     - 1.051
+
+signoff's ``3sigma`` statistic gives the two ends of mean ± 3 s over the 40
+samples, where s is the sample standard deviation about the sample mean. The
+offset is signed, so each row has min = -L and max = +L. Both ends must then
+lie inside the band, which means that abs(mean) + 3 s must not exceed L. A lone
+max would pass any negative lower end, and signoff fails a figure that meets a
+lone max only by its sign.
+
+With 40 samples, s has a relative spread of about 11% and the mean a spread of
+sigma/sqrt(40). We set L = k sigma, where k is the 99th percentile of
+(abs(mean) + 3 s)/sigma for 40 normal samples. ``jamlay.pelgrom.allowance``
+computes it by integrating over the chi distribution of s, and gets k = 3.955.
+A pair whose true sigma equals the hand figure therefore passes 99 runs in 100.
+A pair with twice the hand sigma lands near 6.2 times the hand figure and
+fails. The larger of the two hand figures per pair is used, which is the
+schematic's.
+
+.. list-table:: Offset limits, from ``python -m jamlay.pelgrom`` (2026-12-25)
+   :header-rows: 1
+   :widths: 30 25 20 25
+
+   * - Row
+     - Hand sigma (mV)
+     - k
+     - L (mV)
+   * - ``diffpair_cc_n_offset``
+     - 1.843
+     - 3.955
+     - 7.3
+   * - ``diffpair_id_p_offset``
+     - 2.383
+     - 3.955
+     - 9.4
+
+Transconductance range
+~~~~~~~~~~~~~~~~~~~~~~
+
+The hand model for gm is the inversion-coefficient form with no velocity
+saturation or vertical-field mobility reduction:
+
+.. math::
+
+   \frac{g_m}{I_D} = \frac{1}{n U_T \left(\sqrt{IC + 0.25} + 0.5\right)}, \quad
+   IC = \frac{I_D}{2 n \mu_0 C_{ox} U_T^2 \, (W/L)}
+
+The zero-field mobility is the PSP model's ``uo`` scaled with temperature by
+its ``stbeto`` exponent. Cox comes from ``toxo``, which the corner library
+multiplies by 1.04 at ss and 0.96 at ff, and n = 1 + gamma/(2 sqrt(2 phiF + VSB)) comes
+from ``nsubo`` with phiF at 300 K and VSB from the operating point table.
+Velocity saturation, mobility reduction and series resistance only lower gm, so
+this is a ceiling.
+
+.. list-table:: Kit parameters for the hand model (``sg13g2_moshv_parm.lib``)
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Device
+     - uo (m²/Vs)
+     - stbeto
+     - toxo (nm)
+     - nsubo (m⁻³)
+   * - ``sg13_hv_nmos``
+     - 0.046687
+     - 1.6942
+     - 7.4256
+     - 1.8552e23
+   * - ``sg13_hv_pmos``
+     - 0.018428
+     - 1.6489
+     - 6.945
+     - 4.2268e23
+
+.. list-table:: Hand ceiling at each corner
+   :header-rows: 1
+   :widths: 22 22 14 14 14 14
+
+   * - Pair
+     - Corner
+     - n
+     - IC
+     - gm/ID (1/V)
+     - gm (uS)
+   * - ``diffpair_cc_n``, W/L = 32, 0.3 mA
+     - tt, 27 C
+     - 1.240
+     - 26.0
+     - 5.54
+     - 1663
+   * - ``diffpair_cc_n``
+     - slow, ss, 85 C
+     - 1.255
+     - 25.3
+     - 4.65
+     - 1394
+   * - ``diffpair_cc_n``
+     - fast, ff, -40 C
+     - 1.225
+     - 27.3
+     - 7.07
+     - 2119
+   * - ``diffpair_id_p``, W/L = 48, 0.1 mA
+     - tt, 27 C
+     - 1.287
+     - 13.2
+     - 7.21
+     - 721
+   * - ``diffpair_id_p``
+     - slow, ss, 85 C
+     - 1.323
+     - 12.6
+     - 6.00
+     - 600
+   * - ``diffpair_id_p``
+     - fast, ff, -40 C
+     - 1.256
+     - 14.2
+     - 9.22
+     - 922
+
+The maximum is the ceiling at the cold fast corner, where it is highest. A gm
+above it means that the cell is wider or shorter than intended, or that the
+testbench current is wrong. The minimum is two thirds of the ceiling at the
+hot slow corner, where it is lowest. The two thirds come from the amplifier's
+supply rejection budget (jamlay architecture, section Supply rejection), where
+the stage gain A0 = 75 must stay at 50 or more for the PSRR row, so the input
+pair may lose at most a third of its gm to everything the hand model leaves
+out. The same rule is applied to the PMOS pair. Limits are rounded to
+10 uS.
+
+.. list-table:: gm limits
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Row
+     - min (uS)
+     - max (uS)
+   * - ``diffpair_cc_n_gm``
+     - 930 (2/3 of 1394)
+     - 2120
+   * - ``diffpair_id_p_gm``
+     - 400 (2/3 of 600)
+     - 920
+
+The simulated gm is 0.81 to 0.89 of the ceiling for the NMOS pair and 0.65 to
+0.80 for the PMOS pair, whose shorter channel loses more to velocity
+saturation.
+
+Note that the reference NMOS pair runs at gm/ID 4.8 at 0.3 mA per side, not at
+the gm/ID of about 10 that the amplifier's input pair is planned for (jamlay
+architecture, section The amplifier). The cell has 32 um per side and sits in
+strong inversion (IC about 26), while the plan's first cut used 136 um per
+side. At a fixed current gm grows roughly as
+the square root of W in strong inversion, so the amplifier's pair needs about
+four times this cell's width to reach gm/ID 10.
+
+Results
+~~~~~~~
+
+Every offset figure is the row's figure, the larger end in size of mean ± 3 s
+over 40 samples at tt. Sample sigma is s from the same run. Every run was made
+with ``export PDK=ihp-sg13g2`` set.
+
+.. list-table:: Offset, 40 samples at tt
+   :header-rows: 1
+   :widths: 16 12 10 10 10 10 32
+
+   * - Pair
+     - Netlist
+     - Row figure (mV)
+     - Mean (mV)
+     - Sample sigma (mV)
+     - Limit (mV)
+     - Run
+   * - ``diffpair_cc_n``
+     - schematic
+     - 4.745
+     - 0.005
+     - 1.580
+     - ±7.3
+     - ``signoff sim signoff/primitives.toml diffpair_cc_n --schematic``, 2026-12-25
+   * - ``diffpair_cc_n``
+     - extracted
+     - -4.574
+     - -0.059
+     - 1.505
+     - ±7.3
+     - ``signoff sim signoff/primitives.toml diffpair_cc_n``, 2026-12-25
+   * - ``diffpair_id_p``
+     - schematic
+     - 8.341
+     - 0.029
+     - 2.771
+     - ±9.4
+     - ``signoff sim signoff/primitives.toml diffpair_id_p --schematic``, 2026-12-25
+   * - ``diffpair_id_p``
+     - extracted
+     - 7.739
+     - 0.621
+     - 2.373
+     - ±9.4
+     - ``signoff sim signoff/primitives.toml diffpair_id_p``, 2026-12-25
+
+The sample sigmas are 0.83 to 1.16 times the hand figures of the matching
+instances, which is inside the spread expected of 40 samples.
+``pytest tests/test_pelgrom.py`` holds the hand figure to a separate draw of 40
+samples (seeds 1001 to 1040, schematic, tt) within ±35%. In its run on
+2026-12-25 the
+3 sigma of the samples was 5.949 mV against 5.530 mV by hand for
+``diffpair_cc_n``, and 8.088 mV against 7.150 mV for ``diffpair_id_p``.
+
+.. list-table:: gm of one side without mismatch, in uS
+   :header-rows: 1
+   :widths: 14 11 9 9 9 12 36
+
+   * - Pair
+     - Netlist
+     - tt
+     - slow
+     - fast
+     - Limits
+     - Run
+   * - ``diffpair_cc_n``
+     - schematic
+     - 1449.6
+     - 1243.4
+     - 1708.9
+     - 930 to 2120
+     - ``signoff sim signoff/primitives.toml diffpair_cc_n --schematic``, 2026-12-25
+   * - ``diffpair_cc_n``
+     - extracted
+     - 1449.6
+     - 1243.4
+     - 1708.9
+     - 930 to 2120
+     - ``signoff sim signoff/primitives.toml diffpair_cc_n``, 2026-12-25
+   * - ``diffpair_id_p``
+     - schematic
+     - 535.3
+     - 480.5
+     - 600.4
+     - 400 to 920
+     - ``signoff sim signoff/primitives.toml diffpair_id_p --schematic``, 2026-12-25
+   * - ``diffpair_id_p``
+     - extracted
+     - 535.3
+     - 480.5
+     - 600.4
+     - 400 to 920
+     - ``signoff sim signoff/primitives.toml diffpair_id_p``, 2026-12-25
+
+Every row is met on both netlists.
+
+What was not run
+~~~~~~~~~~~~~~~~
+
+These figures come from ``signoff sim``, not from ``signoff run``, which was
+not run for this section. Mismatch was simulated at tt only, as the rows ask,
+and the pairs were not run at the corner crossings. The kit's mismatch model
+draws an independent random shift for every instance, so gradients across the
+array are not simulated, and the placement (common centroid or interdigitated)
+has no effect on these figures. The extraction holds capacitance only, so
+resistance in the source and drain wiring is in neither netlist. The hand gm
+ceiling is a calculation from the parameters above and is not in code.

@@ -1,0 +1,280 @@
+"""Input offset of a differential pair from the kit's own mismatch parameters (Pelgrom)."""
+
+import math
+import os
+import re
+import shutil
+import statistics
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+PARAMETERS = ("delvto", "factuo", "dw", "dl")
+DEVICES = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
+VALUES_FILE = "sg13g2_moshv_mismatch.lib"
+MODELS_FILE = "sg13g2_moshv_mod_mismatch.lib"
+
+# How each parameter enters an instance in the kit's subcircuit. The hand model below rests on
+# exactly these forms (area scaling for delvto and factuo, absolute sigma for w and l), so a kit
+# that writes them differently is refused rather than read with the wrong scaling.
+FORMS = {
+    "delvto": r"delvto\s*=\s*'agauss\(\s*0\s*,\s*sg13g2_hv_{kind}_delvto_mm\s*/\s*sqrt\(\s*m\s*\*\s*l\s*\*\s*w\s*\*\s*1e12\s*\)",
+    "factuo": r"factuo\s*=\s*'agauss\(\s*1\s*,\s*sg13g2_hv_{kind}_factuo_mm\s*/\s*sqrt\(\s*m\s*\*\s*l\s*\*\s*w\s*\*\s*1e12\s*\)",
+    "dw": r"\bw\s*=\s*'agauss\(\s*w\s*,\s*sg13g2_hv_{kind}_dw_mm\s*,",
+    "dl": r"\bl\s*=\s*'agauss\(\s*l\s*,\s*sg13g2_hv_{kind}_dl_mm\s*,",
+}
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
+                    r"timestep too small|no such vector|unable to open|could not find")
+
+
+class MismatchError(ValueError):
+    """The kit's mismatch files are missing, or say something that the hand model can't read."""
+
+
+@dataclass(frozen=True)
+class Mismatch:
+    """One device's parameters as the kit gives them, each a 1-sigma figure for one instance."""
+
+    device: str
+    delvto: float  # V um, threshold of a 1 um2 instance
+    factuo: float  # um, relative mobility of a 1 um2 instance
+    dw: float      # m, absolute, on the instance's total width
+    dl: float      # m, absolute
+
+
+@dataclass(frozen=True)
+class Offset:
+    """1-sigma input offset of a pair, in V, by the parameter that causes it."""
+
+    threshold: float
+    mobility: float
+    width: float
+    length: float
+
+    @property
+    def sigma(self):
+        return math.hypot(self.threshold, self.mobility, self.width, self.length)
+
+
+def kit_models(kit="ihp-sg13g2"):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MismatchError("PDK_ROOT is not set, so the kit's model folder can't be found")
+    folder = Path(root) / kit / "libs.tech" / "ngspice" / "models"
+    if not folder.is_dir():
+        raise MismatchError(f"{folder} does not exist")
+    return folder
+
+
+def _text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise MismatchError(f"can't read {path}: {error}") from error
+
+
+def read_mismatch(device, folder=None):
+    """The kit's mismatch parameters of sg13_hv_nmos or sg13_hv_pmos, after checking how they enter an instance."""
+    if device not in DEVICES:
+        raise MismatchError(f"{device!r} is not one of {', '.join(DEVICES)}")
+    kind = DEVICES[device]
+    folder = Path(folder) if folder else kit_models()
+
+    # values
+    values_path = folder / VALUES_FILE
+    text = _text(values_path)
+    found = {}
+    for name in PARAMETERS:
+        key = f"sg13g2_hv_{kind}_{name}_mm"
+        lines = re.findall(rf"(?im)^\s*\.param\s+{key}\s*=\s*(\S+)\s*$", text)
+        if len(lines) != 1:
+            raise MismatchError(f"{values_path}: {key} is set {len(lines)} times, not once")
+        if not re.fullmatch(NUMBER, lines[0]):
+            raise MismatchError(f"{values_path}: {key} = {lines[0]!r} is not a number")
+        value = float(lines[0])
+        if not math.isfinite(value) or value <= 0:
+            raise MismatchError(f"{values_path}: {key} = {lines[0]} is not a positive sigma")
+        found[name] = value
+
+    # forms in the subcircuit
+    models_path = folder / MODELS_FILE
+    body = re.search(rf"(?ims)^\.subckt\s+{device}\b(.*?)^\.ends\b", _text(models_path))
+    if not body:
+        raise MismatchError(f"{models_path}: no subcircuit {device}")
+    cards = len(re.findall(rf"(?im)^\s*N{device}\b", body[1]))
+    if cards == 0:
+        raise MismatchError(f"{models_path}: subcircuit {device} holds no device card")
+    for name, form in FORMS.items():
+        uses = len(re.findall(form.format(kind=kind), body[1], re.I))
+        if uses != cards:
+            raise MismatchError(f"{models_path}: {name} enters {uses} of the {cards} cards of {device} in the expected form")
+    return Mismatch(device, **found)
+
+
+def pair_offset(mismatch, width, length, units, gm_over_id, length_slope=None):
+    """1-sigma offset of a pair with `units` instances of width x length (um) per side.
+
+    gm_over_id is in 1/V. length_slope is dVGS/dL at constant current in V/m; without it only
+    the current factor 1/L is counted, which leaves out the threshold's roll-off with length.
+    """
+    if min(width, length, gm_over_id) <= 0 or units < 1:
+        raise ValueError("width, length, gm_over_id and units must be positive")
+    area = width * length  # um2, as the kit's m*l*w*1e12 with m = 1
+    # A side averages its units, and the pair is the difference of two sides.
+    pair = math.sqrt(2 / units)
+    slope = length_slope if length_slope is not None else 1 / (gm_over_id * length * 1e-6)
+    return Offset(
+        threshold=mismatch.delvto / math.sqrt(area) * pair,
+        mobility=mismatch.factuo / math.sqrt(area) / gm_over_id * pair,
+        width=mismatch.dw / (width * 1e-6) / gm_over_id * pair,
+        length=abs(slope) * mismatch.dl * pair,
+    )
+
+
+def band_edge(values):
+    """The larger end of mean +- 3 sigma in size, which a row with min = -L and max = +L holds to L."""
+    mean, sigma = statistics.fmean(values), statistics.stdev(values)
+    return max(abs(mean - 3 * sigma), abs(mean + 3 * sigma))
+
+
+def allowance(samples, coverage=0.99):
+    """k such that |mean| + 3 s of `samples` normal draws stays under k sigma with this probability."""
+    from scipy import integrate, optimize, stats
+
+    spread = stats.chi(samples - 1, scale=1 / math.sqrt(samples - 1))
+
+    def inside(k):
+        # s and the mean are independent, and |mean| is half-normal with sigma / sqrt(samples)
+        def given(s):
+            return math.erf((k - 3 * s) * math.sqrt(samples / 2)) * spread.pdf(s)
+
+        return integrate.quad(given, 0, k / 3, limit=200)[0] - coverage
+
+    return optimize.brentq(inside, 3.0, 10.0, xtol=1e-6)
+
+
+def offset_limit(offsets, samples=40, coverage=0.99):
+    """Limit for the row's 3sigma band, from the largest of the given hand figures."""
+    return allowance(samples, coverage) * max(offset.sigma for offset in offsets)
+
+
+# Nominal operating point of one unit
+
+def _spiceinit(folder, kit="ihp-sg13g2"):
+    init = Path(os.environ.get("PDK_ROOT", "")) / kit / "libs.tech" / "ngspice" / ".spiceinit"
+    (Path(folder) / ".spiceinit").write_text(_text(init) + "\nset num_threads=1\n")
+
+
+def run_ngspice(deck, folder):
+    """Run a deck in batch in its own folder with the kit's start-up file and one thread. Returns the log."""
+    program = shutil.which("ngspice")
+    if not program:
+        raise RuntimeError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    _spiceinit(folder)
+    (folder / "run.sp").write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    done = subprocess.run([program, "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=120)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0 or ERRORS.search(log):
+        raise RuntimeError(f"ngspice failed in {folder}; see run.log")
+    return log
+
+
+def printed(log, name):
+    """The one value printed as 'name = number'."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", log)
+    if len(found) != 1:
+        raise RuntimeError(f"{name} was printed {len(found)} times, not once")
+    return float(found[0])
+
+
+def unit_point(device, width, length, fingers, current, gate, drain, bulk, folder, step=5e-3):
+    """gm/ID (1/V) and dVGS/dL (V/m) of one instance at the kit's typical corner and 27 C.
+
+    The gate, drain and bulk are held at the given voltages and `current` (A) is forced into
+    the source, as in the pair's testbench. Units at l - step and l + step (um) sit at the same
+    source voltage, so the change in their currents over gm gives the length slope.
+    """
+    models = kit_models()
+    size = f"w={width:g}u ng={fingers}"
+    source = "sref 0" if DEVICES[device] == "nmos" else "0 sref"
+    deck = f"""* unit operating point
+.lib {models}/cornerMOShv.lib mos_tt
+.temp 27
+vg g 0 {gate}
+vb b 0 {bulk}
+xref dref g sref b {device} {size} l={length:g}u
+vdref dref 0 {drain}
+iref {source} {current}
+es s 0 sref 0 1
+xshort dshort g s b {device} {size} l={length - step:g}u
+vdshort dshort 0 {drain}
+xlong dlong g s b {device} {size} l={length + step:g}u
+vdlong dlong 0 {drain}
+.control
+op
+let gm = @n.xref.n{device}[gm]
+let idref = abs(i(vdref))
+let idshort = abs(i(vdshort))
+let idlong = abs(i(vdlong))
+print gm idref idshort idlong
+.endc
+.end
+"""
+    log = run_ngspice(deck, folder)
+    gm, reference = printed(log, "gm"), printed(log, "idref")
+    shorter, longer = printed(log, "idshort"), printed(log, "idlong")
+    if not (gm > 0 and reference > 0):
+        raise RuntimeError(f"unit {device} carries no current or has no gm in {folder}")
+    if abs(reference - current) > 1e-3 * current:
+        raise RuntimeError(f"unit {device} carries {reference:g} A, not {current:g} A")
+    slope = (shorter - longer) / (2 * step * 1e-6) / gm
+    return gm / reference, slope
+
+
+# Reference pairs at their testbench bias
+BIAS = {
+    "diffpair_cc_n": {"side": 0.3e-3, "gate": 1.5, "drain": 3.3 - 1.0, "bulk": 0.0},
+    "diffpair_id_p": {"side": 0.1e-3, "gate": 1.2, "drain": 1.0, "bulk": 3.3},
+}
+
+
+def reference(name, folder, split=False):
+    """Hand offset of a reference pair at its testbench bias, for the schematic's instances or,
+    with split, for one instance a finger as Magic extracts them."""
+    from . import cells
+
+    pair = cells.CELLS[name]()
+    bias = BIAS[name]
+    units, fingers = pair.units, pair.fingers
+    width = pair.w * fingers
+    if split:
+        units, fingers, width = units * fingers, 1, pair.w
+    gm_over_id, slope = unit_point(pair.device, width, pair.l, fingers, bias["side"] / units,
+                                   bias["gate"], bias["drain"], bias["bulk"], folder)
+    offset = pair_offset(read_mismatch(pair.device), width, pair.l, units, gm_over_id, slope)
+    return offset, gm_over_id, slope
+
+
+def main():
+    import tempfile
+
+    with tempfile.TemporaryDirectory() as scratch:
+        for name in BIAS:
+            figures = []
+            for split in (False, True):
+                offset, gm_over_id, slope = reference(name, Path(scratch) / f"{name}_{split}", split)
+                figures.append(offset)
+                terms = ", ".join(f"{part} {getattr(offset, part) * 1e3:.3f}" for part in ("threshold", "mobility", "width", "length"))
+                print(f"{name} {'extracted' if split else 'schematic'}: gm/ID {gm_over_id:.3f} /V, "
+                      f"dVGS/dL {slope * 1e-6:.4f} mV/nm; sigma {offset.sigma * 1e3:.3f} mV ({terms} mV)")
+            print(f"{name}: limit {offset_limit(figures) * 1e3:.2f} mV (k = {allowance(40):.3f} for 40 samples at 99%)")
+
+
+if __name__ == "__main__":
+    main()

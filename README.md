@@ -1,0 +1,44 @@
+# jamlay
+
+jamlay is a Python library of layout primitives for the IHP SG13G2 3.3 V
+devices (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim), and a shunt-feedback
+transimpedance amplifier for an optical receiver built only from them. Each
+primitive draws its GDS on the PDK's SG13_dev PCells under `klayout -zz` and
+writes a matching SPICE subcircuit from the same parameters. The library so
+far holds the differential pair and the substrate and well guard rings (see
+`doc/primitives.rst`). The amplifier is planned in `doc/tia.rst` and not built
+yet.
+
+## Set-up
+
+On a fresh machine with the PDK under `$PDK_ROOT`, two commands do all of it:
+
+    make          # installs into .venv, builds every layout and netlist into build/, signs off the library
+    make test     # runs the tests and signs off again
+
+`make` writes `build/gds/CELL.gds` and `build/spice/CELL.spice` for every
+reference cell and then runs `signoff run signoff/primitives.toml`. The
+Makefile sets `KLAYOUT_PATH` to the kit's klayout folder and `PDK=ihp-sg13g2`
+for ngspice, because the machine's own `PDK` names another kit.
+
+## Tools
+
+The project needs KLayout, ngspice, Python 3.11 and the sign-off command
+`signoff`, which is installed on the machine and is not part of this
+repository. `signoff run signoff/primitives.toml` runs the kit's DRC and LVS,
+extracts parasitics and simulates our benches at the corners of the
+specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is a row of
+`signoff/pending`, the list of what is not met or not built yet, which CI
+prints. No release is cut while that list holds a row.
+
+Every Python package named in the plan (NumPy, SciPy, Optuna, matplotlib and
+pytest) was served by PyPI, so none was replaced. The tests also install the
+`klayout` module from PyPI, so that pytest can import the layout code outside
+KLayout.
+
+## CI
+
+`.ci/run` installs into a virtual environment inside the clone, calls
+`make test` and prints `signoff/pending`. It needs nothing from the home
+folder.
