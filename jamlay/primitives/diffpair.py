@@ -91,10 +91,13 @@ class DiffPair:
         # vertical stack of one row, from the Activ bottom
         strap_top = height + tech.RULES["Gat.c"] + unit.STRAP_HEIGHT
         gate_buses = [strap_top + 0.30 + 0.145 + index * BUS_PITCH for index in range(2)]
-        drain_buses = [-(0.55 + index * BUS_PITCH) for index in range(3)]
+        # Each drain bus runs between two source buses, so d1 and d2 see the same neighbours
+        # and the lower row's gate buses never couple to a drain of the row above.
+        drain_buses = [-(0.55 + index * BUS_PITCH) for index in range(5)]
         row_top = gate_buses[-1] + BUS_WIDTH / 2
         row_bottom = drain_buses[-1] - BUS_WIDTH / 2
-        bus_of = {"d1": drain_buses[0], "s": drain_buses[1], "d2": drain_buses[2], "g1": gate_buses[0], "g2": gate_buses[1]}
+        bus_of = {"s": drain_buses[0::2], "d1": drain_buses[1:2], "d2": drain_buses[3:4],
+                  "g1": gate_buses[0:1], "g2": gate_buses[1:2]}
 
         rows = self.rows()
         length = len(rows[0]) * pitch - UNIT_GAP
@@ -119,7 +122,8 @@ class DiffPair:
                 else:
                     gate_net = "g1" if kind == "A" else "g2"
                     route.box(cell, "Metal1", centre - 0.08, pad[3] - 0.05, centre + 0.08, offset + gate_buses[-1])
-                    route.via(cell, "Metal1", "Metal2", centre, offset + bus_of[gate_net])
+                    for level in bus_of[gate_net]:
+                        route.via(cell, "Metal1", "Metal2", centre, offset + level)
 
                 # source and drain columns down to the bottom bus, via on their own bus
                 for number, column in enumerate(columns):
@@ -129,10 +133,11 @@ class DiffPair:
                     else:
                         net = "d1" if kind == "A" else "d2"
                     route.box(cell, "Metal1", column_x - 0.08, offset + drain_buses[-1], column_x + 0.08, offset)
-                    route.via(cell, "Metal1", "Metal2", column_x, offset + bus_of[net])
+                    for level in bus_of[net]:
+                        route.via(cell, "Metal1", "Metal2", column_x, offset + level)
 
             for net in PORTS:
-                buses[net].append(offset + bus_of[net])
+                buses[net] += [offset + level for level in bus_of[net]]
             offset -= row_top - row_bottom + ROW_GAP
 
         # thick oxide and implants over the whole array
@@ -159,13 +164,22 @@ class DiffPair:
             else:
                 route.box(cell, "Metal1", pad[0], pad[1], hole.right + ring.width / 2, pad[3])
 
-        # buses out past the ring to one Metal3 strap per net
-        for order, net in enumerate(PORTS):
-            strap = outer[2] + 0.6 + order * BUS_PITCH
+        # Side A's nets leave on the left and side B's on the right, in mirrored order, so both
+        # drains run the same length past the ring and cross the same straps. The source leaves
+        # on both sides.
+        straps = {"s": [outer[0] - 0.6, outer[2] + 0.6],
+                  "d1": [outer[0] - 0.6 - BUS_PITCH], "d2": [outer[2] + 0.6 + BUS_PITCH],
+                  "g1": [outer[0] - 0.6 - 2 * BUS_PITCH], "g2": [outer[2] + 0.6 + 2 * BUS_PITCH]}
+        for net in PORTS:
+            places = straps[net]
+            left = min(places + [-0.2])
+            right = max(places + [length + 0.2])
             for level in buses[net]:
-                route.box(cell, "Metal2", -0.2, level - BUS_WIDTH / 2, strap + BUS_WIDTH / 2, level + BUS_WIDTH / 2)
-                route.via(cell, "Metal2", "Metal3", strap, level)
+                route.box(cell, "Metal2", left - BUS_WIDTH / 2, level - BUS_WIDTH / 2, right + BUS_WIDTH / 2, level + BUS_WIDTH / 2)
             low, high = min(buses[net]), max(buses[net])
-            route.box(cell, "Metal3", strap - BUS_WIDTH / 2, low - BUS_WIDTH / 2, strap + BUS_WIDTH / 2, high + BUS_WIDTH / 2)
-            route.label(cell, "Metal3", net, strap, (low + high) / 2)
+            for strap in places:
+                for level in buses[net]:
+                    route.via(cell, "Metal2", "Metal3", strap, level)
+                route.box(cell, "Metal3", strap - BUS_WIDTH / 2, low - BUS_WIDTH / 2, strap + BUS_WIDTH / 2, high + BUS_WIDTH / 2)
+                route.label(cell, "Metal3", net, strap, (low + high) / 2)
         return cell
