@@ -1,6 +1,6 @@
 diffpair_id_p offset and transconductance
-* offset_mv is v(g2) - v(g1) in mV at equal drain currents, positive when side B needs more gate drive
-* (for PMOS, a g2 below g1 by the offset's size, since more drive is a lower gate).
+* offset_mv is v(g2) - v(g1) in mV at equal drain currents. More drive is a lower gate on a PMOS,
+* so the offset is negative when side B needs more gate drive than side A.
 * gm_us is d(Id1 - Id2)/d(Vg2 - Vg1) at balance, which with an ideal tail equals the gm of one side.
 * The drains sit at 1.0 V, about one NMOS diode drop, as on an NMOS mirror load.
 .param vcm=1.2 itail=0.2m gain=1e6

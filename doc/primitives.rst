@@ -248,9 +248,10 @@ DC sweep sets it to -5, 0 and +5 uA. The 0 point gives the offset and the
 slope between the outer points gives gm.
 
 ``offset_mv``
-   ``v(g2) - v(g1)`` in mV at equal drain currents. It is positive when side B
-   needs more gate drive than side A. For the PMOS pair more drive means a
-   lower gate, so a weak side B shows up as ``g2`` below ``g1``.
+   ``v(g2) - v(g1)`` in mV at equal drain currents. For the NMOS pair it is
+   positive when side B needs more gate drive than side A. For the PMOS pair
+   more drive means a lower gate, so a weak side B shows up as ``g2`` below
+   ``g1`` and a negative offset.
 
 ``gm_us``
    The slope of the drain-current difference over ``v(g2) - v(g1)`` at
