@@ -134,7 +134,9 @@ Metal1.
 (the kit's minimum when 0) inside its ring, with pins ``d g s`` and the ring's
 net. The reference cells ``ring_ptap`` and ``ring_ntap`` are made of it,
 because the kit's LVS deck needs a device inside the ring to see the ring tie
-a body.
+a body. The drain is taken up the full via stack to a pin on TopMetal1, so the
+stack from Metal1 to TopMetal1 (``jamlay.route.stack``) goes through DRC and
+LVS in every sign-off run. The gate and source pins are on Metal1.
 
 Refused sizes
 -------------
@@ -180,13 +182,13 @@ with the offset taken as the row's figure, the larger end of mean ± 3 s over
    * - ``ring_ptap``
      - one NMOS of 1 um at minimum length in a ptap ring
      - 18.2
-     - 0.46
+     - 0.97
      - 
      - 
    * - ``ring_ntap``
      - one PMOS of 1 um at minimum length in an ntap ring
      - 30.9
-     - 1.06
+     - 1.58
      - 
      - 
 

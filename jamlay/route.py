@@ -1,5 +1,7 @@
 """Wires, via stacks and labels on the SG13G2 metals."""
 
+import math
+
 import klayout.db as db
 
 from . import tech
@@ -38,7 +40,7 @@ def via(cell, lower, upper, x, y):
         size = tech.RULES["TV1.a"]
         box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
         low = size / 2 + tech.RULES["TV1.c"]
-        high = size / 2 + tech.RULES["TV1.d"]
+        high = max(size / 2 + tech.RULES["TV1.d"], tech.RULES["TM1.a"] / 2)
         box(cell, lower, x - low, y - low, x + low, y + low)
         box(cell, upper, x - high, y - high, x + high, y + high)
         return
@@ -53,8 +55,15 @@ def via(cell, lower, upper, x, y):
 def stack(cell, lower, upper, x, y):
     """Vias from one metal up to another at one point."""
     names = tech.METALS
-    for index in range(names.index(lower), names.index(upper)):
+    first, last = names.index(lower), names.index(upper)
+    for index in range(first, last):
         via(cell, names[index], names[index + 1], x, y)
+
+    # the metals in between carry nothing but the via pads, which are under Mn.d on their own
+    half = tech.snap(math.sqrt(tech.RULES["Mn.d"]) / 2 + tech.GRID)
+    for name in names[first + 1:last]:
+        if name != "TopMetal1":
+            box(cell, name, x - half, y - half, x + half, y + half)
 
 
 def label(cell, metal, text, x, y):

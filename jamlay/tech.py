@@ -58,6 +58,7 @@ RULES = {
     "M1.b": 0.18,     # Metal1 space
     "M1.c1": 0.05,    # Metal1 end enclosure of Cont
     "M1.d": 0.09,     # Metal1 area, um2
+    "Mn.d": 0.144,    # Metal2 to Metal5 area, um2 (M2.d to M5.d)
     "M1.e": 0.22,     # Metal1 space beside a line wider than 0.3 um
     "Mn.a": 0.20,     # Metal2 to Metal5 width
     "Mn.b": 0.21,     # Metal2 to Metal5 space

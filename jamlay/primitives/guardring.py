@@ -153,7 +153,11 @@ class RingedTransistor:
         pcells.place(cell, device, 0, 0)
         pad, _ = unit.strap(cell, gates, 0, 0, self.w)
         route.label(cell, "Metal1", "s", columns[0].center().x, columns[0].center().y)
-        route.label(cell, "Metal1", "d", columns[-1].center().x, columns[-1].center().y)
+
+        # the drain goes up the whole via stack, so every sign-off run of the ring cells draws it
+        drain = columns[-1].center()
+        route.stack(cell, "Metal1", "TopMetal1", drain.x, drain.y)
+        route.label(cell, "TopMetal1", "d", drain.x, drain.y)
         route.label(cell, "Metal1", "g", (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2)
 
         inner = db.DBox()
