@@ -195,11 +195,13 @@ with the offset taken as the row's figure, the larger end of mean ± 3 s over
 The wiring figure is the sum of every extracted coupling capacitor of the
 cell. The drains of both sides carry nearly the same wiring, as the table
 below shows. It sums the extracted capacitors on each drain from the same run.
-An earlier layout with a single source bus between ``d1`` and ``d2`` gave
+The earlier layout of commit 184ce83, with a single source bus between ``d1``
+and ``d2``, gave in its ``signoff run`` of 2026-12-25
 14.2 fF on ``d1`` and 15.8 fF on ``d2`` in ``diffpair_cc_n``, with 2.8 fF
 from ``d2`` to ``g2``, because the ``d2`` bus of the upper row ran beside the
 gate buses of the lower row. Shielding each drain bus with source buses costs
-about 6 fF on each drain and 18% more area.
+5 to 7 fF on each drain and 18% more area in ``diffpair_cc_n``, and about
+4 fF on each drain and 15% more area in ``diffpair_id_p``.
 
 .. list-table:: Drain wiring from the extraction, in fF
    :header-rows: 1

@@ -62,8 +62,7 @@ def stack(cell, lower, upper, x, y):
     # the metals in between carry nothing but the via pads, which are under Mn.d on their own
     half = tech.snap(math.sqrt(tech.RULES["Mn.d"]) / 2 + tech.GRID)
     for name in names[first + 1:last]:
-        if name != "TopMetal1":
-            box(cell, name, x - half, y - half, x + half, y + half)
+        box(cell, name, x - half, y - half, x + half, y + half)
 
 
 def label(cell, metal, text, x, y):

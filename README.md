@@ -44,7 +44,7 @@ KLayout.
 folder.
 
 On 2026-12-25, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean
-clone took 2 min 31 s on this machine (a 2-core chip machine with Debian 13),
+clone took 2 min 31 s on this machine (Debian 13, pinned to two of its cores),
 the install of the virtual environment included. pytest took 92 s of that and
 ended with 98 passed, and `signoff run signoff/primitives.toml` ended
 `SIGNOFF OPEN` with only rows of `signoff/pending` open (the mirror, rppd and
