@@ -4,13 +4,44 @@ import tomllib
 
 from .primitives.diffpair import DiffPair
 from .primitives.guardring import GuardRing, RingedTransistor
+from .primitives.sweep import Sweep
 from .sizes import SizeError
+
+# finger width, length, fingers, units and style of the pairs in the size sweep
+PAIR_SWEEP = tuple(
+    DiffPair(f"pair_sweep_{index}", device, w=w, l=l, fingers=fingers, units=units, style=style)
+    for index, (device, w, l, fingers, units, style) in enumerate([
+        ("sg13_hv_nmos", 0.3, 0.45, 2, 2, "cc"),
+        ("sg13_hv_nmos", 1.0, 0.5, 2, 1, "id"),
+        ("sg13_hv_nmos", 2.0, 1.0, 4, 2, "cc"),
+        ("sg13_hv_nmos", 5.0, 2.0, 2, 3, "id"),
+        ("sg13_hv_nmos", 10.0, 0.45, 6, 2, "cc"),
+        ("sg13_hv_nmos", 0.5, 5.0, 2, 4, "cc"),
+        ("sg13_hv_pmos", 0.3, 0.4, 2, 2, "cc"),
+        ("sg13_hv_pmos", 1.0, 0.4, 4, 1, "id"),
+        ("sg13_hv_pmos", 2.5, 1.0, 2, 2, "id"),
+        ("sg13_hv_pmos", 5.0, 0.5, 8, 2, "cc"),
+        ("sg13_hv_pmos", 10.0, 2.0, 2, 1, "id"),
+        ("sg13_hv_pmos", 0.8, 5.0, 2, 4, "cc"),
+    ]))
+
+# finger width and length of the ringed transistors in the size sweep
+RING_SWEEP = tuple(
+    RingedTransistor(f"ring_sweep_{index}", kind, w=w, l=l)
+    for index, (kind, w, l) in enumerate([
+        ("ptap", 0.3, 0.45), ("ptap", 1.0, 1.0), ("ptap", 5.0, 0.45), ("ptap", 10.0, 2.0),
+        ("ptap", 20.0, 0.5), ("ptap", 2.0, 10.0),
+        ("ntap", 0.3, 0.4), ("ntap", 1.0, 1.0), ("ntap", 5.0, 0.4), ("ntap", 10.0, 2.0),
+        ("ntap", 20.0, 0.5), ("ntap", 2.0, 10.0),
+    ]))
 
 CELLS = {
     "diffpair_cc_n": lambda: DiffPair("diffpair_cc_n", "sg13_hv_nmos", w=4.0, l=1.0, fingers=2, units=4, style="cc"),
     "diffpair_id_p": lambda: DiffPair("diffpair_id_p", "sg13_hv_pmos", w=3.0, l=0.5, fingers=2, units=4, style="id"),
     "ring_ptap": lambda: RingedTransistor("ring_ptap", "ptap", w=1.0),
     "ring_ntap": lambda: RingedTransistor("ring_ntap", "ntap", w=1.0),
+    "pair_sweep": lambda: Sweep("pair_sweep", PAIR_SWEEP),
+    "ring_sweep": lambda: Sweep("ring_sweep", RING_SWEEP),
 }
 
 PRIMITIVES = {"DiffPair": DiffPair, "GuardRing": GuardRing, "RingedTransistor": RingedTransistor}
@@ -51,4 +82,4 @@ def from_case(path, entry=""):
         raise CaseError(f"case {path}: entry {case['name']!r}: {error}") from error
 
 
-__all__ = ["CELLS", "PRIMITIVES", "CaseError", "SizeError", "from_case"]
+__all__ = ["CELLS", "PRIMITIVES", "CaseError", "SizeError", "Sweep", "from_case"]

@@ -65,6 +65,15 @@ def stack(cell, lower, upper, x, y):
         box(cell, name, x - half, y - half, x + half, y + half)
 
 
+def pin(prefix, net):
+    """The label text of a net in a cell placed beside others, such as a sweep cell.
+
+    vss keeps its name because it is the substrate, which joins every ptap ring of the chip
+    anyway; a prefixed copy would give one net two names.
+    """
+    return net if net == "vss" else prefix + net
+
+
 def label(cell, metal, text, x, y):
     """A net label on a metal's label layer, with a small pin shape under it."""
     layout = cell.layout()

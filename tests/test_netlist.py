@@ -18,7 +18,7 @@ def instances(netlist):
     return [line.split() for line in netlist.splitlines() if line.startswith("X")]
 
 
-@pytest.mark.parametrize("name", sorted(cells.CELLS))
+@pytest.mark.parametrize("name", sorted(PORTS))
 def test_ports_and_no_multiplier(name):
     netlist = cells.CELLS[name]().subcircuit()
     assert netlist.splitlines()[0] == f".subckt {name} {PORTS[name]}"
@@ -45,3 +45,28 @@ def test_pair_units(name, device, size, tie):
     assert sides == {"d1 g1": 4, "d2 g2": 4}
     assert len(units) == 8 + (4 if name.endswith("cc_n") else 2)
     assert [row[1:] for row in rows if row[-1].endswith("tap1")] == [tie]
+
+
+@pytest.mark.parametrize("name", sorted(name for name in cells.CELLS if name.endswith("_sweep")))
+def test_sweep(name):
+    sweep = cells.CELLS[name]()
+    netlist = sweep.subcircuit()
+    assert len(sweep.members) >= 12
+    assert not re.search(r"\bm\s*=", netlist)
+
+    # one instance of every member, its pins prefixed by its place, the substrate shared
+    top = netlist[netlist.index(f".subckt {name} "):]
+    rows = instances(top)
+    assert [row[-1] for row in rows] == [member.name for member in sweep.members]
+    for index, row in enumerate(rows):
+        assert all(net == "vss" or net.startswith(f"m{index}_") for net in row[1:-1]), row
+    assert top.splitlines()[0].split()[2:] == sweep.pins()
+    assert len(set(sweep.pins())) == len(sweep.pins())
+
+
+def test_sweep_refuses_repeated_names():
+    pair = cells.PAIR_SWEEP[0]
+    with pytest.raises(cells.SizeError):
+        cells.Sweep("twice", (pair, pair))
+    with pytest.raises(cells.SizeError):
+        cells.Sweep("empty", ())

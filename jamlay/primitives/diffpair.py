@@ -77,7 +77,7 @@ class DiffPair:
         return f".subckt {self.name} {' '.join(PORTS)} {self.bulk}\n{body}.ends {self.name}\n"
 
     # Layout
-    def build(self, layout):
+    def build(self, layout, prefix=""):
         import klayout.db as db
 
         from .. import pcells, route
@@ -155,7 +155,7 @@ class DiffPair:
         hole = inner.enlarged(CLEARANCE, CLEARANCE)
         ring = GuardRing(self.name + "_ring", self.ring_kind, (hole.left, hole.bottom, hole.right, hole.top),
                          contents=(inner.left, inner.bottom, inner.right, inner.top))
-        outer = ring.draw(cell)
+        outer = ring.draw(cell, prefix=prefix)
 
         # dummy gates to the ring, so the dummies stay off
         for pad, leftmost in dummy_gates:
@@ -181,5 +181,5 @@ class DiffPair:
                 for level in buses[net]:
                     route.via(cell, "Metal2", "Metal3", strap, level)
                 route.box(cell, "Metal3", strap - BUS_WIDTH / 2, low - BUS_WIDTH / 2, strap + BUS_WIDTH / 2, high + BUS_WIDTH / 2)
-                route.label(cell, "Metal3", net, strap, (low + high) / 2)
+                route.label(cell, "Metal3", route.pin(prefix, net), strap, (low + high) / 2)
         return cell

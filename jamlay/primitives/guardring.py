@@ -54,7 +54,7 @@ class GuardRing:
     def subcircuit(self):
         return f".subckt {self.name} {self.net}\n" + self.netlist() + f".ends {self.name}\n"
 
-    def draw(self, cell, label=True):
+    def draw(self, cell, label=True, prefix=""):
         from .. import pcells, route
 
         layout = cell.layout()
@@ -101,12 +101,12 @@ class GuardRing:
             route.box(cell, "NWell", outer_left - grow, outer_bottom - grow, outer_right + grow, outer_top + grow)
 
         if label:
-            route.label(cell, "Metal1", self.net, (outer_left + outer_right) / 2, outer_bottom + width / 2)
+            route.label(cell, "Metal1", route.pin(prefix, self.net), (outer_left + outer_right) / 2, outer_bottom + width / 2)
         return self.outer
 
-    def build(self, layout):
+    def build(self, layout, prefix=""):
         cell = layout.create_cell(self.name)
-        self.draw(cell)
+        self.draw(cell, prefix=prefix)
         return cell
 
 
@@ -141,7 +141,7 @@ class RingedTransistor:
                 f"XM1 d g s {net} {self.model} w={self.w:g}u l={self.length:g}u ng=1\n"
                 + ring.netlist() + f".ends {self.name}\n")
 
-    def build(self, layout):
+    def build(self, layout, prefix=""):
         import klayout.db as db
 
         from .. import pcells, route
@@ -152,17 +152,24 @@ class RingedTransistor:
         columns, gates, _ = unit.geometry(layout, device)
         pcells.place(cell, device, 0, 0)
         pad, _ = unit.strap(cell, gates, 0, 0, self.w)
-        route.label(cell, "Metal1", "s", columns[0].center().x, columns[0].center().y)
+
+        # A narrow finger leaves its contact columns under M1.d, so they are lengthened downwards,
+        # away from the gate strap.
+        least = tech.snap(tech.RULES["M1.d"] / columns[0].width() + tech.GRID)
+        for column in columns:
+            if column.height() < least:
+                route.box(cell, "Metal1", column.left, column.top - least, column.right, column.top)
+        route.label(cell, "Metal1", route.pin(prefix, "s"), columns[0].center().x, columns[0].center().y)
 
         # the drain goes up the whole via stack, so every sign-off run of the ring cells draws it
         drain = columns[-1].center()
         route.stack(cell, "Metal1", "TopMetal1", drain.x, drain.y)
-        route.label(cell, "TopMetal1", "d", drain.x, drain.y)
-        route.label(cell, "Metal1", "g", (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2)
+        route.label(cell, "TopMetal1", route.pin(prefix, "d"), drain.x, drain.y)
+        route.label(cell, "Metal1", route.pin(prefix, "g"), (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2)
 
         inner = db.DBox()
         for name in ("Activ", "GatPoly", "ThickGateOx", "pSD", "NWell", "Metal1"):
             inner += pcells.bbox(cell, layout.layer(*tech.LAYERS[name]))
         hole = inner.enlarged(0.4, 0.4)
-        GuardRing(self.name + "_ring", self.kind, (hole.left, hole.bottom, hole.right, hole.top)).draw(cell)
+        GuardRing(self.name + "_ring", self.kind, (hole.left, hole.bottom, hole.right, hole.top)).draw(cell, prefix=prefix)
         return cell
