@@ -147,6 +147,37 @@ and so on) and then its limit, and the build exits with status 2. The cases in
 limit, and ``tests/test_sizes.py`` builds every one of them through ``klayout
 -zz`` and checks the message and that no file was written.
 
+Size sweeps
+-----------
+
+A reference cell checks one size. To cover a spread, each primitive also has a
+sweep cell that places at least 12 instances of different kinds and sizes side
+by side (``jamlay.primitives.sweep.Sweep``), and the sweep cells go through the
+same DRC, LVS and extraction as the reference cells. Member ``i`` keeps its
+own subcircuit, and its pins are renamed ``mi_PIN`` in the sweep's
+subcircuit and labels. The labels are lifted into the sweep's top cell,
+where signoff looks for ports. ``vss`` keeps its name because it is the
+substrate, which joins every ptap ring anyway.
+
+.. list-table:: Sweep cells of the pair and the ring
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Cell
+     - Members
+   * - ``pair_sweep``
+     - Six NMOS and six PMOS pairs, finger widths 0.3 to 10 um, lengths from
+       the kit's minimum to 5 um, 2 to 8 fingers, 1 to 4 units a side, both
+       styles (``jamlay/cells.py``, ``PAIR_SWEEP``)
+   * - ``ring_sweep``
+     - Six NMOS in ptap rings and six PMOS in ntap rings, widths 0.3 to 20 um,
+       lengths from the kit's minimum to 10 um (``RING_SWEEP``)
+
+The first run of ``ring_sweep`` failed M1.d on the two 0.3 um devices, whose
+contact columns were too short on their own. ``RingedTransistor`` now
+lengthens such a column downwards, away from the gate strap, to the rule's
+area.
+
 Reference instances
 -------------------
 
