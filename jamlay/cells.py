@@ -2,6 +2,7 @@
 
 import tomllib
 
+from .primitives.capacitor import CmimArray
 from .primitives.diffpair import DiffPair
 from .primitives.guardring import GuardRing, RingedTransistor
 from .primitives.sweep import Sweep
@@ -35,6 +36,14 @@ RING_SWEEP = tuple(
         ("ntap", 20.0, 0.5), ("ntap", 2.0, 10.0),
     ]))
 
+# unit side, rows and columns of the MIM arrays in the size sweep
+CMIM_SWEEP = tuple(
+    CmimArray(f"cmim_sweep_{index}", side=side, rows=rows, columns=columns)
+    for index, (side, rows, columns) in enumerate([
+        (1.145, 1, 1), (1.145, 2, 3), (1.5, 1, 5), (2.0, 3, 1), (3.0, 3, 3), (4.0, 2, 4),
+        (5.0, 1, 1), (7.5, 2, 2), (10.0, 1, 3), (15.0, 2, 1), (25.0, 1, 1), (40.0, 1, 2), (75.0, 1, 1),
+    ]))
+
 CELLS = {
     "diffpair_cc_n": lambda: DiffPair("diffpair_cc_n", "sg13_hv_nmos", w=4.0, l=1.0, fingers=2, units=4, style="cc"),
     "diffpair_id_p": lambda: DiffPair("diffpair_id_p", "sg13_hv_pmos", w=3.0, l=0.5, fingers=2, units=4, style="id"),
@@ -42,9 +51,12 @@ CELLS = {
     "ring_ntap": lambda: RingedTransistor("ring_ntap", "ntap", w=1.0),
     "pair_sweep": lambda: Sweep("pair_sweep", PAIR_SWEEP),
     "ring_sweep": lambda: Sweep("ring_sweep", RING_SWEEP),
+    "cmim_array_1p": lambda: CmimArray("cmim_array_1p", side=6.4, rows=4, columns=4),
+    "cmim_sweep": lambda: Sweep("cmim_sweep", CMIM_SWEEP),
 }
 
-PRIMITIVES = {"DiffPair": DiffPair, "GuardRing": GuardRing, "RingedTransistor": RingedTransistor}
+PRIMITIVES = {"DiffPair": DiffPair, "GuardRing": GuardRing, "RingedTransistor": RingedTransistor,
+              "CmimArray": CmimArray}
 
 
 class CaseError(ValueError):

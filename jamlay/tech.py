@@ -75,6 +75,13 @@ RULES = {
     "TV1.d": 0.42,    # TopMetal1 enclosure of TopVia1
     "TM1.a": 1.64,    # TopMetal1 width
     "TM1.b": 1.64,    # TopMetal1 space
+    "MIM.a": 1.14,    # MIM width
+    "MIM.b": 0.60,    # MIM space
+    "MIM.c": 0.60,    # Metal5 enclosure of MIM
+    "MIM.d": 0.36,    # MIM enclosure of TopVia1
+    "MIM.e": 0.60,    # TopMetal1 space to an unrelated MIM
+    "MIM.f": 1.30,    # MIM area, um2
+    "MIM.g": 5625.0,  # MIM area at most, um2
     "pSD.c1": 0.03,   # pSD enclosure of p+ tie Activ
     "pSD.d": 0.18,    # pSD space to n+ Activ
     "NW.c": 0.31,     # NWell enclosure of p+ Activ

@@ -11,6 +11,7 @@ PORTS = {
     "diffpair_id_p": "d1 d2 g1 g2 s vdd",
     "ring_ptap": "d g s vss",
     "ring_ntap": "d g s vdd",
+    "cmim_array_1p": "top bot",
 }
 
 
@@ -45,6 +46,15 @@ def test_pair_units(name, device, size, tie):
     assert sides == {"d1 g1": 4, "d2 g2": 4}
     assert len(units) == 8 + (4 if name.endswith("cc_n") else 2)
     assert [row[1:] for row in rows if row[-1].endswith("tap1")] == [tie]
+
+
+def test_cmim_units():
+    rows = instances(cells.CELLS["cmim_array_1p"]().subcircuit())
+    assert all(row[3:] == ["cap_cmim", "w=6.4u", "l=6.4u"] for row in rows), rows
+    # 4 x 4 units between the plates, the ring of 6 x 6 - 16 dummies shorted to bot
+    assert sum(row[1:3] == ["top", "bot"] for row in rows) == 16
+    assert sum(row[1:3] == ["bot", "bot"] for row in rows) == 20
+    assert len(rows) == 36
 
 
 @pytest.mark.parametrize("name", sorted(name for name in cells.CELLS if name.endswith("_sweep")))

@@ -168,3 +168,63 @@ name = "ringed_ntap_w_min"
 primitive = "RingedTransistor"
 parameters = { kind = "ntap", w = 0.30 }
 expect = "accepted"
+
+[[case]]
+name = "cmim_side_below"
+primitive = "CmimArray"
+parameters = { side = 1.14, rows = 1, columns = 1 }
+expect = { refused = "side", limit = "1.145 um" }
+
+[[case]]
+name = "cmim_side_min"
+primitive = "CmimArray"
+parameters = { side = 1.145, rows = 1, columns = 1 }
+expect = "accepted"
+
+[[case]]
+name = "cmim_side_above"
+primitive = "CmimArray"
+parameters = { side = 75.005, rows = 1, columns = 1 }
+expect = { refused = "side", limit = "75.0 um" }
+
+[[case]]
+name = "cmim_side_max"
+primitive = "CmimArray"
+parameters = { side = 75.0, rows = 1, columns = 1 }
+expect = "accepted"
+
+[[case]]
+name = "cmim_side_off_grid"
+primitive = "CmimArray"
+parameters = { side = 6.402, rows = 2, columns = 2 }
+expect = { refused = "side", limit = "5 nm" }
+
+[[case]]
+name = "cmim_side_on_grid"
+primitive = "CmimArray"
+parameters = { side = 6.405, rows = 2, columns = 2 }
+expect = "accepted"
+
+[[case]]
+name = "cmim_rows_zero"
+primitive = "CmimArray"
+parameters = { side = 6.4, rows = 0, columns = 4 }
+expect = { refused = "rows", limit = "at least 1" }
+
+[[case]]
+name = "cmim_rows_one"
+primitive = "CmimArray"
+parameters = { side = 6.4, rows = 1, columns = 4 }
+expect = "accepted"
+
+[[case]]
+name = "cmim_columns_zero"
+primitive = "CmimArray"
+parameters = { side = 6.4, rows = 4, columns = 0 }
+expect = { refused = "columns", limit = "at least 1" }
+
+[[case]]
+name = "cmim_columns_one"
+primitive = "CmimArray"
+parameters = { side = 6.4, rows = 4, columns = 1 }
+expect = "accepted"
