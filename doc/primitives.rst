@@ -705,3 +705,267 @@ array are not simulated, and the placement (common centroid or interdigitated)
 has no effect on these figures. The extraction holds capacitance only, so
 resistance in the source and drain wiring is in neither netlist. The hand gm
 ceiling is a calculation from the parameters above and is not in code.
+
+cap_cmim array
+--------------
+
+``CmimArray`` places ``rows`` x ``columns`` square units of the kit's cmim
+PCell, each a cap_cmim from ``top`` to ``bot``, inside a ring of dummy units
+of the same size. Every MIM of the array, dummies included, sits on one pitch
+with the same gap to its neighbours, so each active unit sees the same
+surroundings. The bottom plates lie on one Metal5 sheet under the whole array.
+The top plates of the active units are joined by one TopMetal1 sheet that
+covers them and the gaps between them. The dummies are covered by a TopMetal1
+ring that lies TM1.b (1.64 um) clear of the sheet, and one TopVia1 beside each
+outer dummy ties the ring down to the Metal5 sheet. Both plates of every dummy
+are therefore on ``bot``, and signoff's LVS drops them as shorted dummies.
+
+The sheet and the ring reach 0.1 um past the MIM edges they cover, so the gap
+between MIMs is TM1.b plus twice that, 1.84 um. Units under 1.44 um get a
+larger overhang, so that a sheet one unit wide still meets TM1.a, and a 1.145 um
+unit has a gap of 2.14 um. The Metal5 sheet and the ring end 1.64 um past the
+outer dummies. That holds the tie vias with TV1.c and TV1.d and keeps them
+0.8 um from the dummy MIMs, which also meets the 1.17 um from Vmim to TopVia1
+that Magic's own rules ask for. Inside a cell, Metal5 is one shape, and the
+only space on TopMetal1 is the 1.64 um between the sheet and the ring, so the
+wide-metal spacing rules have nothing else to measure. Note that the Metal5
+sheet is wider than 10 um in every array but the smallest, so a neighbour that
+runs beside it on Metal5 for more than 10 um must keep 0.6 um from it (M5.f).
+
+.. code-block:: python
+
+   from jamlay.primitives.capacitor import CmimArray
+
+   array = CmimArray("c_filter", side=6.4, rows=4, columns=4)
+   cell = array.build(layout)          # under klayout -zz, layout.technology_name = "sg13g2"
+   netlist = array.subcircuit()
+
+.. list-table:: CmimArray parameters
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Parameter
+     - Default
+     - Meaning and limit
+   * - ``side``
+     - 6.4
+     - Unit side in um, from 1.145 um to 75 um, on the 5 nm grid
+   * - ``rows``
+     - 4
+     - Rows of active units, at least 1
+   * - ``columns``
+     - 4
+     - Columns of active units, at least 1
+
+A square of 1.14 um meets MIM.a but has 1.2996 um² of MIM, under the
+1.3 um² of MIM.f, and the kit's deck flags it. 1.145 um is the least side on
+the grid that meets both. At 75 um a unit has 5625 um², the most that MIM.g
+allows.
+
+.. list-table:: CmimArray pins
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Pin
+     - Function
+   * - ``top``
+     - Top plates of the active units, on TopMetal1 (the PLUS terminal of cap_cmim)
+   * - ``bot``
+     - Bottom plates, on Metal5, and both plates of every dummy. The TopMetal1 ring is on ``bot`` too.
+
+The subcircuit has one cap_cmim instance per unit, ``XC1`` to ``XCn`` from
+``top`` to ``bot`` and ``XD1`` onwards from ``bot`` to ``bot`` for the
+dummies, each with the unit's ``w`` and ``l`` and never an ``m=``.
+
+The reference cell ``cmim_array_1p`` is 4 x 4 units of 6.4 um in a ring of 20
+dummies, 50.88 um square (2588.8 um²). The sweep cell ``cmim_sweep`` holds the
+13 arrays below side by side, with the pins of member i named ``mi_top`` and
+``mi_bot``. Both passed DRC, LVS and extraction in ``signoff run
+signoff/primitives.toml`` on 2026-12-25.
+
+.. list-table:: Arrays in ``cmim_sweep``
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Member
+     - Side (um)
+     - Rows x columns
+     - Gap (um)
+   * - 0, 1
+     - 1.145
+     - 1 x 1, 2 x 3
+     - 2.14
+   * - 2, 3
+     - 1.5, 2.0
+     - 1 x 5, 3 x 1
+     - 1.84
+   * - 4, 5
+     - 3.0, 4.0
+     - 3 x 3, 2 x 4
+     - 1.84
+   * - 6, 7
+     - 5.0, 7.5
+     - 1 x 1, 2 x 2
+     - 1.84
+   * - 8, 9
+     - 10, 15
+     - 1 x 3, 2 x 1
+     - 1.84
+   * - 10, 11, 12
+     - 25, 40, 75
+     - 1 x 1, 1 x 2, 1 x 1
+     - 1.84
+
+Characterisation of the cap_cmim array
+--------------------------------------
+
+``cmim_array_1p`` has one row in ``signoff/primitives.toml``,
+``cmim_array_1p_cap``, the capacitance from ``top`` to ``bot`` in pF at tt,
+slow and fast. The testbench ``benches/cmim_array_1p.sp`` drives ``top`` with
+1 V of AC, holds ``bot`` at ground with a source and reads the current in that
+source at 1 MHz, and the capacitance is its imaginary part over 2 pi f. Since
+the current is read in ``bot``, capacitance from ``top`` to the substrate is
+not counted, and capacitance from ``bot`` to the substrate carries no current.
+The array has no supply, so a corner acts only through the kit's capacitor
+corner (typ at tt, wcs at slow, bcs at fast) and the temperature.
+
+Hand figure
+~~~~~~~~~~~
+
+The kit's cap_cmim is the capacitor model ``cmim_core`` behind 55 mOhm. It
+passes ``w`` and ``l`` divided by 1e-6, so the model's CJ is per um² and its
+CJSW per um of edge.
+
+.. math::
+
+   C = \left( CJ \, w \, l + 2 \, CJSW \, (w + l) \right)
+       \left( 1 + TC1 \, \Delta T + TC2 \, \Delta T^2 \right), \quad \Delta T = T - TNOM
+
+CJ is the corner's ``cap_carea`` and the other values are the same at every
+corner. ``jamlay.capacitance`` reads them from the kit's ``capacitors_mod.lib``
+and ``cornerCAP.lib``. It also checks that cap_cmim hands its size to
+``cmim_core`` in exactly this form, and raises an error on a missing file or a
+value it can't parse.
+
+.. list-table:: Kit capacitor parameters
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Parameter
+     - typ
+     - wcs
+     - bcs
+     - Unit
+   * - CJ (``cap_carea``)
+     - 1.5
+     - 1.65
+     - 1.35
+     - fF/um²
+   * - CJSW
+     - 0.04
+     - 0.04
+     - 0.04
+     - fF/um
+   * - TC1, TC2, TNOM
+     - 3.6e-6, 2e-9, 27
+     - same
+     - same
+     - 1/K, 1/K², C
+
+A unit of 6.4 um has 61.44 fF of area and 1.024 fF of edge at typ, 62.464 fF
+in all, and the 16 units give 0.9994 pF. The temperature terms move it by
+less than 0.03% over the corners. The dummies add nothing because both of
+their plates are on ``bot``.
+
+.. list-table:: Hand figures of ``cmim_array_1p``, from ``python -m jamlay.capacitance`` (2026-12-25)
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Corner
+     - Capacitor corner
+     - Temperature
+     - C (pF)
+   * - tt
+     - typ
+     - 27 C
+     - 0.9994
+   * - slow
+     - wcs
+     - 85 C
+     - 1.0980
+   * - fast
+     - bcs
+     - -40 C
+     - 0.9009
+
+Limits
+~~~~~~
+
+The minimum is the least hand figure (fast) rounded down to 10 fF, 0.90 pF.
+The wiring only adds to the model, so an array that falls below the kit's own
+bcs figure has lost units or area. The maximum is the greatest hand figure
+(slow) plus 5% of the typical figure (50 fF) for the extracted wiring, rounded
+up to 10 fF, 1.15 pF. An array of half or twice the capacitance fails either
+way. ``tests/test_capacitance.py`` derives both limits from the kit files again
+and compares them with the row.
+
+The extraction adds 29.2 fF from ``top`` to ``bot``, which is 2.9% of the
+typical figure and is the same at every corner. Most of it is the TopMetal1
+sheet over the Metal5 sheet in the gaps between the units, 325.6 um² outside
+the MIMs, which at Magic's 42.7 aF/um² for TopMetal1 over Metal5 is 13.9 fF.
+The rest is fringe at the sheet's edge over Metal5 and towards the ring. The
+extraction also gives 31.9 fF from ``bot`` to the substrate, which the
+testbench does not see. The cell's wiring figure of 61.1 fF is the sum of
+both.
+
+Results
+~~~~~~~
+
+``pytest tests/test_capacitance.py`` runs the testbench in ngspice on the
+schematic at each corner and holds it to the hand figure within 1%, which
+still catches a lost edge term (1.6% of a 6.4 um unit). In its run on
+2026-12-25 the simulated and hand figures agreed to 1e-5 pF at every corner.
+Every run was made with ``export PDK=ihp-sg13g2`` set.
+
+.. list-table:: ``cmim_array_1p_cap``, capacitance from top to bot in pF
+   :header-rows: 1
+   :widths: 14 10 10 10 14 42
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limits
+     - Run
+   * - hand
+     - 0.9994
+     - 1.0980
+     - 0.9009
+     - 0.90 to 1.15
+     - ``python -m jamlay.capacitance``, 2026-12-25
+   * - schematic
+     - 0.99942
+     - 1.0980
+     - 0.90091
+     - 0.90 to 1.15
+     - ``signoff sim signoff/primitives.toml cmim_array_1p --schematic --corner tt`` (and ``slow``, ``fast``), 2026-12-25
+   * - extracted
+     - 1.0286
+     - 1.1271
+     - 0.9301
+     - 0.90 to 1.15
+     - ``signoff run signoff/primitives.toml``, 2026-12-25
+
+The row is met at every corner on both netlists. The extracted figures lie
+29.2 fF above the schematic ones at every corner, which is the wiring above.
+
+What was not run
+~~~~~~~~~~~~~~~~
+
+The kit's mismatch model of cap_cmim was not run, because the row has no
+samples. The kit's model has no voltage coefficient, so the capacitance was
+measured at one bias only. The extraction holds capacitance only, so the
+resistance of the sheets and vias is in neither netlist. The kit's KLayout LVS
+deck was not run on the array, and the project's own rule script does not
+exist yet, so the wide-metal spacing rules hold by construction (one sheet per
+metal) and were not measured.
