@@ -9,9 +9,10 @@ from ..sizes import SizeError
 PORTS = ["top", "bot"]
 MODEL = "cap_cmim"
 
-# A square unit needs MIM.a for its side and MIM.f for its area, and MIM.g caps the area.
-MIN_SIDE = 1.145
-MAX_SIDE = 75.0
+# A square unit needs MIM.a for its side and MIM.f for its area, which at 1.14 um it misses
+# by 0.0004 um2, so the least side is 1.145 um. MIM.g caps the area at 75 x 75 um.
+MIN_SIDE = round(max(tech.RULES["MIM.a"], math.ceil(math.sqrt(tech.RULES["MIM.f"]) / tech.GRID) * tech.GRID), 4)
+MAX_SIDE = round(math.floor(math.sqrt(tech.RULES["MIM.g"]) / tech.GRID + 1e-6) * tech.GRID, 4)
 
 OVERHANG = 0.10   # TopMetal1 beyond the MIM edges at the border of the top sheet and of the dummy ring
 
