@@ -8,6 +8,7 @@ root = os.path.abspath(globals().get("root", "."))
 sys.path.insert(0, root)
 
 from jamlay import cells as catalogue  # noqa: E402
+from jamlay.primitives import guardring  # noqa: E402
 from jamlay.sizes import SizeError  # noqa: E402
 
 
@@ -17,23 +18,31 @@ def draw(primitive):
     layout = db.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
+    guardring.DRAWN_TIES.clear()
     cell = primitive.build(layout)
+    ties = dict(guardring.DRAWN_TIES)
 
     # copy the tree into a clean layout, so the PCell library cells go in as plain geometry
     cell_layout = db.Layout()
     cell_layout.dbu = layout.dbu
     target = cell_layout.create_cell(primitive.name)
     target.copy_tree(cell)
-    return cell_layout, primitive.subcircuit()
+    return cell_layout, primitive.subcircuit(), ties
 
 
-def write(name, cell_layout, netlist, out, source):
+def write(name, cell_layout, netlist, ties, out, source):
     os.makedirs(os.path.join(out, "gds"), exist_ok=True)
     os.makedirs(os.path.join(out, "spice"), exist_ok=True)
     cell_layout.write(os.path.join(out, "gds", name + ".gds"))
     with open(os.path.join(out, "spice", name + ".spice"), "w") as handle:
         handle.write(f"* {name}: written by jamlay/build.py from {source}\n")
         handle.write(netlist)
+
+    # the rings' tie sizes, which jamlay/klvs.py puts into its copy of the netlist for the kit's deck
+    with open(os.path.join(out, "spice", name + ".ties"), "w") as handle:
+        handle.write(f"# {name}: tie sizes written by jamlay/build.py from {source}, area in um2, perimeter in um\n")
+        for tie, (model, area, perimeter) in sorted(ties.items()):
+            handle.write(f'\n["{tie}"]\nmodel = "{model}"\narea = {round(area, 6)!r}\nperimeter = {round(perimeter, 6)!r}\n')
 
 
 def primitives():
@@ -54,8 +63,8 @@ def main():
     try:
         chosen, source = primitives()
         drawn = [(primitive.name, *draw(primitive)) for primitive in chosen]
-        for name, cell_layout, netlist in drawn:
-            write(name, cell_layout, netlist, out, source)
+        for name, cell_layout, netlist, ties in drawn:
+            write(name, cell_layout, netlist, ties, out, source)
             print(f"built {name}")
     except SizeError as error:
         print(f"jamlay: {error}", file=sys.stderr)

@@ -33,7 +33,7 @@ def test_build(case, klayout, tmp_path):
     result = klayout(tmp_path, case=CASES, entry=case["name"])
     if case["expect"] == "accepted":
         assert result.returncode == 0, result.stderr
-        assert written(tmp_path) == [case["name"] + ".gds", case["name"] + ".spice"]
+        assert written(tmp_path) == [case["name"] + ".gds", case["name"] + ".spice", case["name"] + ".ties"]
         netlist = (tmp_path / "spice" / (case["name"] + ".spice")).read_text()
         assert " m=" not in netlist
         assert f".subckt {case['name']} " in netlist

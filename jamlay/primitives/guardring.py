@@ -9,6 +9,11 @@ KINDS = {"ptap": ("ptap1", "vss"), "ntap": ("ntap1", "vdd")}
 WIDTH = {"ptap": tech.TAP_MIN, "ntap": tech.RULES["NBL.a"]}
 CORNER_GAP = 0.30
 
+# Tie sizes of every ring drawn in this process, by tie instance name. build.py writes them
+# beside each netlist, because the kit's LVS deck compares a tie's area and perimeter and the
+# hole of a ring is only known once its contents are drawn.
+DRAWN_TIES = {}
+
 
 @dataclass(frozen=True)
 class GuardRing:
@@ -46,10 +51,39 @@ class GuardRing:
         left, bottom, right, top = self.hole
         return (left - self.width, bottom - self.width, right + self.width, top + self.width)
 
+    @property
+    def tie_name(self):
+        return f"X{self.name}_tie"
+
     def netlist(self, ports=None):
         """The tie as the kit's LVS deck extracts it; signoff reads it as a wire."""
         model = KINDS[self.kind][0]
-        return f"X{self.name}_tie {self.net} {self.net} {model}\n"
+        return f"{self.tie_name} {self.net} {self.net} {model}\n"
+
+    def sides(self):
+        """The four tap PCells as (width, length, x, y) in um, top and bottom running the full width."""
+        left, bottom, right, top = self.hole
+        outer_left, outer_bottom, outer_right, outer_top = self.outer
+        span = outer_right - outer_left
+        height = top - bottom - 2 * CORNER_GAP
+        return [(span, self.width, outer_left, outer_bottom), (span, self.width, outer_left, top),
+                (self.width, height, outer_left, bottom + CORNER_GAP), (self.width, height, right, bottom + CORNER_GAP)]
+
+    def tie(self):
+        """Area in um2 and perimeter in um of the tie as the kit's LVS deck measures it.
+
+        The deck takes a ptap1 tie as the Activ of each PCell, under the PCell's own Substrate
+        marker, so the plain diffusion at the corners is not part of it. An ntap1 tie is all the
+        n+ Activ of the labelled NWell, which is the whole ring.
+        """
+        if self.kind == "ptap":
+            return (sum(width * length for width, length, _, _ in self.sides()),
+                    sum(2 * (width + length) for width, length, _, _ in self.sides()))
+        left, bottom, right, top = self.hole
+        outer_left, outer_bottom, outer_right, outer_top = self.outer
+        outer_width, outer_height = outer_right - outer_left, outer_top - outer_bottom
+        return (outer_width * outer_height - (right - left) * (top - bottom),
+                2 * (outer_width + outer_height) + 2 * (right - left + top - bottom))
 
     def subcircuit(self):
         return f".subckt {self.name} {self.net}\n" + self.netlist() + f".ends {self.name}\n"
@@ -65,17 +99,9 @@ class GuardRing:
 
         # four sides, top and bottom full length; the sides stop short of them because the
         # PCells' contact arrays would come closer than Cnt.b at a corner
-        span = outer_right - outer_left
         gap = CORNER_GAP
-        height = top - bottom - 2 * gap
-        sides = [
-            (pcells.tap(layout, model, span, width), outer_left, outer_bottom),
-            (pcells.tap(layout, model, span, width), outer_left, top),
-            (pcells.tap(layout, model, width, height), outer_left, bottom + gap),
-            (pcells.tap(layout, model, width, height), right, bottom + gap),
-        ]
-        for child, x, y in sides:
-            pcells.place(cell, child, x, y)
+        for side_width, side_length, x, y in self.sides():
+            pcells.place(cell, pcells.tap(layout, model, side_width, side_length), x, y)
 
         # plain tap diffusion across the corner gaps
         for x0 in (outer_left, right):
@@ -102,6 +128,7 @@ class GuardRing:
 
         if label:
             route.label(cell, "Metal1", route.pin(prefix, self.net), (outer_left + outer_right) / 2, outer_bottom + width / 2)
+        DRAWN_TIES[self.tie_name] = (model, *self.tie())
         return self.outer
 
     def build(self, layout, prefix=""):
