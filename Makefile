@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all install cells signoff test pending clean
+.PHONY: all install cells signoff klvs test pending clean
 
 all: signoff
 
@@ -27,7 +27,11 @@ cells: install
 signoff: cells
 	signoff run signoff/primitives.toml
 
-test: cells
+# the kit's own KLayout LVS deck on every cell of the library (or on CELLS="a b"), run folders in build/klvs
+klvs: cells
+	$(PY) -m jamlay.klvs --config signoff/primitives.toml --jobs 2 $(CELLS)
+
+test: cells klvs
 	$(PY) -m pytest -q
 	signoff run signoff/primitives.toml
 
