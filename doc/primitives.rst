@@ -705,3 +705,144 @@ array are not simulated, and the placement (common centroid or interdigitated)
 has no effect on these figures. The extraction holds capacitance only, so
 resistance in the source and drain wiring is in neither netlist. The hand gm
 ceiling is a calculation from the parameters above and is not in code.
+
+The kit's LVS deck
+------------------
+
+Besides signoff's LVS with Magic and netgen, every cell of the library is
+compared with the kit's own KLayout LVS deck (``run_lvs.py`` in the kit's
+``libs.tech/klayout/tech/lvs``), because that deck extracts the ring ties
+``ptap1`` and ``ntap1`` as devices, where signoff reads them as wires.
+
+.. code-block:: sh
+
+   make klvs                               # every cell of library.cells in signoff/primitives.toml
+   make klvs CELLS="ring_ptap ring_ntap"   # a few of them
+   .venv/bin/python -m jamlay.klvs ring_ptap --mode deep
+
+``make klvs`` runs after ``make cells`` and is part of ``make test``. Each
+cell gets a fresh folder ``build/klvs/CELL`` with the deck's copy of the
+netlist (``CELL.cdl``), the deck's log (``CELL.log``), its report
+(``CELL.lvsdb``), the extracted netlist and the output of ``run_lvs.py``. The
+script runs in the project's Python (``.venv/bin/python``, whose ``klayout``
+module it imports) and starts the ``klayout`` on the PATH itself. Two cells
+run at a time, in the deck's default flat mode.
+
+The deck exits with 0 even when the netlists differ, so the verdict is read
+from its log. A cell passes only when the log holds exactly one
+``Congratulations! Netlists match.`` line, no ``Netlists don't match`` line,
+and the deck's closing run-time line after it. Everything else fails: a
+missing layout, netlist or tie file, a log that is missing, unreadable or
+without a result line, a non-zero exit of ``run_lvs.py``, and a run longer than
+300 s. One line per cell gives the verdict and the log, for example
+
+.. code-block:: text
+
+   klvs ring_ptap: match in 8.3 s, log build/klvs/ring_ptap/ring_ptap.log
+   klvs mirror_n_1to4: FAIL, no layout build/gds/mirror_n_1to4.gds
+
+Netlist in the deck's form
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deck models a tie as a two-terminal device from the ring's metal to the
+body under it, the substrate for ``ptap1`` and the NWell for ``ntap1``, and the
+bulk of every transistor in the ring sits on the body side. It also compares
+the tie's area ``A`` and perimeter ``P``. Our netlists write the tie as signoff
+reads it, with both ends on the ring's net and no size, so ``jamlay.klvs``
+writes a flat copy in the deck's form and leaves the design netlist alone.
+
+.. list-table:: Deck copy of a netlist
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Our netlist
+     - Deck copy
+   * - ``XA1 d1 g1 s vss sg13_hv_nmos w=8u l=1u ng=2``
+     - ``MXA1 d1 g1 s sub! sg13_hv_nmos w=8u l=1u ng=2``
+   * - ``Xring_ptap_ring_tie vss vss ptap1``
+     - ``RXring_ptap_ring_tie vss sub! ptap1 A=9.7812p P=31.32u``
+   * - ``Xring_ntap_ring_tie vdd vdd ntap1``
+     - ``RXring_ntap_ring_tie vdd Xring_ntap_ring_tie.well ntap1 A=16.32p P=32.64u``
+   * - ``rppd`` and ``cap_cmim`` instances
+     - ``R`` and ``C`` lines with the same nets and parameters
+   * - calls of our own subcircuits
+     - flattened, inner nets named by instance (``X6.Xpair_sweep_6_ring_tie.well``)
+
+``sub!`` is the kit's substrate name and one net for the whole cell. Within
+each subcircuit, an NMOS bulk or rppd body on a net that a ``ptap1`` ties moves
+to ``sub!``, and a PMOS bulk on a net that an ``ntap1`` ties moves to that
+tie's own well. A bulk on any other net stays where the netlist puts it, so
+the deck still sees a bulk on the wrong net. Note that a net that ties two
+wells in one subcircuit is refused, because the copy can't tell which PMOS
+lies in which well.
+
+The size of a tie is only known once the ring's contents are drawn, so
+``GuardRing.draw`` records it and ``build.py`` writes it to
+``build/spice/CELL.ties``. The deck counts a ``ptap1`` tie as the Activ of the
+four PCells, because the diffusion across the corners has no Substrate marker,
+and an ``ntap1`` tie as all n+ Activ of the labelled NWell, which is the whole
+ring. The generator's figures therefore check the drawn ring. A tie area 1%
+off makes the deck report a mismatch (``tests/test_klvs.py``).
+
+In a sweep cell the NMOS members' rings are separate Metal1 nets that are all
+labelled ``vss`` and are joined only through the substrate. For the deck they
+are separate nets, each tied to ``sub!`` by its own device. Every top-level
+net that more than one ``ptap1`` ties is therefore given to the deck's
+``--implicit_nets``, which joins its labels by name. Note that the same rule
+would hide a missing metal connection between two rings on one net.
+
+Run time
+~~~~~~~~
+
+The figures below come from ``taskset -c 0,1 .venv/bin/python -m jamlay.klvs
+diffpair_cc_n diffpair_id_p ring_ptap ring_ntap pair_sweep ring_sweep --jobs 2``
+and the same with ``--mode deep`` (2026-12-25), on two cores of a machine that
+other work was loading at the same time. The cell column is the wall time of
+``run_lvs.py``, which includes about 4 s of start-up, and the deck column the
+deck's own ``LVS Total Run time``. Six cells took 23 s flat and 32 s deep, so
+flat mode is used.
+
+.. list-table:: Time per cell, in s
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Cell
+     - Flat, cell
+     - Flat, deck
+     - Deep, cell
+     - Deep, deck
+   * - ``diffpair_cc_n``
+     - 7.0
+     - 2.7
+     - 7.5
+     - 2.3
+   * - ``diffpair_id_p``
+     - 9.2
+     - 3.9
+     - 7.5
+     - 2.5
+   * - ``ring_ptap``
+     - 8.3
+     - 3.4
+     - 7.3
+     - 3.6
+   * - ``ring_ntap``
+     - 6.5
+     - 2.6
+     - 9.1
+     - 4.3
+   * - ``pair_sweep``
+     - 7.6
+     - 3.1
+     - 17.5
+     - 11.5
+   * - ``ring_sweep``
+     - 7.0
+     - 2.4
+     - 11.5
+     - 6.3
+
+``mirror_n_1to4``, ``rppd_serp_10k`` and ``cmim_array_1p`` are not drawn yet
+and fail in ``make klvs`` until they are. The ``rppd`` and ``cap_cmim`` lines of
+the copy were tried once on the kit's own PCells in a scratch layout, where the
+deck matched both devices. No cell of ours with those devices has been run.
