@@ -772,7 +772,7 @@ writes a flat copy in the deck's form and leaves the design netlist alone.
 each subcircuit, an NMOS bulk or rppd body on a net that a ``ptap1`` ties moves
 to ``sub!``, and a PMOS bulk on a net that an ``ntap1`` ties moves to that
 tie's own well. A bulk on any other net stays where the netlist puts it, so
-the deck still sees a bulk on the wrong net. Note that a net that ties two
+the copy does not hide a bulk on a wrong net. Note that a net that ties two
 wells in one subcircuit is refused, because the copy can't tell which PMOS
 lies in which well.
 
@@ -798,7 +798,7 @@ The figures below come from ``taskset -c 0,1 .venv/bin/python -m jamlay.klvs
 diffpair_cc_n diffpair_id_p ring_ptap ring_ntap pair_sweep ring_sweep --jobs 2``
 and the same with ``--mode deep`` (2026-12-25), on two cores of a machine that
 other work was loading at the same time. The cell column is the wall time of
-``run_lvs.py``, which includes about 4 s of start-up, and the deck column the
+``run_lvs.py``, which includes 4 to 5 s of start-up, and the deck column the
 deck's own ``LVS Total Run time``. Six cells took 23 s flat and 32 s deep, so
 flat mode is used.
 
@@ -845,4 +845,5 @@ flat mode is used.
 ``mirror_n_1to4``, ``rppd_serp_10k`` and ``cmim_array_1p`` are not drawn yet
 and fail in ``make klvs`` until they are. The ``rppd`` and ``cap_cmim`` lines of
 the copy were tried once on the kit's own PCells in a scratch layout, where the
-deck matched both devices. No cell of ours with those devices has been run.
+deck paired both devices with equal parameters (the layout had no labels, so
+its ports did not match). No cell of ours with those devices has been run.
