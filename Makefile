@@ -28,12 +28,16 @@ signoff: cells
 	signoff run signoff/primitives.toml
 
 # the kit's own KLayout LVS deck on every cell of the library (or on CELLS="a b"), run folders in build/klvs
-klvs: cells
-	$(PY) -m jamlay.klvs --config signoff/primitives.toml --jobs 2 $(CELLS)
+KLVS = $(PY) -m jamlay.klvs --config signoff/primitives.toml --jobs 2
 
-test: cells klvs
+klvs: cells
+	$(KLVS) $(CELLS)
+
+# the kit's deck runs last, so that a cell it refuses does not keep pytest and signoff from running
+test: cells
 	$(PY) -m pytest -q
 	signoff run signoff/primitives.toml
+	$(KLVS)
 
 pending:
 	@echo "open rows of signoff/pending:"
