@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all install cells signoff test pending clean
+.PHONY: all install cells signoff klvs test pending clean
 
 all: signoff
 
@@ -27,9 +27,17 @@ cells: install
 signoff: cells
 	signoff run signoff/primitives.toml
 
+# the kit's own KLayout LVS deck on every cell of the library (or on CELLS="a b"), run folders in build/klvs
+KLVS = $(PY) -m jamlay.klvs --config signoff/primitives.toml --jobs 2
+
+klvs: cells
+	$(KLVS) $(CELLS)
+
+# the kit's deck runs last, so that a cell it refuses does not keep pytest and signoff from running
 test: cells
 	$(PY) -m pytest -q
 	signoff run signoff/primitives.toml
+	$(KLVS)
 
 pending:
 	@echo "open rows of signoff/pending:"
