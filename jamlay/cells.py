@@ -4,6 +4,7 @@ import tomllib
 
 from .primitives.diffpair import DiffPair
 from .primitives.guardring import GuardRing, RingedTransistor
+from .primitives.mirror import Mirror
 from .primitives.sweep import Sweep
 from .sizes import SizeError
 
@@ -35,6 +36,26 @@ RING_SWEEP = tuple(
         ("ntap", 20.0, 0.5), ("ntap", 2.0, 10.0),
     ]))
 
+# device, finger width, length, fingers and ratio of the mirrors in the size sweep
+MIRROR_SWEEP = tuple(
+    Mirror(f"mirror_sweep_{index}", device, w=w, l=l, fingers=fingers, ratio=ratio)
+    for index, (device, w, l, fingers, ratio) in enumerate([
+        ("sg13_hv_nmos", 0.3, 0.45, 1, 1),
+        ("sg13_hv_nmos", 1.0, 1.0, 2, 2),
+        ("sg13_hv_nmos", 2.0, 2.0, 3, 3),
+        ("sg13_hv_nmos", 0.5, 5.0, 2, 4),
+        ("sg13_hv_nmos", 5.0, 0.5, 4, 5),
+        ("sg13_hv_nmos", 1.0, 1.0, 8, 8),
+        ("sg13_hv_nmos", 0.3, 0.45, 1, 16),
+        ("sg13_hv_pmos", 0.3, 0.4, 1, 1),
+        ("sg13_hv_pmos", 2.5, 1.0, 2, 2),
+        ("sg13_hv_pmos", 1.0, 0.5, 5, 3),
+        ("sg13_hv_pmos", 4.0, 2.0, 4, 4),
+        ("sg13_hv_pmos", 0.8, 5.0, 1, 5),
+        ("sg13_hv_pmos", 0.5, 0.4, 8, 8),
+        ("sg13_hv_pmos", 1.0, 1.5, 2, 16),
+    ]))
+
 CELLS = {
     "diffpair_cc_n": lambda: DiffPair("diffpair_cc_n", "sg13_hv_nmos", w=4.0, l=1.0, fingers=2, units=4, style="cc"),
     "diffpair_id_p": lambda: DiffPair("diffpair_id_p", "sg13_hv_pmos", w=3.0, l=0.5, fingers=2, units=4, style="id"),
@@ -42,9 +63,12 @@ CELLS = {
     "ring_ntap": lambda: RingedTransistor("ring_ntap", "ntap", w=1.0),
     "pair_sweep": lambda: Sweep("pair_sweep", PAIR_SWEEP),
     "ring_sweep": lambda: Sweep("ring_sweep", RING_SWEEP),
+    "mirror_n_1to4": lambda: Mirror("mirror_n_1to4", "sg13_hv_nmos", w=4.0, l=2.0, fingers=2, ratio=4),
+    "mirror_sweep": lambda: Sweep("mirror_sweep", MIRROR_SWEEP),
 }
 
 PRIMITIVES = {"DiffPair": DiffPair, "GuardRing": GuardRing, "RingedTransistor": RingedTransistor}
+PRIMITIVES["Mirror"] = Mirror
 
 
 class CaseError(ValueError):

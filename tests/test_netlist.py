@@ -11,6 +11,7 @@ PORTS = {
     "diffpair_id_p": "d1 d2 g1 g2 s vdd",
     "ring_ptap": "d g s vss",
     "ring_ntap": "d g s vdd",
+    "mirror_n_1to4": "dref dout g s vss",
 }
 
 
@@ -45,6 +46,23 @@ def test_pair_units(name, device, size, tie):
     assert sides == {"d1 g1": 4, "d2 g2": 4}
     assert len(units) == 8 + (4 if name.endswith("cc_n") else 2)
     assert [row[1:] for row in rows if row[-1].endswith("tap1")] == [tie]
+
+
+def test_mirror_units():
+    rows = instances(cells.CELLS["mirror_n_1to4"]().subcircuit())
+    units = [row for row in rows if len(row) > 5 and row[5] == "sg13_hv_nmos"]
+    drains = {"dref": 0, "dout": 0}
+    for row in units:
+        assert row[6:] == ["w=8u", "l=2u", "ng=2"], row
+        if row[1] in drains:
+            # the gate is its own pin, never tied to dref inside the cell
+            assert row[2:5] == ["g", "s", "vss"], row
+            drains[row[1]] += 1
+        else:
+            assert row[1:5] == ["s", "vss", "s", "vss"], row
+    assert drains == {"dref": 1, "dout": 4}
+    assert len(units) == 7
+    assert [row[1:] for row in rows if row[-1].endswith("tap1")] == [["vss", "vss", "ptap1"]]
 
 
 @pytest.mark.parametrize("name", sorted(name for name in cells.CELLS if name.endswith("_sweep")))

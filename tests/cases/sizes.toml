@@ -168,3 +168,105 @@ name = "ringed_ntap_w_min"
 primitive = "RingedTransistor"
 parameters = { kind = "ntap", w = 0.30 }
 expect = "accepted"
+
+[[case]]
+name = "mirror_ratio_zero"
+primitive = "Mirror"
+parameters = { device = "sg13_hv_nmos", w = 2.0, l = 2.0, fingers = 2, ratio = 0 }
+expect = { refused = "ratio", limit = "at least 1" }
+
+[[case]]
+name = "mirror_ratio_one"
+primitive = "Mirror"
+parameters = { device = "sg13_hv_nmos", w = 2.0, l = 2.0, fingers = 2, ratio = 1 }
+expect = "accepted"
+
+[[case]]
+name = "mirror_ratio_largest"
+primitive = "Mirror"
+parameters = { device = "sg13_hv_nmos", w = 2.0, l = 2.0, fingers = 2, ratio = 16 }
+expect = "accepted"
+
+[[case]]
+name = "mirror_ratio_over"
+primitive = "Mirror"
+parameters = { device = "sg13_hv_nmos", w = 2.0, l = 2.0, fingers = 2, ratio = 17 }
+expect = { refused = "ratio", limit = "1:16" }
+
+[[case]]
+name = "mirror_ratio_fraction"
+primitive = "Mirror"
+parameters = { device = "sg13_hv_nmos", w = 2.0, l = 2.0, fingers = 2, ratio = 2.5 }
+expect = { refused = "ratio", limit = "whole number" }
+
+[[case]]
+name = "mirror_w_below"
+primitive = "Mirror"
+parameters = { device = "sg13_hv_nmos", w = 0.29, l = 2.0, fingers = 1, ratio = 4 }
+expect = { refused = "w", limit = "0.3 um" }
+
+[[case]]
+name = "mirror_w_min"
+primitive = "Mirror"
+parameters = { device = "sg13_hv_nmos", w = 0.30, l = 2.0, fingers = 1, ratio = 4 }
+expect = "accepted"
+
+[[case]]
+name = "mirror_w_off_grid"
+primitive = "Mirror"
+parameters = { device = "sg13_hv_pmos", w = 1.005, l = 2.0, fingers = 2, ratio = 4 }
+expect = { refused = "w", limit = "10 nm" }
+
+[[case]]
+name = "mirror_w_on_grid"
+primitive = "Mirror"
+parameters = { device = "sg13_hv_pmos", w = 1.01, l = 2.0, fingers = 2, ratio = 4 }
+expect = "accepted"
+
+[[case]]
+name = "mirror_l_n_below"
+primitive = "Mirror"
+parameters = { device = "sg13_hv_nmos", w = 2.0, l = 0.445, fingers = 2, ratio = 3 }
+expect = { refused = "l", limit = "0.45 um" }
+
+[[case]]
+name = "mirror_l_n_min"
+primitive = "Mirror"
+parameters = { device = "sg13_hv_nmos", w = 2.0, l = 0.45, fingers = 2, ratio = 3 }
+expect = "accepted"
+
+[[case]]
+name = "mirror_l_p_below"
+primitive = "Mirror"
+parameters = { device = "sg13_hv_pmos", w = 2.0, l = 0.395, fingers = 2, ratio = 3 }
+expect = { refused = "l", limit = "0.4 um" }
+
+[[case]]
+name = "mirror_l_p_min"
+primitive = "Mirror"
+parameters = { device = "sg13_hv_pmos", w = 2.0, l = 0.40, fingers = 2, ratio = 3 }
+expect = "accepted"
+
+[[case]]
+name = "mirror_l_off_grid"
+primitive = "Mirror"
+parameters = { device = "sg13_hv_nmos", w = 2.0, l = 2.0025, fingers = 2, ratio = 4 }
+expect = { refused = "l", limit = "5 nm" }
+
+[[case]]
+name = "mirror_fingers_zero"
+primitive = "Mirror"
+parameters = { device = "sg13_hv_nmos", w = 2.0, l = 2.0, fingers = 0, ratio = 4 }
+expect = { refused = "fingers", limit = "at least 1" }
+
+[[case]]
+name = "mirror_fingers_odd"
+primitive = "Mirror"
+parameters = { device = "sg13_hv_pmos", w = 2.0, l = 2.0, fingers = 3, ratio = 4 }
+expect = "accepted"
+
+[[case]]
+name = "mirror_device_lv"
+primitive = "Mirror"
+parameters = { device = "sg13_lv_nmos", w = 2.0, l = 2.0, fingers = 2, ratio = 4 }
+expect = { refused = "device", limit = "sg13_hv_nmos" }
