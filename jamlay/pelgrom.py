@@ -1,4 +1,4 @@
-"""Input offset of a differential pair from the kit's own mismatch parameters (Pelgrom)."""
+"""Input offset of a differential pair and ratio error of a current mirror from the kit's own mismatch parameters (Pelgrom)."""
 
 import math
 import os
@@ -47,6 +47,20 @@ class Mismatch:
 @dataclass(frozen=True)
 class Offset:
     """1-sigma input offset of a pair, in V, by the parameter that causes it."""
+
+    threshold: float
+    mobility: float
+    width: float
+    length: float
+
+    @property
+    def sigma(self):
+        return math.hypot(self.threshold, self.mobility, self.width, self.length)
+
+
+@dataclass(frozen=True)
+class RatioError:
+    """1-sigma error of a mirror's current ratio, as a fraction of the ratio, by the parameter that causes it."""
 
     threshold: float
     mobility: float
@@ -130,6 +144,27 @@ def pair_offset(mismatch, width, length, units, gm_over_id, length_slope=None):
         mobility=mismatch.factuo / math.sqrt(area) / gm_over_id * pair,
         width=mismatch.dw / (width * 1e-6) / gm_over_id * pair,
         length=abs(slope) * mismatch.dl * pair,
+    )
+
+
+def mirror_error(mismatch, width, length, references, outputs, gm_over_id, length_slope=None):
+    """1-sigma ratio error of a mirror of `references` and `outputs` instances of width x length (um).
+
+    Both drains sit at the same voltage, so each side's current is the mean of its own instances'
+    and the ratio error is their difference. Every term therefore goes with 1/references + 1/outputs,
+    which for the area terms is 1/A_ref + 1/A_out counted in instance areas. gm_over_id and
+    length_slope as for pair_offset, here at the diode's own VGS.
+    """
+    if min(width, length, gm_over_id) <= 0 or min(references, outputs) < 1:
+        raise ValueError("width, length, gm_over_id, references and outputs must be positive")
+    area = width * length
+    share = math.sqrt(1 / references + 1 / outputs)
+    slope = length_slope if length_slope is not None else 1 / (gm_over_id * length * 1e-6)
+    return RatioError(
+        threshold=gm_over_id * mismatch.delvto / math.sqrt(area) * share,
+        mobility=mismatch.factuo / math.sqrt(area) * share,
+        width=mismatch.dw / (width * 1e-6) * share,
+        length=gm_over_id * abs(slope) * mismatch.dl * share,
     )
 
 
@@ -237,6 +272,49 @@ print gm idref idshort idlong
     return gm / reference, slope
 
 
+def diode_point(device, width, length, fingers, current, folder, step=5e-3):
+    """gm/ID (1/V) and dVGS/dL (V/m) of one diode-connected instance, source on the bulk, at tt and 27 C.
+
+    `current` (A) is forced into the diode's drain. Units at l - step and l + step (um) share its
+    gate, and their drains follow it through controlled sources, so they sit at the same VGS and VDS.
+    """
+    if device not in DEVICES:
+        raise MismatchError(f"{device!r} is not one of {', '.join(DEVICES)}")
+    models = kit_models()
+    size = f"w={width:g}u ng={fingers}"
+    nmos = DEVICES[device] == "nmos"
+    rail, force = ("0", f"iref 0 g {current}") if nmos else ("b", f"iref g 0 {current}")
+    deck = f"""* diode operating point
+.lib {models}/cornerMOShv.lib mos_tt
+.temp 27
+vb b 0 {0 if nmos else 3.3}
+{force}
+xref g g {rail} {rail} {device} {size} l={length:g}u
+eshort dshort 0 g 0 1
+xshort dshort g {rail} {rail} {device} {size} l={length - step:g}u
+elong dlong 0 g 0 1
+xlong dlong g {rail} {rail} {device} {size} l={length + step:g}u
+.control
+op
+let gm = @n.xref.n{device}[gm]
+let idref = abs(@n.xref.n{device}[ids])
+let idshort = abs(i(eshort))
+let idlong = abs(i(elong))
+print gm idref idshort idlong
+.endc
+.end
+"""
+    log = run_ngspice(deck, folder)
+    gm, reference = printed(log, "gm"), printed(log, "idref")
+    shorter, longer = printed(log, "idshort"), printed(log, "idlong")
+    if not (gm > 0 and reference > 0):
+        raise RuntimeError(f"diode {device} carries no current or has no gm in {folder}")
+    if abs(reference - current) > 1e-3 * current:
+        raise RuntimeError(f"diode {device} carries {reference:g} A, not {current:g} A")
+    slope = (shorter - longer) / (2 * step * 1e-6) / gm
+    return gm / reference, slope
+
+
 # Reference pairs at their testbench bias
 BIAS = {
     "diffpair_cc_n": {"side": 0.3e-3, "gate": 1.5, "drain": 3.3 - 1.0, "bulk": 0.0},
@@ -261,6 +339,33 @@ def reference(name, folder, split=False):
     return offset, gm_over_id, slope
 
 
+# Reference mirrors at their testbench bias, the current forced into dref
+MIRROR_BIAS = {"mirror_n_1to4": 20e-6}
+
+
+def mirror_reference(name, folder, split=False):
+    """Hand ratio error of a reference mirror at its testbench bias, for the schematic's instances
+    or, with split, for one instance a finger as Magic extracts them."""
+    from . import cells
+
+    mirror = cells.CELLS[name]()
+    rows = "".join(mirror.rows())
+    references, outputs = rows.count("R"), rows.count("O")
+    fingers, width = mirror.fingers, mirror.w * mirror.fingers
+    if split:
+        references, outputs, fingers, width = references * fingers, outputs * fingers, 1, mirror.w
+    gm_over_id, slope = diode_point(mirror.device, width, mirror.l, fingers, MIRROR_BIAS[name] / references, folder)
+    error = mirror_error(read_mismatch(mirror.device), width, mirror.l, references, outputs, gm_over_id, slope)
+    return error, gm_over_id, slope
+
+
+def ratio_limits(errors, samples=40, coverage=0.99):
+    """Limits in percent of the mismatch row (k sigma) and of the nominal row ((k - 3) sigma), from the largest hand figure."""
+    k = allowance(samples, coverage)
+    sigma = 100 * max(error.sigma for error in errors)
+    return k * sigma, (k - 3) * sigma
+
+
 def main():
     import tempfile
 
@@ -274,6 +379,16 @@ def main():
                 print(f"{name} {'extracted' if split else 'schematic'}: gm/ID {gm_over_id:.3f} /V, "
                       f"dVGS/dL {slope * 1e-6:.4f} mV/nm; sigma {offset.sigma * 1e3:.3f} mV ({terms} mV)")
             print(f"{name}: limit {offset_limit(figures) * 1e3:.2f} mV (k = {allowance(40):.3f} for 40 samples at 99%)")
+        for name in MIRROR_BIAS:
+            errors = []
+            for split in (False, True):
+                error, gm_over_id, slope = mirror_reference(name, Path(scratch) / f"{name}_{split}", split)
+                errors.append(error)
+                terms = ", ".join(f"{part} {getattr(error, part) * 100:.3f}" for part in ("threshold", "mobility", "width", "length"))
+                print(f"{name} {'extracted' if split else 'schematic'}: gm/ID {gm_over_id:.3f} /V, "
+                      f"dVGS/dL {slope * 1e-6:.4f} mV/nm; sigma {error.sigma * 100:.3f} % ({terms} %)")
+            spread, nominal = ratio_limits(errors)
+            print(f"{name}: mismatch limit {spread:.2f} %, nominal limit {nominal:.2f} %")
 
 
 if __name__ == "__main__":
