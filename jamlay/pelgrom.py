@@ -282,13 +282,14 @@ def diode_point(device, width, length, fingers, current, folder, step=5e-3):
         raise MismatchError(f"{device!r} is not one of {', '.join(DEVICES)}")
     models = kit_models()
     size = f"w={width:g}u ng={fingers}"
-    nmos = DEVICES[device] == "nmos"
-    rail, force = ("0", f"iref 0 g {current}") if nmos else ("b", f"iref g 0 {current}")
+    if DEVICES[device] == "nmos":
+        rail, bias = "0", f"iref 0 g {current}"
+    else:
+        rail, bias = "b", f"vb b 0 3.3\niref g 0 {current}"
     deck = f"""* diode operating point
 .lib {models}/cornerMOShv.lib mos_tt
 .temp 27
-vb b 0 {0 if nmos else 3.3}
-{force}
+{bias}
 xref g g {rail} {rail} {device} {size} l={length:g}u
 eshort dshort 0 g 0 1
 xshort dshort g {rail} {rail} {device} {size} l={length - step:g}u

@@ -3,6 +3,7 @@
 import math
 import re
 import statistics
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -19,8 +20,16 @@ SEEDS = range(2001, 2001 + SAMPLES)
 TOLERANCE = 0.35
 
 
-def deck(seed=None, lift=None, probes=()):
-    """The testbench with the kit's models at tt, with mismatch when a seed is given."""
+TT = {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27}
+
+
+def corners():
+    with open(ROOT / "signoff" / "primitives.limits.toml", "rb") as handle:
+        return tomllib.load(handle)["corner"]
+
+
+def deck(seed=None, lift=None, probes=(), corner=TT):
+    """The testbench with the kit's models at a corner, with mismatch when a seed is given."""
     models = pelgrom.kit_models()
     lines = (ROOT / "benches" / f"{NAME}.sp").read_text().splitlines()[1:]
     body = "\n".join(line for line in lines if line.strip().lower() != ".end")
@@ -28,11 +37,13 @@ def deck(seed=None, lift=None, probes=()):
         body = re.sub(r"(?m)^(\.param .*\blift=)\S+", rf"\g<1>{lift}", body)
     if probes:
         body = body.replace("print ratio_err_pct", "print ratio_err_pct " + " ".join(probes))
-    header = [f"* {NAME} at tt", f".lib {models}/cornerMOShv.lib mos_tt{'_mismatch' if seed else ''}",
-              f".lib {models}/cornerRES.lib res_typ"]
+    header = [f"* {NAME} at {corner['name']}",
+              f".lib {models}/cornerMOShv.lib mos_{corner['process']}{'_mismatch' if seed else ''}",
+              f".lib {models}/cornerRES.lib res_{corner.get('res', 'typ')}"]
     if seed:
         header.append(f".option seed={seed}")
-    return "\n".join(header + [".temp 27", ".param vdd=3.3", cells.CELLS[NAME]().subcircuit(), body, ".end", ""])
+    return "\n".join(header + [f".temp {corner['temp']}", f".param vdd={corner['vdd']}",
+                               cells.CELLS[NAME]().subcircuit(), body, ".end", ""])
 
 
 # unit order
@@ -117,6 +128,16 @@ def test_split_fingers_keep_the_area_terms(tmp_path):
     assert split.length == pytest.approx(joined.length / math.sqrt(2), rel=1e-3)
 
 
+def test_diode_point_pmos(tmp_path):
+    # gm/ID of the 8/2 um diode falls several times from 0.2 uA to 20 uA, and never exceeds 1/UT
+    weak, weak_slope = pelgrom.diode_point("sg13_hv_pmos", 8.0, 2.0, 2, 0.2e-6, tmp_path / "weak")
+    strong, strong_slope = pelgrom.diode_point("sg13_hv_pmos", 8.0, 2.0, 2, 20e-6, tmp_path / "strong")
+    thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
+    assert strong < weak < 1 / thermal
+    assert weak > 3 * strong
+    assert weak_slope > 0 and strong_slope > 0
+
+
 def test_diode_point_unknown_device(tmp_path):
     with pytest.raises(pelgrom.MismatchError, match="not one of"):
         pelgrom.diode_point("sg13_lv_nmos", 8.0, 2.0, 2, 20e-6, tmp_path)
@@ -131,11 +152,16 @@ def test_bias_matches_bench():
     assert float(values["lift"]) == 0
 
 
-def test_equal_drains_have_no_systematic_error(tmp_path):
-    # identical units at the same VGS and VDS carry the same current, so by hand the error is 0
-    log = pelgrom.run_ngspice(deck(), tmp_path)
+@pytest.mark.parametrize("corner", corners(), ids=lambda corner: corner["name"])
+def test_equal_drains_have_no_systematic_error(corner, tmp_path):
+    # Identical units at the same VGS and VDS carry the same current, so by hand the error is 0.
+    probes = [f"@n.xdut.xr1.nsg13_hv_nmos[{what}]" for what in ("vth", "vdss", "gm")]
+    log = pelgrom.run_ngspice(deck(corner=corner, probes=["v(dref)"] + probes), tmp_path)
     figure = pelgrom.printed(log, "ratio_err_pct")
-    print(f"{NAME} at tt: ratio error {figure:.3e} %, 0 by hand")
+    vgs = pelgrom.printed(log, "v(dref)")
+    vth, vdsat, gm = (pelgrom.printed(log, probe) for probe in probes)
+    print(f"{NAME} {corner['name']}: ratio error {figure:.3e} %, 0 by hand; reference VGS {vgs:.3f} V, "
+          f"VTH {vth:.3f} V, VDSAT {vdsat:.3f} V, gm/ID {gm / pelgrom.MIRROR_BIAS[NAME]:.2f} /V")
     assert abs(figure) < 1e-3
 
 
