@@ -705,3 +705,475 @@ array are not simulated, and the placement (common centroid or interdigitated)
 has no effect on these figures. The extraction holds capacitance only, so
 resistance in the source and drain wiring is in neither netlist. The hand gm
 ceiling is a calculation from the parameters above and is not in code.
+
+Ratioed current mirror
+----------------------
+
+``Mirror`` is a 1:N current mirror of identical units of the kit's HV
+transistor, with N from 1 to 16. The reference units (R) and the output units
+(O) are placed about a common centre, and every row has one dummy unit (D) at
+each end. When N is even, one row holds a single reference unit in the middle
+with N/2 output units on either side, as in ``D O O R O O D`` for 1:4. When N
+is odd there is no middle place for one reference unit, so the mirror is
+doubled to two reference units and 2N output units in two rows, the second
+row being the first reversed (``D O R O O D`` over ``D O O R O D`` for 1:3,
+``D R O D`` over ``D O R D`` for 1:1). The ratio stays 1:N, and the two
+reference units sit half a pitch either side of the centre, so the reference
+and output groups share their centroid in both directions.
+
+.. list-table:: Unit order
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Ratio
+     - Rows
+   * - 1:1
+     - ``DROD`` over ``DORD``
+   * - 1:2
+     - ``DOROD``
+   * - 1:3
+     - ``DOROOD`` over ``DOOROD``
+   * - 1:4
+     - ``DOOROOD``
+   * - 1:5
+     - ``DOOROOOD`` over ``DOOOROOD``
+   * - 1:8
+     - ``DOOOOROOOOD``
+   * - 1:16
+     - ``DOOOOOOOOROOOOOOOOD``
+
+The wiring follows the differential pair. Each unit's gates are strapped above
+its Activ and rise on Metal1 to one Metal2 gate bus above the row. The source
+and drain columns run down on Metal1 past five Metal2 buses below the row, in
+the order ``s``, ``dref``, ``s``, ``dout``, ``s``, and every column drops to
+its own bus through one Via1. Both drain buses therefore lie between two
+source buses and see the same via stack from each unit. The reference drain
+leaves the array on the left and the output drain on the right, each to a
+Metal3 strap placed between a source strap on the inside and a gate strap on
+the outside, so both drains run the same length past the ring and have the
+same neighbours. The gate and the source leave on both sides.
+
+The gate is a pin of its own and is not tied to ``dref`` inside the cell,
+because the amplifier's load mirror has a low-voltage cascode whose gate sits
+on the cascode's drain. The dummies have drain and source on ``s`` and the
+gate on the bulk, so they conduct nothing. The whole mirror sits in its own
+ring (ptap for NMOS, ntap in NWell for PMOS), which ties the bulk.
+
+Any finger count is allowed, because every unit has its own diffusion. With an
+odd count the drain column is outermost on the right. The first unit after the
+left dummy then faces a source column where every other unit faces a drain
+column 0.3 um away, which is a difference in Metal1 coupling only.
+
+.. code-block:: python
+
+   from jamlay.primitives.mirror import Mirror
+
+   mirror = Mirror("bias_mirror", "sg13_hv_nmos", w=4.0, l=2.0, fingers=2, ratio=4)
+   cell = mirror.build(layout)        # under klayout -zz, layout.technology_name = "sg13g2"
+   netlist = mirror.subcircuit()
+
+.. list-table:: Mirror parameters
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Parameter
+     - Default
+     - Meaning and limit
+   * - ``device``
+     - sg13_hv_nmos
+     - ``sg13_hv_nmos`` or ``sg13_hv_pmos``, nothing else
+   * - ``w``
+     - 2.0
+     - Finger width in um, at least 0.3 um and a multiple of 10 nm
+   * - ``l``
+     - 2.0
+     - Gate length in um, at least 0.45 um (NMOS) or 0.4 um (PMOS), on the 5 nm grid
+   * - ``fingers``
+     - 2
+     - Fingers per unit, a whole number of at least 1
+   * - ``ratio``
+     - 4
+     - N of 1:N, a whole number from 1 to 16
+
+.. list-table:: Mirror pins
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Pin
+     - Function
+   * - ``dref``
+     - Drain of the reference units
+   * - ``dout``
+     - Drain of the output units
+   * - ``g``
+     - Gates of the reference and output units
+   * - ``s``
+     - Shared source, also the dummies' drain and source
+   * - ``vss`` or ``vdd``
+     - Bulk and ring (``vss`` for NMOS, ``vdd`` for PMOS)
+
+The subcircuit has one instance per unit (``XR1``, ``XO1`` to ``XO4``,
+``XD1`` and so on, with ``w`` the unit's total width and ``ng`` its fingers),
+never an ``m=`` multiplier, and the ring's tie as the kit's ``ptap1`` or
+``ntap1`` device. A ratio of 0, above 16 or not a whole number is refused
+with a message that starts with ``ratio:``, and the transistor sizes are
+checked as for the pair, except that one finger is allowed.
+
+The sweep cell ``mirror_sweep`` holds 14 mirrors side by side and is signed
+off with the reference cells, so that one DRC and one LVS run cover the range
+of sizes below.
+
+.. list-table:: Members of ``mirror_sweep``
+   :header-rows: 1
+   :widths: 12 24 16 16 16 16
+
+   * - Member
+     - Device
+     - ``w`` (um)
+     - ``l`` (um)
+     - ``fingers``
+     - ``ratio``
+   * - 0
+     - sg13_hv_nmos
+     - 0.3
+     - 0.45
+     - 1
+     - 1
+   * - 1
+     - sg13_hv_nmos
+     - 1.0
+     - 1.0
+     - 2
+     - 2
+   * - 2
+     - sg13_hv_nmos
+     - 2.0
+     - 2.0
+     - 3
+     - 3
+   * - 3
+     - sg13_hv_nmos
+     - 0.5
+     - 5.0
+     - 2
+     - 4
+   * - 4
+     - sg13_hv_nmos
+     - 5.0
+     - 0.5
+     - 4
+     - 5
+   * - 5
+     - sg13_hv_nmos
+     - 1.0
+     - 1.0
+     - 8
+     - 8
+   * - 6
+     - sg13_hv_nmos
+     - 0.3
+     - 0.45
+     - 1
+     - 16
+   * - 7
+     - sg13_hv_pmos
+     - 0.3
+     - 0.4
+     - 1
+     - 1
+   * - 8
+     - sg13_hv_pmos
+     - 2.5
+     - 1.0
+     - 2
+     - 2
+   * - 9
+     - sg13_hv_pmos
+     - 1.0
+     - 0.5
+     - 5
+     - 3
+   * - 10
+     - sg13_hv_pmos
+     - 4.0
+     - 2.0
+     - 4
+     - 4
+   * - 11
+     - sg13_hv_pmos
+     - 0.8
+     - 5.0
+     - 1
+     - 5
+   * - 12
+     - sg13_hv_pmos
+     - 0.5
+     - 0.4
+     - 8
+     - 8
+   * - 13
+     - sg13_hv_pmos
+     - 1.0
+     - 1.5
+     - 2
+     - 16
+
+Characterisation of the mirror
+------------------------------
+
+The reference instance ``mirror_n_1to4`` is an NMOS 1:4 bias mirror in a ptap
+ring, with units of 8/2 um (two fingers of 4 um). It is sized for the 20 uA
+that the amplifier's bias core delivers (jamlay architecture, section The
+amplifier), so its output carries 80 uA. In strong inversion the current
+mismatch from the threshold is sigma_VT times gm/ID, and at a fixed current
+that goes as 1/L whatever the width, so the length is the long end of the 1 to
+2 um that a bias mirror would use. The width then sets the overdrive. A unit
+width of 8 um gives a VDSAT of 0.27 V at tt and 0.31 V at slow, near the 0.3 V of the
+amplifier's load mirror, and a gm/ID of 5.98 /V at tt. That is a fifth of the
+weak-inversion value 1/(n UT), about 30 /V, or an inversion coefficient of
+about 20 with the model of the pair's gm range.
+
+signoff's extraction of the layout (``signoff run signoff/primitives.toml``,
+2026-12-25) gives an area of 487.2 um² and 57.9 fF of wiring. The drain
+buses carry nearly the same wiring. ``dout`` has 2.5 fF more than ``dref``
+from the drain columns of its four units, against one unit for ``dref``.
+
+.. list-table:: Drain wiring of ``mirror_n_1to4`` from the extraction, in fF
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - ``dref``
+     - ``dout``
+     - ``dref`` to ``s``
+     - ``dout`` to ``s``
+     - ``dref`` to ``g``
+     - ``dout`` to ``g``
+   * - 14.21
+     - 16.70
+     - 12.90
+     - 13.74
+     - 0.37
+     - 1.38
+
+Testbench and bias
+~~~~~~~~~~~~~~~~~~
+
+``benches/mirror_n_1to4.sp`` ties ``g`` to ``dref`` and forces a reference
+current of 20 uA into ``dref`` from vdd. The source and bulk are at ground. A
+voltage-controlled source holds ``dout`` at ``v(dref)``, and a 0 V source in
+series reads the output current. The bench prints one figure.
+
+``ratio_err_pct``
+   (Iout/(4 Iref) - 1) x 100, in percent. It is positive when the output
+   carries more than four times the reference.
+
+The bench also has a parameter ``lift`` that raises the output drain above
+``v(dref)``. It is 0 in sign-off and is used only by the tests.
+
+.. list-table:: Operating point of the reference unit on the schematic, from ``pytest tests/test_mirror.py -k equal -s`` (2026-12-25)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - VGS = VDS (V)
+     - VTH (V)
+     - VDSAT (V)
+     - gm/ID (1/V)
+   * - tt, 3.3 V, 27 C
+     - 0.920
+     - 0.588
+     - 0.273
+     - 5.98
+   * - slow, ss, 3.0 V, 85 C
+     - 0.953
+     - 0.586
+     - 0.306
+     - 5.19
+   * - fast, ff, 3.6 V, -40 C
+     - 0.887
+     - 0.583
+     - 0.243
+     - 6.92
+
+Limits
+~~~~~~
+
+The ratio error of a mirror whose two drains sit at the same voltage comes
+from mismatch alone. The units are identical and see the same VGS and VDS, so
+the systematic error is zero at every corner. Gate and junction leakage are
+left, and the simulated figures below put them under 1e-9%.
+
+The kit's mismatch forms are those given for the pair. The reference and the
+output currents are each the mean of their own instances, and the ratio
+error is the difference of the two means. The threshold and mobility terms
+therefore go with the inverse gate areas of the two sides, and the width and
+length terms with the inverse instance counts.
+
+.. math::
+
+   \sigma_{\epsilon}^2 = \left[ \left(\frac{g_m}{I_D}\right)^2 \mathrm{delvto\_mm}^2
+     + \mathrm{factuo\_mm}^2 \right] \left( \frac{1}{A_{ref}} + \frac{1}{A_{out}} \right)
+     + \left[ \left(\frac{\mathrm{dw\_mm}}{W}\right)^2
+     + \left(\frac{g_m}{I_D} \frac{\partial V_{GS}}{\partial L}\, \mathrm{dl\_mm}\right)^2 \right]
+       \left( \frac{1}{n_{ref}} + \frac{1}{n_{out}} \right)
+
+Here A_ref and A_out are the total gate areas of the reference and the output
+in um², n_ref and n_out their instance counts, and W one instance's total
+width. ``jamlay.pelgrom.mirror_error`` computes it, and
+``jamlay.pelgrom.diode_point`` takes gm/ID and dVGS/dL from a diode-connected
+unit at 20 uA at tt, with copies at l - 5 nm and l + 5 nm that share its gate
+and whose drains follow it. At L = 2 um the slope is
+0.0795 mV/nm against 0.0837 mV/nm from 1/L in the current alone.
+
+.. list-table:: Hand ratio error, 1 sigma, from ``python -m jamlay.pelgrom`` (2026-12-25)
+   :header-rows: 1
+   :widths: 32 12 12 11 11 11 11
+
+   * - Instances
+     - gm/ID (1/V)
+     - sigma (%)
+     - VT (%)
+     - mobility (%)
+     - W (%)
+     - L (%)
+   * - 1 + 4 of 8/2 um (schematic)
+     - 5.977
+     - 1.189
+     - 1.169
+     - 0.140
+     - 0.042
+     - 0.159
+   * - 2 + 8 of 4/2 um (one a finger, as Magic extracts them)
+     - 5.977
+     - 1.185
+     - 1.169
+     - 0.140
+     - 0.059
+     - 0.113
+
+The mismatch row ``mirror_n_1to4_ratio_mc`` takes the ``3sigma`` statistic
+over 40 samples at tt, with min = -L and max = +L, as the pair's offset rows
+do. L = k sigma with k = 3.955 from ``jamlay.pelgrom.allowance`` and the
+larger hand sigma, 1.189%, which gives 4.70%. A mirror whose true sigma is
+the hand figure passes 99 runs in 100.
+
+The nominal row ``mirror_n_1to4_ratio`` holds the error without mismatch at
+tt, slow and fast. Its hand value is 0. The mismatch row allows abs(mean) + 3 s
+up to k sigma, and the nominal error shifts the mean, so we give it the part of
+that band that 3 sigma leaves free, (k - 3) sigma = 0.955 x 1.189% = 1.14%.
+A missing output unit (-25%) or one output finger of eight (-12.5%) lies far
+outside it. A difference in drain voltage also shows. The output
+conductance gives 3.76% per volt at tt, so the row would catch a bench or a
+netlist that left the output drain about 0.3 V off.
+
+.. list-table:: Ratio error limits
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Row
+     - Hand sigma (%)
+     - Multiple
+     - Limit (%)
+   * - ``mirror_n_1to4_ratio_mc``
+     - 1.189
+     - k = 3.955
+     - ±4.7
+   * - ``mirror_n_1to4_ratio``
+     - 1.189
+     - k - 3 = 0.955
+     - ±1.1
+
+Results
+~~~~~~~
+
+Every run was made with ``export PDK=ihp-sg13g2`` set. The sample mean and
+sigma of each mismatch run follow from the two ends of its band, which are
+mean ± 3 s.
+
+.. list-table:: Ratio error without mismatch, in %
+   :header-rows: 1
+   :widths: 12 12 12 12 12 40
+
+   * - Netlist
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Run
+   * - schematic
+     - -1.3e-10
+     - -5.4e-11
+     - -4.5e-11
+     - ±1.1
+     - ``signoff sim signoff/primitives.toml mirror_n_1to4 --schematic``, 2026-12-25
+   * - extracted
+     - -1.9e-10
+     - 9.9e-11
+     - -1.6e-11
+     - ±1.1
+     - ``signoff run signoff/primitives.toml``, 2026-12-25
+
+.. list-table:: Ratio error with mismatch at tt, in %
+   :header-rows: 1
+   :widths: 11 8 13 9 9 9 41
+
+   * - Netlist
+     - Samples
+     - Row figure
+     - Mean
+     - Sample sigma
+     - Limit
+     - Run
+   * - schematic
+     - 40
+     - 4.017
+     - 0.084
+     - 1.311
+     - ±4.7
+     - ``signoff sim signoff/primitives.toml mirror_n_1to4 --schematic``, 2026-12-25
+   * - extracted
+     - 40
+     - 2.956
+     - 0.057
+     - 0.966
+     - ±4.7
+     - ``signoff run signoff/primitives.toml``, 2026-12-25
+   * - schematic
+     - 300
+     - 3.721
+     - 0.015
+     - 1.236
+     - ±4.7
+     - ``signoff sim signoff/primitives.toml mirror_n_1to4 --schematic --samples 300``, 2026-12-25
+   * - extracted
+     - 300
+     - 3.799
+     - 0.038
+     - 1.254
+     - ±4.7
+     - ``signoff sim signoff/primitives.toml mirror_n_1to4 --samples 300``, 2026-12-25
+
+Both rows are met on both netlists. The 300-sample sigmas are 1.04 and 1.06
+times the hand figures of the matching instances, and the two 40-sample
+sigmas are 1.10 and 0.82 times, inside the spread expected of 40 samples.
+
+``pytest tests/test_mirror.py`` holds the hand figure to a separate draw of 40
+samples (seeds 2001 to 2040, schematic, tt) within ±35%, as for the pair. In
+its run on 2026-12-25 the 3 sigma of the samples was 4.391% against 3.568% by
+hand, with a mean of 0.123%. The same file checks the nominal figure against
+its hand value of 0 at the three corners (within 0.001%) and checks the
+bench's sign and its division by the ratio with the output drain 0.1 V above
+``dref``. The bench then gave 0.3759%, and the output conductance gds/ID from
+the operating points at both ends of the step gave 0.3759%.
+
+What was not run
+~~~~~~~~~~~~~~~~
+
+Mismatch was simulated at tt only, as the rows ask, and the mirror was not run
+at the corner crossings. As for the pair, the kit draws an independent shift
+for every instance, so gradients across the array are not simulated and the
+common-centre placement has no effect on these figures. The extraction holds
+capacitance only, so an IR drop in the source wiring, which would add a
+systematic error, is in neither netlist. Only the NMOS reference instance has
+a bench. The PMOS mirrors and the other sizes of ``mirror_sweep`` are checked
+by DRC and LVS alone.
