@@ -12,6 +12,7 @@ PORTS = {
     "ring_ptap": "d g s vss",
     "ring_ntap": "d g s vdd",
     "cmim_array_1p": "top bot",
+    "mirror_n_1to4": "dref dout g s vss",
 }
 
 
@@ -55,6 +56,23 @@ def test_cmim_units():
     assert sum(row[1:3] == ["top", "bot"] for row in rows) == 16
     assert sum(row[1:3] == ["bot", "bot"] for row in rows) == 20
     assert len(rows) == 36
+
+
+def test_mirror_units():
+    rows = instances(cells.CELLS["mirror_n_1to4"]().subcircuit())
+    units = [row for row in rows if len(row) > 5 and row[5] == "sg13_hv_nmos"]
+    drains = {"dref": 0, "dout": 0}
+    for row in units:
+        assert row[6:] == ["w=8u", "l=2u", "ng=2"], row
+        if row[1] in drains:
+            # the gate is its own pin, never tied to dref inside the cell
+            assert row[2:5] == ["g", "s", "vss"], row
+            drains[row[1]] += 1
+        else:
+            assert row[1:5] == ["s", "vss", "s", "vss"], row
+    assert drains == {"dref": 1, "dout": 4}
+    assert len(units) == 7
+    assert [row[1:] for row in rows if row[-1].endswith("tap1")] == [["vss", "vss", "ptap1"]]
 
 
 @pytest.mark.parametrize("name", sorted(name for name in cells.CELLS if name.endswith("_sweep")))
