@@ -208,6 +208,10 @@ def deck_netlist(text, ties, top, source="the netlist"):
     flat = []
     flatten(circuits, top, circuits[top][0], "", flat)
 
+    # The deck's extraction leaves out a MIM whose plates are one net, such as a dummy of the
+    # array, so the copy leaves it out too. Any other device stays, shorted or not.
+    flat = [element for element in flat if not (element.model == "cap_cmim" and element.nets[0] == element.nets[1])]
+
     # Rings on one net that only the substrate joins, such as the members of a sweep cell, are
     # separate nets in the deck, which calls the tie a device. Their labels are joined by name.
     counts = {}

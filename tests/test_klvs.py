@@ -67,6 +67,15 @@ def test_ntap_tie_goes_to_its_own_well():
     assert rows[1] == ["RXload_ring_tie", "vdd", "Xload_ring_tie.well", "ntap1", "A=18p", "P=36u"]
 
 
+def test_shorted_mim_is_left_out():
+    array = ".subckt array top bot\nXC1 top bot cap_cmim w=2u l=2u\nXD1 bot bot cap_cmim w=2u l=2u\n.ends array\n"
+    rows = devices(klvs.deck_netlist(array, {}, "array")[0])
+    assert rows == [["CXC1", "top", "bot", "cap_cmim", "w=2u", "l=2u"]]
+
+    # a shorted transistor is a dummy that the deck does extract, so it stays
+    assert len(devices(klvs.deck_netlist(PAIR, TIES, "pair")[0])) == 4
+
+
 def test_sweep_is_flattened_and_shares_the_substrate():
     top = ".subckt both a_d1 a_d2 a_g a_s vss b_d b_g b_vdd c_d1 c_d2 c_g c_s\n" \
           "X0 a_d1 a_d2 a_g a_s vss pair\nX1 b_d b_g b_vdd load\nX2 c_d1 c_d2 c_g c_s vss pair\n.ends both\n"
