@@ -4,6 +4,7 @@ import tomllib
 
 from .primitives.diffpair import DiffPair
 from .primitives.guardring import GuardRing, RingedTransistor
+from .primitives.resistor import Serpentine
 from .primitives.sweep import Sweep
 from .sizes import SizeError
 
@@ -35,16 +36,47 @@ RING_SWEEP = tuple(
         ("ntap", 20.0, 0.5), ("ntap", 2.0, 10.0),
     ]))
 
+# width, segments, length and taps of the rppd arrays in the size sweep
+RPPD_SIZES = [
+    (0.5, 1, 0.5, ()),
+    (0.5, 16, 0.5, (8,)),
+    (0.5, 3, 20.0, (1, 2)),
+    (0.75, 10, 3.0, (5,)),
+    (1.0, 1, 40.0, ()),
+    (1.0, 2, 2.0, (1,)),
+    (1.0, 8, 5.0, (2, 4, 6)),
+    (2.0, 4, 0.5, ()),
+    (2.0, 5, 12.0, (3,)),
+    (2.0, 16, 1.0, (4, 8, 12)),
+    (3.0, 2, 50.0, (1,)),
+    (4.0, 1, 0.5, ()),
+    (4.0, 6, 8.0, (3,)),
+]
+
+
+def rppd_sweep():
+    """The sweep's arrays. Two are sized by a target, which reads the kit's models, so none is made at import."""
+    given = [Serpentine(f"rppd_sweep_{index}", w=w, segments=segments, l=l, taps=taps)
+             for index, (w, segments, l, taps) in enumerate(RPPD_SIZES)]
+    count = len(given)
+    return tuple(given) + (
+        Serpentine(f"rppd_sweep_{count}", w=0.5, r=50000.0, taps=(5,)),
+        Serpentine(f"rppd_sweep_{count + 1}", w=4.0, r=2000.0, segments=3),
+    )
+
+
 CELLS = {
     "diffpair_cc_n": lambda: DiffPair("diffpair_cc_n", "sg13_hv_nmos", w=4.0, l=1.0, fingers=2, units=4, style="cc"),
     "diffpair_id_p": lambda: DiffPair("diffpair_id_p", "sg13_hv_pmos", w=3.0, l=0.5, fingers=2, units=4, style="id"),
     "ring_ptap": lambda: RingedTransistor("ring_ptap", "ptap", w=1.0),
     "ring_ntap": lambda: RingedTransistor("ring_ntap", "ntap", w=1.0),
+    "rppd_serp_10k": lambda: Serpentine("rppd_serp_10k", w=1.0, r=10000.0, segments=4, taps=(2,), tap_names=("m",)),
     "pair_sweep": lambda: Sweep("pair_sweep", PAIR_SWEEP),
     "ring_sweep": lambda: Sweep("ring_sweep", RING_SWEEP),
+    "rppd_sweep": lambda: Sweep("rppd_sweep", rppd_sweep()),
 }
 
-PRIMITIVES = {"DiffPair": DiffPair, "GuardRing": GuardRing, "RingedTransistor": RingedTransistor}
+PRIMITIVES = {"DiffPair": DiffPair, "GuardRing": GuardRing, "RingedTransistor": RingedTransistor, "Serpentine": Serpentine}
 
 
 class CaseError(ValueError):

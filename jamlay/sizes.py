@@ -31,3 +31,19 @@ def transistor(name, w, l, fingers):
 def count(parameter, value, least=1):
     if not isinstance(value, int) or isinstance(value, bool) or value < least:
         raise SizeError(f"{parameter}: {value!r} must be a whole number of at least {least}")
+
+
+def rppd_width(w):
+    least = tech.RULES["Rppd.a"]
+    if w < least - 1e-9:
+        raise SizeError(f"w: {w} um is below the kit's minimum of {least} um for rppd")
+    if not tech.on_grid(w):
+        raise SizeError(f"w: {w} um is not on the {tech.GRID * 1000:.0f} nm grid")
+
+
+def rppd_length(l):
+    least = tech.RULES["Rppd.e"]
+    if l < least - 1e-9:
+        raise SizeError(f"l: {l} um is below the kit's minimum segment length of {least} um for rppd")
+    if not tech.on_grid(l):
+        raise SizeError(f"l: {l} um is not on the {tech.GRID * 1000:.0f} nm grid")

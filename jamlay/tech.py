@@ -13,6 +13,7 @@ LAYERS = {
     "Metal2.pin": (10, 2),
     "Metal2.label": (10, 25),
     "pSD": (14, 0),
+    "SalBlock": (28, 0),
     "Via1": (19, 0),
     "Via2": (29, 0),
     "Metal3": (30, 0),
@@ -27,6 +28,7 @@ LAYERS = {
     "Metal4.pin": (50, 2),
     "Metal4.label": (50, 25),
     "Via4": (66, 0),
+    "EXTBlock": (111, 0),
     "Metal5": (67, 0),
     "Metal5.pin": (67, 2),
     "Metal5.label": (67, 25),
@@ -34,6 +36,7 @@ LAYERS = {
     "TopMetal1": (126, 0),
     "TopMetal1.pin": (126, 2),
     "TopMetal1.label": (126, 25),
+    "PolyRes": (128, 0),
 }
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
@@ -86,6 +89,10 @@ RULES = {
     "TGO.b": 0.27,    # ThickGateOx space to thin Activ
     "LU.b": 20.0,     # N+ Activ outside NWell to the nearest substrate tie
     "NBL.a": 1.0,     # ntap1 width for its nBuLay
+    "Rppd.a": 0.50,   # rppd GatPoly width
+    "Rppd.e": 0.50,   # rppd SalBlock length, so the shortest body
+    "Sal.b": 0.42,    # SalBlock space
+    "EXTB.c": 0.31,   # EXTBlock space to pSD
 }
 
 GRID = 0.005
