@@ -114,4 +114,4 @@ def from_case(path, entry=""):
         raise CaseError(f"case {path}: entry {case['name']!r}: {error}") from error
 
 
-__all__ = ["CELLS", "PRIMITIVES", "CaseError", "SizeError", "Sweep", "from_case"]
+__all__ = ["CELLS", "PRIMITIVES", "CaseError", "Serpentine", "SizeError", "Sweep", "from_case", "rppd_sweep"]

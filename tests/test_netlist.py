@@ -11,6 +11,7 @@ PORTS = {
     "diffpair_id_p": "d1 d2 g1 g2 s vdd",
     "ring_ptap": "d g s vss",
     "ring_ntap": "d g s vdd",
+    "rppd_serp_10k": "a b m vss",
 }
 
 
@@ -45,6 +46,31 @@ def test_pair_units(name, device, size, tie):
     assert sides == {"d1 g1": 4, "d2 g2": 4}
     assert len(units) == 8 + (4 if name.endswith("cc_n") else 2)
     assert [row[1:] for row in rows if row[-1].endswith("tap1")] == [tie]
+
+
+def test_rppd_serp_10k_segments():
+    array = cells.CELLS["rppd_serp_10k"]()
+    rows = instances(array.subcircuit())
+    segments = [row for row in rows if len(row) > 4 and row[4] == "rppd"]
+    assert (array.segments, array.l) == (4, 9.46)
+    assert [row[5:] for row in segments] == [["w=1u", "l=9.46u", "b=0"]] * 6
+
+    # a to b through m after the second segment, and a dummy shorted to vss at each end
+    assert [row[:4] for row in segments] == [
+        ["XD1", "vss", "vss", "vss"],
+        ["XR1", "a", "n1", "vss"], ["XR2", "n1", "m", "vss"], ["XR3", "m", "n3", "vss"], ["XR4", "n3", "b", "vss"],
+        ["XD2", "vss", "vss", "vss"],
+    ]
+    assert [row[1:] for row in rows if row[-1] == "ptap1"] == [["vss", "vss", "ptap1"]]
+
+
+def test_rppd_dummies_on_another_net():
+    array = cells.Serpentine("tied", w=1.0, segments=3, l=2.0, taps=(1, 2), tap_names=("x", "y"), dummy="vdd")
+    netlist = array.subcircuit()
+    assert netlist.splitlines()[0] == ".subckt tied a b x y vss vdd"
+    rows = instances(netlist)
+    assert [row[1:4] for row in rows if row[0].startswith("XD")] == [["vdd", "vdd", "vss"]] * 2
+    assert [row[1:3] for row in rows if row[0].startswith("XR")] == [["a", "x"], ["x", "y"], ["y", "b"]]
 
 
 @pytest.mark.parametrize("name", sorted(name for name in cells.CELLS if name.endswith("_sweep")))

@@ -168,3 +168,87 @@ name = "ringed_ntap_w_min"
 primitive = "RingedTransistor"
 parameters = { kind = "ntap", w = 0.30 }
 expect = "accepted"
+
+[[case]]
+name = "rppd_w_below"
+primitive = "Serpentine"
+parameters = { w = 0.495, segments = 2, l = 2.0 }
+expect = { refused = "w", limit = "0.5 um" }
+
+[[case]]
+name = "rppd_w_min"
+primitive = "Serpentine"
+parameters = { w = 0.5, segments = 2, l = 2.0 }
+expect = "accepted"
+
+[[case]]
+name = "rppd_l_below"
+primitive = "Serpentine"
+parameters = { w = 1.0, segments = 2, l = 0.495 }
+expect = { refused = "l", limit = "0.5 um" }
+
+[[case]]
+name = "rppd_l_min"
+primitive = "Serpentine"
+parameters = { w = 1.0, segments = 2, l = 0.5 }
+expect = "accepted"
+
+[[case]]
+name = "rppd_r_below_one_segment"
+primitive = "Serpentine"
+parameters = { w = 1.0, r = 198.0 }
+expect = { refused = "r", limit = "198.5 Ohm" }
+
+[[case]]
+name = "rppd_r_one_segment"
+primitive = "Serpentine"
+parameters = { w = 1.0, r = 199.0 }
+expect = "accepted"
+
+[[case]]
+name = "rppd_r_below_two_segments"
+primitive = "Serpentine"
+parameters = { w = 1.0, r = 396.0, segments = 2 }
+expect = { refused = "r", limit = "396.9 Ohm" }
+
+[[case]]
+name = "rppd_r_two_segments"
+primitive = "Serpentine"
+parameters = { w = 1.0, r = 397.0, segments = 2 }
+expect = "accepted"
+
+[[case]]
+name = "rppd_tap_past_last_strap"
+primitive = "Serpentine"
+parameters = { w = 1.0, segments = 4, l = 2.0, taps = [4] }
+expect = { refused = "taps", limit = "1 to 3" }
+
+[[case]]
+name = "rppd_tap_last_strap"
+primitive = "Serpentine"
+parameters = { w = 1.0, segments = 4, l = 2.0, taps = [3] }
+expect = "accepted"
+
+[[case]]
+name = "rppd_tap_before_first_strap"
+primitive = "Serpentine"
+parameters = { w = 1.0, segments = 4, l = 2.0, taps = [0] }
+expect = { refused = "taps", limit = "1 to 3" }
+
+[[case]]
+name = "rppd_tap_first_strap"
+primitive = "Serpentine"
+parameters = { w = 1.0, segments = 4, l = 2.0, taps = [1] }
+expect = "accepted"
+
+[[case]]
+name = "rppd_segments_zero"
+primitive = "Serpentine"
+parameters = { w = 1.0, segments = 0, l = 2.0 }
+expect = { refused = "segments", limit = "at least 1" }
+
+[[case]]
+name = "rppd_segments_one"
+primitive = "Serpentine"
+parameters = { w = 1.0, segments = 1, l = 2.0 }
+expect = "accepted"
