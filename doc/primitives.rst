@@ -138,6 +138,116 @@ a body. The drain is taken up the full via stack to a pin on TopMetal1, so the
 stack from Metal1 to TopMetal1 (``jamlay.route.stack``) goes through DRC and
 LVS in every sign-off run. The gate and source pins are on Metal1.
 
+Serpentine rppd array
+---------------------
+
+``Serpentine`` is a resistor made of straight segments of the kit's rppd
+PCell (no bends, ``b = 0``), placed side by side and joined end to end by
+Metal1 straps into a serpentine from ``a`` to ``b``. The strap after an odd
+segment runs across the top heads and the strap after an even segment across
+the bottom heads. One dummy segment of the same size stands at each end of the
+row, with both heads tied to the dummy net (``vss`` unless given). A tap is a
+pin on the strap after a given segment, so a tapped array gives ratios, and a
+tap in the middle splits the array into two halves that can be matched.
+
+The segments are 1 um apart, which leaves 0.6 um between the PCells'
+SalBlocks (Sal.b asks for 0.42 um) and keeps their pSD and EXTBlock apart
+too. Each dummy's heads reach out to a Metal1 bar beside it, and the two bars
+meet in a third bar under the bottom heads. The array sits in a ptap ring,
+0.5 um clear of everything the PCells draw, so that the EXTBlock keeps EXTB.c
+(0.31 um) from the ring's pSD. The ring ties the substrate under the poly,
+which is rppd's bulk terminal, to ``vss``. With dummies on ``vss`` the bars are
+joined to the ring as well. All pins are labelled on Metal1, on the first
+segment's bottom head (``a``), on the last segment's free head (``b``) and on
+the middle of each tapped strap.
+
+A target resistance ``r`` sets the segment length, and also the segment count
+when ``segments`` is not given. The count is then the fewest segments of at
+most ``longest`` um, and the length follows from the kit's sheet resistance at
+tt and 27 C, its width offset and its contact resistance (see the
+characterisation below), rounded to the 5 nm grid. The array is sized when the
+object is made, so ``r`` needs ``PDK_ROOT`` to point at the kit.
+
+.. code-block:: python
+
+   from jamlay.primitives.resistor import Serpentine
+
+   rf = Serpentine("rf", w=1.0, r=10000.0, segments=4, taps=(2,), tap_names=("m",))
+   rf.segments, rf.l                  # 4 segments of 9.46 um
+   divider = Serpentine("divider", w=2.0, segments=6, l=5.0, taps=(2, 4))
+   cell = rf.build(layout)            # under klayout -zz, layout.technology_name = "sg13g2"
+   netlist = rf.subcircuit()
+
+.. list-table:: Serpentine parameters
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Parameter
+     - Default
+     - Meaning and limit
+   * - ``w``
+     - 1.0
+     - Segment width in um, at least 0.5 um (Rppd.a) and on the 5 nm grid
+   * - ``r``
+     - none
+     - Target resistance from ``a`` to ``b`` in Ohm at tt and 27 C, at least the
+       resistance of the segment count at the minimum length. Give ``r`` or
+       ``l``, not both
+   * - ``segments``
+     - none
+     - Number of segments in series, at least 1. Set from ``r`` when not given
+   * - ``l``
+     - none
+     - Segment length in um, at least 0.5 um (Rppd.e) and on the 5 nm grid.
+       Set from ``r`` when not given
+   * - ``taps``
+     - ()
+     - Rising segment numbers from 1 to ``segments`` - 1. Each tap is a pin on
+       the strap after that segment
+   * - ``tap_names``
+     - t1, t2, ...
+     - Pin names of the taps, in the same order
+   * - ``dummy``
+     - vss
+     - Net of both heads of each dummy segment
+   * - ``longest``
+     - 10.0
+     - Longest segment in um when ``r`` sets the count
+
+.. list-table:: Serpentine pins
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Pin
+     - Function
+   * - ``a``, ``b``
+     - Ends of the array, ``a`` at the first segment
+   * - ``t1``, ``t2``, ... (or ``tap_names``)
+     - Taps, in the order of ``taps``
+   * - ``vss``
+     - Bulk (the substrate under the poly) and ring
+   * - the dummy net
+     - Dummy segments, when it is not ``vss``
+
+The subcircuit has one ``rppd`` instance per segment (``XR1`` to ``XRn``, with
+``w``, ``l`` and ``b=0``), the dummies ``XD1`` and ``XD2`` with both ends on
+the dummy net, the ring's ``ptap1`` tie, and no ``m=``. The nets between
+segments are ``n1``, ``n2`` and so on, and a tapped strap carries its tap's
+name. signoff's LVS reads this form as drawn. It drops the shorted dummies,
+merges the segments in series between two pins and compares their width and
+summed length within 1%. It does not compare resistor bodies, so the bulk
+terminal is not matched. Magic extracts
+every segment of ``rppd_serp_10k`` with ``w=1u l=9.46u b=0``, as in the
+schematic. The kit's KLayout LVS deck also merges rppd in series when the
+width and the bulk net agree, but it has not been run on these cells yet.
+
+The reference cell ``rppd_serp_10k`` is four segments of 1 x 9.46 um, about
+10 kOhm, with the tap ``m`` after the second segment. It is the form planned
+for the amplifier's feedback resistor Rf. The sweep cell ``rppd_sweep``
+holds 15 arrays from 0.5 to 4 um wide, 0.5 to 50 um long and 1 to 16 segments,
+with and without taps and all with dummies on ``vss``, two of them sized from
+a target (``jamlay.cells.rppd_sweep``).
+
 Refused sizes
 -------------
 
@@ -705,3 +815,234 @@ array are not simulated, and the placement (common centroid or interdigitated)
 has no effect on these figures. The extraction holds capacitance only, so
 resistance in the source and drain wiring is in neither netlist. The hand gm
 ceiling is a calculation from the parameters above and is not in code.
+
+Characterisation of the rppd array
+----------------------------------
+
+``rppd_serp_10k`` has two rows in ``signoff/primitives.toml``, the end-to-end
+resistance at tt, slow and fast, and the matching of its two halves over 40
+mismatch samples at tt. Both come from one testbench,
+``benches/rppd_serp_10k.sp``, which forces 10 uA into ``a``, holds ``b`` at
+ground and leaves ``m`` open, so that no current flows in the tap.
+
+``r_kohm``
+   ``v(a)`` over the forced current, in kOhm.
+
+``match_pct``
+   (R_am - R_mb)/R_half in percent, where R_am and R_mb are the two halves
+   read from ``v(a)``, ``v(m)`` and the current, and R_half is their mean.
+
+The array has no supply, so vdd does not reach it, and the resistance row says
+so in its reason. The corners act through the sheet resistance of the
+``cornerRES`` section (``res_typ``, ``res_wcs`` at slow, ``res_bcs`` at fast)
+and through the temperature. At 10 uA the array drops 0.1 V and dissipates
+1 uW, so neither self-heating nor the model's bias dependence shows in the
+first five digits.
+
+Hand resistance
+~~~~~~~~~~~~~~~
+
+The kit models rppd with r3_cmc (``resistors_mod.lib``). Its subcircuit passes
+the model a width of w + 0.006 um, and the model card adds its own ``xw`` of
+0.006 um again, so the poly conducts as if it were w + 0.012 um wide. Each end
+adds a contact resistance of rzspec/w. The body follows the card's tc1 and
+tc2, the contacts follow tc1rc, and both are referred to 27 C, the model's
+default tnom, which the card leaves alone. For a straight segment of w x l um
+at temperature T,
+
+.. math::
+
+   R_{seg} = R_{sh} \frac{l}{w + 0.012} \left(1 + tc_1 \Delta T + tc_2 \Delta T^2\right)
+     + \frac{2\, r_z}{w} \left(1 + tc_{1rc} \Delta T\right), \quad \Delta T = T - 27
+
+with w and l in um, and the array is n such segments in series. The bias
+dependence of the model is left out, because the testbench keeps the drop
+small. ``jamlay.resistance`` reads every value from the kit's files and checks
+that the subcircuit and the card use them in exactly these forms. It raises an
+error on a missing file, a value that is not a number, a changed form, and a
+card that sets any of the r3_cmc parameters that the formula leaves out (tnom,
+the geometry and temperature terms in 1/w and 1/l, and the global variation).
+
+.. list-table:: Kit parameters of rppd (``cornerRES.lib``, ``resistors_mod.lib``)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Value
+     - Source
+   * - R_sh at typ, bcs, wcs
+     - 260, 234, 286 Ohm/sq
+     - ``rsh_rppd`` in each section
+   * - width offset
+     - 0.006 + 0.006 um
+     - ``weff`` of the subcircuit, ``xw`` of the card
+   * - r_z, each end
+     - 35 Ohm um
+     - ``rzspec`` (35e-6 Ohm m)
+   * - tc1, tc2 of the body
+     - 170e-6 /K, 0.4e-6 /K²
+     - the card
+   * - tc1rc of the contacts
+     - -950e-6 /K
+     - the card
+
+.. list-table:: Hand resistance of ``rppd_serp_10k``, from ``python -m jamlay.resistance`` (2026-12-25)
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Corner
+     - Body (Ohm)
+     - Contacts (Ohm)
+     - Array of 4 (kOhm)
+   * - tt, res_typ, 27 C
+     - 2430.43
+     - 70.00
+     - 10.0017
+   * - slow, res_wcs, 85 C
+     - 2703.44
+     - 66.14
+     - 11.0783
+   * - fast, res_bcs, -40 C
+     - 2166.40
+     - 74.46
+     - 8.9634
+
+The row's minimum is the fast figure less 1% and its maximum the slow figure
+plus 1%, rounded outward to 10 Ohm, which gives 8.87 to 11.19 kOhm. The 1% is
+the tolerance that LVS allows on a resistor's length, so a layout that passes
+LVS can lie that far from the schematic. A lost segment or a wrong sheet
+resistance moves the figure by far more.
+
+Matching limit
+~~~~~~~~~~~~~~
+
+The kit's mismatch model (``resistors_mod_mismatch.lib``) draws three
+independent shifts for every instance, each scaled by its own geometry, with W
+the instance's width (w + 0.006 um) and L its length:
+
+.. math::
+
+   \frac{\sigma_{R_{sh}}}{R_{sh}} = \frac{\mathrm{smm\_rsh}}{100 \sqrt{W L}}, \quad
+   \sigma_W = \frac{\mathrm{smm\_w}}{\sqrt{L}}, \quad
+   \sigma_L = \frac{\mathrm{smm\_l}}{\sqrt{W}}
+
+with smm_rsh = 1.5 % um and smm_w = smm_l = 0.01 um^1.5. The contacts have no
+mismatch. A segment's body then varies by
+
+.. math::
+
+   s_{seg}^2 = \left(\frac{\sigma_{R_{sh}}}{R_{sh}}\right)^2
+     + \left(\frac{\sigma_W}{w + 0.012}\right)^2 + \left(\frac{\sigma_L}{l}\right)^2
+
+and each half of n segments is the sum of n independent bodies plus its
+contacts. The matching figure is the difference of the halves over one half,
+
+.. math::
+
+   \sigma_{match} = s_{seg} \sqrt{\frac{2}{n}} \, \frac{R_{body}}{R_{body} + R_{contacts}}
+
+The kit's draw is 1 + N(0, 1) standard deviations (``gauss(1, 1, 1)``), not
+N(0, 1), so every instance is also shifted by one sigma. The shift is the same
+in both halves and leaves the matching alone, but every mismatch run of the
+array reads high. In the pytest run below the 40 samples gave a mean of
+10.021 kOhm against 10.002 kOhm without mismatch.
+
+.. list-table:: Hand matching of ``rppd_serp_10k`` (1 x 9.46 um, n = 2), from ``python -m jamlay.resistance`` (2026-12-25)
+   :header-rows: 1
+   :widths: 16 16 16 16 16 20
+
+   * - Sheet (%)
+     - Width (%)
+     - Length (%)
+     - s_seg (%)
+     - Body share
+     - sigma_match (%)
+   * - 0.486
+     - 0.321
+     - 0.105
+     - 0.592
+     - 0.972
+     - 0.576
+
+The matching is signed, so its row has min = -L and max = +L and holds the
+whole band mean ± 3 s of the 40 samples inside it, as the pairs' offset rows
+do. L = k sigma_match with k = 3.955 from ``jamlay.pelgrom.allowance``, the
+99th percentile of (abs(mean) + 3 s)/sigma for 40 normal samples. This gives
+2.277%, rounded up to 2.3%.
+
+Results
+~~~~~~~
+
+Every run was made with ``export PDK=ihp-sg13g2`` set.
+
+.. list-table:: End-to-end resistance of ``rppd_serp_10k`` without mismatch, in kOhm
+   :header-rows: 1
+   :widths: 12 10 10 10 14 44
+
+   * - Netlist
+     - tt
+     - slow
+     - fast
+     - Limits
+     - Run
+   * - schematic
+     - 10.0017
+     - 11.0783
+     - 8.9634
+     - 8.87 to 11.19
+     - ``signoff sim signoff/primitives.toml rppd_serp_10k --schematic --corner tt`` (and ``slow``, ``fast``), 2026-12-25
+   * - extracted
+     - 10.0017
+     - 11.0783
+     - 8.9634
+     - 8.87 to 11.19
+     - ``signoff run signoff/primitives.toml``, 2026-12-25
+
+.. list-table:: Matching of the halves, 40 samples at tt, in %
+   :header-rows: 1
+   :widths: 12 12 10 12 10 44
+
+   * - Netlist
+     - Row figure
+     - Mean
+     - Sample sigma
+     - Limit
+     - Run
+   * - schematic
+     - 1.893
+     - 0.075
+     - 0.606
+     - ±2.3
+     - ``signoff sim signoff/primitives.toml rppd_serp_10k --schematic --corner tt``, 2026-12-25
+   * - extracted
+     - -2.110
+     - -0.174
+     - 0.645
+     - ±2.3
+     - ``signoff run signoff/primitives.toml``, 2026-12-25
+
+Both rows are met on both netlists. The hand resistance equals the simulated
+one to five digits at all three corners, and ``pytest tests/test_resistance.py``
+holds it there within 2%. The same file holds the hand matching to a separate
+draw of 40 samples (seeds 1001 to 1040, schematic, tt) within ±35%, as for the
+pairs. In its run on 2026-12-25 the 3 sigma of the samples was 1.641%
+against 1.727% by hand. The sample sigmas of the two signoff runs are 1.05 and
+1.12 times the hand figure, inside the spread expected of 40 samples. The
+extracted row figure lies only 0.19 points inside its limit, because that
+draw's sample sigma is 12% above the hand figure and its mean sits 1.7
+standard errors below zero.
+
+In the same run ``rppd_serp_10k`` passed DRC and LVS (6 devices and 4 ports),
+with an area of 203.33 um² and 12.41 fF of extracted wiring, and
+``rppd_sweep`` passed DRC and LVS with 118 devices and 46 ports.
+
+What was not run
+~~~~~~~~~~~~~~~~
+
+Mismatch was simulated at tt only, as the row asks. The kit draws every
+instance on its own, so gradients across the array are not simulated, and the
+dummies have no effect on these figures. The extraction holds capacitance
+only, so the Metal1 straps add no resistance in either netlist. At about
+0.11 Ohm/sq they are under 1 Ohm each, against 2.5 kOhm for a segment. The kit's KLayout LVS deck was not run on the array. Self
+heating and the bias dependence were not studied beyond the 10 uA of the
+testbench.

@@ -63,15 +63,17 @@ def test_hand_resistance_matches_bench(corner, kit, array, tmp_path):
 
 
 def test_hand_matching_against_mismatch_runs(kit, array, tmp_path):
-    values = []
+    values, totals = [], []
     for seed in SEEDS:
         log = pelgrom.run_ngspice(deck("typ", 27, seed), tmp_path / f"sample_{seed}")
         values.append(pelgrom.printed(log, "match_pct"))
+        totals.append(pelgrom.printed(log, "r_kohm"))
 
     assert len(set(values)) == SAMPLES, "samples repeat, so mismatch is not acting"
     measured = 3 * statistics.stdev(values)
     hand = 3 * resistance.halves(kit, array.w, array.l, array.segments // 2)
-    print(f"rppd_serp_10k: 3 sigma of {SAMPLES} samples {measured:.4f}%, hand {hand:.4f}%, mean {statistics.fmean(values):.4f}%")
+    print(f"rppd_serp_10k: 3 sigma of {SAMPLES} samples {measured:.4f}%, hand {hand:.4f}%, mean {statistics.fmean(values):.4f}%; "
+          f"r_kohm mean {statistics.fmean(totals):.5f}, sigma {statistics.stdev(totals):.5f}")
     assert abs(measured / hand - 1) <= TOLERANCE, f"{measured:.4f}% measured against {hand:.4f}% by hand"
 
 

@@ -164,7 +164,7 @@ class Serpentine:
         bars = []
         for column, outward in ((0, -1), (columns - 1, 1)):
             body_edge = column * pitch + (self.w if outward > 0 else 0)
-            inner = body_edge + outward * (SPACE / 2 - 0.2)
+            inner = body_edge + outward * BAR_GAP
             outer = inner + outward * BAR
             bars.append(sorted((inner, outer)))
             route.box(cell, "Metal1", inner, under[0], outer, heads[1].top)

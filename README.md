@@ -5,9 +5,9 @@ devices (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim), and a shunt-feedback
 transimpedance amplifier for an optical receiver built only from them. Each
 primitive draws its GDS on the PDK's SG13_dev PCells under `klayout -zz` and
 writes a matching SPICE subcircuit from the same parameters. The library so
-far holds the differential pair and the substrate and well guard rings (see
-`doc/primitives.rst`). The amplifier is planned in `doc/tia.rst` and not built
-yet.
+far holds the differential pair, the serpentine rppd array and the substrate
+and well guard rings (see `doc/primitives.rst`). The amplifier is planned in
+`doc/tia.rst` and not built yet.
 
 ## Set-up
 
