@@ -96,6 +96,7 @@ multiplier, and the ring's tie as the kit's ``ptap1`` or ``ntap1`` device. The
 kit's KLayout LVS deck extracts the tie as a device, and signoff reads it as a
 wire.
 
+
 Guard rings
 -----------
 
@@ -138,6 +139,442 @@ a body. The drain is taken up the full via stack to a pin on TopMetal1, so the
 stack from Metal1 to TopMetal1 (``jamlay.route.stack``) goes through DRC and
 LVS in every sign-off run. The gate and source pins are on Metal1.
 
+
+Ratioed current mirror
+----------------------
+
+``Mirror`` is a 1:N current mirror of identical units of the kit's HV
+transistor, with N from 1 to 16. The reference units (R) and the output units
+(O) are placed about a common centre, and every row has one dummy unit (D) at
+each end. When N is even, one row holds a single reference unit in the middle
+with N/2 output units on either side, as in ``D O O R O O D`` for 1:4. When N
+is odd there is no middle place for one reference unit, so the mirror is
+doubled to two reference units and 2N output units in two rows, the second
+row being the first reversed (``D O R O O D`` over ``D O O R O D`` for 1:3,
+``D R O D`` over ``D O R D`` for 1:1). The ratio stays 1:N, and the two
+reference units sit half a pitch either side of the centre, so the reference
+and output groups share their centroid in both directions.
+
+.. list-table:: Unit order
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Ratio
+     - Rows
+   * - 1:1
+     - ``DROD`` over ``DORD``
+   * - 1:2
+     - ``DOROD``
+   * - 1:3
+     - ``DOROOD`` over ``DOOROD``
+   * - 1:4
+     - ``DOOROOD``
+   * - 1:5
+     - ``DOOROOOD`` over ``DOOOROOD``
+   * - 1:8
+     - ``DOOOOROOOOD``
+   * - 1:16
+     - ``DOOOOOOOOROOOOOOOOD``
+
+The wiring follows the differential pair. Each unit's gates are strapped above
+its Activ and rise on Metal1 to one Metal2 gate bus above the row. The source
+and drain columns run down on Metal1 past five Metal2 buses below the row, in
+the order ``s``, ``dref``, ``s``, ``dout``, ``s``, and every column drops to
+its own bus through one Via1. Both drain buses therefore lie between two
+source buses and see the same via stack from each unit. The reference drain
+leaves the array on the left and the output drain on the right, each to a
+Metal3 strap placed between a source strap on the inside and a gate strap on
+the outside, so both drains run the same length past the ring and have the
+same neighbours. The gate and the source leave on both sides.
+
+The gate is a pin of its own and is not tied to ``dref`` inside the cell,
+because the amplifier's load mirror has a low-voltage cascode whose gate sits
+on the cascode's drain. The dummies have drain and source on ``s`` and the
+gate on the bulk, so they conduct nothing. The whole mirror sits in its own
+ring (ptap for NMOS, ntap in NWell for PMOS), which ties the bulk.
+
+Any finger count is allowed, because every unit has its own diffusion. With an
+odd count the drain column is outermost on the right. The first unit after the
+left dummy then faces a source column where every other unit faces a drain
+column 0.3 um away, which is a difference in Metal1 coupling only.
+
+.. code-block:: python
+
+   from jamlay.primitives.mirror import Mirror
+
+   mirror = Mirror("bias_mirror", "sg13_hv_nmos", w=4.0, l=2.0, fingers=2, ratio=4)
+   cell = mirror.build(layout)        # under klayout -zz, layout.technology_name = "sg13g2"
+   netlist = mirror.subcircuit()
+
+.. list-table:: Mirror parameters
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Parameter
+     - Default
+     - Meaning and limit
+   * - ``device``
+     - sg13_hv_nmos
+     - ``sg13_hv_nmos`` or ``sg13_hv_pmos``, nothing else
+   * - ``w``
+     - 2.0
+     - Finger width in um, at least 0.3 um and a multiple of 10 nm
+   * - ``l``
+     - 2.0
+     - Gate length in um, at least 0.45 um (NMOS) or 0.4 um (PMOS), on the 5 nm grid
+   * - ``fingers``
+     - 2
+     - Fingers per unit, a whole number of at least 1
+   * - ``ratio``
+     - 4
+     - N of 1:N, a whole number from 1 to 16
+
+.. list-table:: Mirror pins
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Pin
+     - Function
+   * - ``dref``
+     - Drain of the reference units
+   * - ``dout``
+     - Drain of the output units
+   * - ``g``
+     - Gates of the reference and output units
+   * - ``s``
+     - Shared source, also the dummies' drain and source
+   * - ``vss`` or ``vdd``
+     - Bulk and ring (``vss`` for NMOS, ``vdd`` for PMOS)
+
+The subcircuit has one instance per unit (``XR1``, ``XO1`` to ``XO4``,
+``XD1`` and so on, with ``w`` the unit's total width and ``ng`` its fingers),
+never an ``m=`` multiplier, and the ring's tie as the kit's ``ptap1`` or
+``ntap1`` device. A ratio of 0, above 16 or not a whole number is refused
+with a message that starts with ``ratio:``, and the transistor sizes are
+checked as for the pair, except that one finger is allowed.
+
+The sweep cell ``mirror_sweep`` holds 14 mirrors side by side and is signed
+off with the reference cells, so that one DRC and one LVS run cover the range
+of sizes below.
+
+.. list-table:: Members of ``mirror_sweep``
+   :header-rows: 1
+   :widths: 12 24 16 16 16 16
+
+   * - Member
+     - Device
+     - ``w`` (um)
+     - ``l`` (um)
+     - ``fingers``
+     - ``ratio``
+   * - 0
+     - sg13_hv_nmos
+     - 0.3
+     - 0.45
+     - 1
+     - 1
+   * - 1
+     - sg13_hv_nmos
+     - 1.0
+     - 1.0
+     - 2
+     - 2
+   * - 2
+     - sg13_hv_nmos
+     - 2.0
+     - 2.0
+     - 3
+     - 3
+   * - 3
+     - sg13_hv_nmos
+     - 0.5
+     - 5.0
+     - 2
+     - 4
+   * - 4
+     - sg13_hv_nmos
+     - 5.0
+     - 0.5
+     - 4
+     - 5
+   * - 5
+     - sg13_hv_nmos
+     - 1.0
+     - 1.0
+     - 8
+     - 8
+   * - 6
+     - sg13_hv_nmos
+     - 0.3
+     - 0.45
+     - 1
+     - 16
+   * - 7
+     - sg13_hv_pmos
+     - 0.3
+     - 0.4
+     - 1
+     - 1
+   * - 8
+     - sg13_hv_pmos
+     - 2.5
+     - 1.0
+     - 2
+     - 2
+   * - 9
+     - sg13_hv_pmos
+     - 1.0
+     - 0.5
+     - 5
+     - 3
+   * - 10
+     - sg13_hv_pmos
+     - 4.0
+     - 2.0
+     - 4
+     - 4
+   * - 11
+     - sg13_hv_pmos
+     - 0.8
+     - 5.0
+     - 1
+     - 5
+   * - 12
+     - sg13_hv_pmos
+     - 0.5
+     - 0.4
+     - 8
+     - 8
+   * - 13
+     - sg13_hv_pmos
+     - 1.0
+     - 1.5
+     - 2
+     - 16
+
+
+Serpentine rppd array
+---------------------
+
+``Serpentine`` is a resistor made of straight segments of the kit's rppd
+PCell (no bends, ``b = 0``), placed side by side and joined end to end by
+Metal1 straps into a serpentine from ``a`` to ``b``. The strap after an odd
+segment runs across the top heads and the strap after an even segment across
+the bottom heads. One dummy segment of the same size stands at each end of the
+row, with both heads tied to the dummy net (``vss`` unless given). A tap is a
+pin on the strap after a given segment, so a tapped array gives ratios, and a
+tap in the middle splits the array into two halves that can be matched.
+
+The segments are 1 um apart, which leaves 0.6 um between the PCells'
+SalBlocks (Sal.b asks for 0.42 um) and keeps their pSD and EXTBlock apart
+too. Each dummy's heads reach out to a Metal1 bar beside it, and the two bars
+meet in a third bar under the bottom heads. The array sits in a ptap ring,
+0.5 um clear of everything the PCells draw, so that the EXTBlock keeps EXTB.c
+(0.31 um) from the ring's pSD. The ring ties the substrate under the poly,
+which is rppd's bulk terminal, to ``vss``. With dummies on ``vss`` the bars are
+joined to the ring as well. All pins are labelled on Metal1, on the first
+segment's bottom head (``a``), on the last segment's free head (``b``) and on
+the middle of each tapped strap.
+
+A target resistance ``r`` sets the segment length, and also the segment count
+when ``segments`` is not given. The count is then the fewest segments of at
+most ``longest`` um, and the length follows from the kit's sheet resistance at
+tt and 27 C, its width offset and its contact resistance (see the
+characterisation below), rounded to the 5 nm grid. The array is sized when the
+object is made, so ``r`` needs ``PDK_ROOT`` to point at the kit.
+
+.. code-block:: python
+
+   from jamlay.primitives.resistor import Serpentine
+
+   rf = Serpentine("rf", w=1.0, r=10000.0, segments=4, taps=(2,), tap_names=("m",))
+   rf.segments, rf.l                  # 4 segments of 9.46 um
+   divider = Serpentine("divider", w=2.0, segments=6, l=5.0, taps=(2, 4))
+   cell = rf.build(layout)            # under klayout -zz, layout.technology_name = "sg13g2"
+   netlist = rf.subcircuit()
+
+.. list-table:: Serpentine parameters
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Parameter
+     - Default
+     - Meaning and limit
+   * - ``w``
+     - 1.0
+     - Segment width in um, at least 0.5 um (Rppd.a) and on the 5 nm grid
+   * - ``r``
+     - none
+     - Target resistance from ``a`` to ``b`` in Ohm at tt and 27 C, at least the
+       resistance of the segment count at the minimum length. Give ``r`` or
+       ``l``, not both
+   * - ``segments``
+     - none
+     - Number of segments in series, at least 1. Set from ``r`` when not given
+   * - ``l``
+     - none
+     - Segment length in um, at least 0.5 um (Rppd.e) and on the 5 nm grid.
+       Set from ``r`` when not given
+   * - ``taps``
+     - ()
+     - Rising segment numbers from 1 to ``segments`` - 1. Each tap is a pin on
+       the strap after that segment
+   * - ``tap_names``
+     - t1, t2, ...
+     - Pin names of the taps, in the same order
+   * - ``dummy``
+     - vss
+     - Net of both heads of each dummy segment
+   * - ``longest``
+     - 10.0
+     - Longest segment in um when ``r`` sets the count
+
+.. list-table:: Serpentine pins
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Pin
+     - Function
+   * - ``a``, ``b``
+     - Ends of the array, ``a`` at the first segment
+   * - ``t1``, ``t2``, ... (or ``tap_names``)
+     - Taps, in the order of ``taps``
+   * - ``vss``
+     - Bulk (the substrate under the poly) and ring
+   * - the dummy net
+     - Dummy segments, when it is not ``vss``
+
+The subcircuit has one ``rppd`` instance per segment (``XR1`` to ``XRn``, with
+``w``, ``l`` and ``b=0``), the dummies ``XD1`` and ``XD2`` with both ends on
+the dummy net, the ring's ``ptap1`` tie, and no ``m=``. The nets between
+segments are ``n1``, ``n2`` and so on, and a tapped strap carries its tap's
+name. signoff's LVS reads this form as drawn. It drops the shorted dummies,
+merges the segments in series between two pins and compares their width and
+summed length within 1%. It does not compare resistor bodies, so the bulk
+terminal is not matched. Magic extracts
+every segment of ``rppd_serp_10k`` with ``w=1u l=9.46u b=0``, as in the
+schematic. The kit's KLayout LVS deck also merges rppd in series when the
+width and the bulk net agree, but it has not been run on these cells yet.
+
+The reference cell ``rppd_serp_10k`` is four segments of 1 x 9.46 um, about
+10 kOhm, with the tap ``m`` after the second segment. It is the form planned
+for the amplifier's feedback resistor Rf. The sweep cell ``rppd_sweep``
+holds 15 arrays from 0.5 to 4 um wide, 0.5 to 50 um long and 1 to 16 segments,
+with and without taps and all with dummies on ``vss``, two of them sized from
+a target (``jamlay.cells.rppd_sweep``).
+
+
+cap_cmim array
+--------------
+
+``CmimArray`` places ``rows`` x ``columns`` square units of the kit's cmim
+PCell, each a cap_cmim from ``top`` to ``bot``, inside a ring of dummy units
+of the same size. Every MIM of the array, dummies included, sits on one pitch
+with the same gap to its neighbours, so each active unit sees the same
+surroundings. The bottom plates lie on one Metal5 sheet under the whole array.
+The top plates of the active units are joined by one TopMetal1 sheet that
+covers them and the gaps between them. The dummies are covered by a TopMetal1
+ring that lies TM1.b (1.64 um) clear of the sheet, and one TopVia1 beside each
+outer dummy ties the ring down to the Metal5 sheet. Both plates of every dummy
+are therefore on ``bot``, and signoff's LVS drops them as shorted dummies.
+
+The sheet and the ring reach 0.1 um past the MIM edges they cover, so the gap
+between MIMs is TM1.b plus twice that, 1.84 um. Units under 1.44 um get a
+larger overhang, so that a sheet one unit wide still meets TM1.a, and a 1.145 um
+unit has a gap of 2.14 um. The Metal5 sheet and the ring end 1.64 um past the
+outer dummies. That holds the tie vias with TV1.c and TV1.d and keeps them
+0.8 um from the dummy MIMs, which also meets the 1.17 um from Vmim to TopVia1
+that Magic's own rules ask for. Inside a cell, Metal5 is one shape, and the
+only space on TopMetal1 is the 1.64 um between the sheet and the ring, so the
+wide-metal spacing rules have nothing else to measure. Note that the Metal5
+sheet is wider than 10 um in every array but the smallest, so a neighbour that
+runs beside it on Metal5 for more than 10 um must keep 0.6 um from it (M5.f).
+
+.. code-block:: python
+
+   from jamlay.primitives.capacitor import CmimArray
+
+   array = CmimArray("c_filter", side=6.4, rows=4, columns=4)
+   cell = array.build(layout)          # under klayout -zz, layout.technology_name = "sg13g2"
+   netlist = array.subcircuit()
+
+.. list-table:: CmimArray parameters
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Parameter
+     - Default
+     - Meaning and limit
+   * - ``side``
+     - 6.4
+     - Unit side in um, from 1.145 um to 75 um, on the 5 nm grid
+   * - ``rows``
+     - 4
+     - Rows of active units, at least 1
+   * - ``columns``
+     - 4
+     - Columns of active units, at least 1
+
+A square of 1.14 um meets MIM.a but has 1.2996 um² of MIM, under the
+1.3 um² of MIM.f, and the kit's deck flags it. 1.145 um is the least side on
+the grid that meets both. At 75 um a unit has 5625 um², the most that MIM.g
+allows.
+
+.. list-table:: CmimArray pins
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Pin
+     - Function
+   * - ``top``
+     - Top plates of the active units, on TopMetal1 (the PLUS terminal of cap_cmim)
+   * - ``bot``
+     - Bottom plates, on Metal5, and both plates of every dummy. The TopMetal1 ring is on ``bot`` too.
+
+The subcircuit has one cap_cmim instance per unit, ``XC1`` to ``XCn`` from
+``top`` to ``bot`` and ``XD1`` onwards from ``bot`` to ``bot`` for the
+dummies, each with the unit's ``w`` and ``l`` and never an ``m=``.
+
+The reference cell ``cmim_array_1p`` is 4 x 4 units of 6.4 um in a ring of 20
+dummies, 50.88 um square (2588.8 um²). The sweep cell ``cmim_sweep`` holds the
+13 arrays below side by side, with the pins of member i named ``mi_top`` and
+``mi_bot``. Both passed DRC, LVS and extraction in ``signoff run
+signoff/primitives.toml`` on 2026-12-25.
+
+.. list-table:: Arrays in ``cmim_sweep``
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Member
+     - Side (um)
+     - Rows x columns
+     - Gap (um)
+   * - 0, 1
+     - 1.145
+     - 1 x 1, 2 x 3
+     - 2.14
+   * - 2, 3
+     - 1.5, 2.0
+     - 1 x 5, 3 x 1
+     - 1.84
+   * - 4, 5
+     - 3.0, 4.0
+     - 3 x 3, 2 x 4
+     - 1.84
+   * - 6, 7
+     - 5.0, 7.5
+     - 1 x 1, 2 x 2
+     - 1.84
+   * - 8, 9
+     - 10, 15
+     - 1 x 3, 2 x 1
+     - 1.84
+   * - 10, 11, 12
+     - 25, 40, 75
+     - 1 x 1, 1 x 2, 1 x 1
+     - 1.84
+
+
 Refused sizes
 -------------
 
@@ -146,6 +583,7 @@ and so on) and then its limit, and the build exits with status 2. The cases in
 ``tests/cases/sizes.toml`` hold one size just past and one just inside each
 limit, and ``tests/test_sizes.py`` builds every one of them through ``klayout
 -zz`` and checks the message and that no file was written.
+
 
 Size sweeps
 -----------
@@ -177,6 +615,7 @@ The first run of ``ring_sweep`` failed M1.d on the two 0.3 um devices, whose
 contact columns were too short on their own. ``RingedTransistor`` now
 lengthens such a column downwards, away from the gate strap, to the rule's
 area.
+
 
 Reference instances
 -------------------
@@ -256,6 +695,7 @@ gate buses of the lower row. Shielding each drain bus with source buses costs
      - 0.68
      - 0.65
      - 0.16
+
 
 Characterisation of the differential pairs
 -------------------------------------------
@@ -737,622 +1177,6 @@ has no effect on these figures. The extraction holds capacitance only, so
 resistance in the source and drain wiring is in neither netlist. The hand gm
 ceiling is a calculation from the parameters above and is not in code.
 
-cap_cmim array
---------------
-
-``CmimArray`` places ``rows`` x ``columns`` square units of the kit's cmim
-PCell, each a cap_cmim from ``top`` to ``bot``, inside a ring of dummy units
-of the same size. Every MIM of the array, dummies included, sits on one pitch
-with the same gap to its neighbours, so each active unit sees the same
-surroundings. The bottom plates lie on one Metal5 sheet under the whole array.
-The top plates of the active units are joined by one TopMetal1 sheet that
-covers them and the gaps between them. The dummies are covered by a TopMetal1
-ring that lies TM1.b (1.64 um) clear of the sheet, and one TopVia1 beside each
-outer dummy ties the ring down to the Metal5 sheet. Both plates of every dummy
-are therefore on ``bot``, and signoff's LVS drops them as shorted dummies.
-
-The sheet and the ring reach 0.1 um past the MIM edges they cover, so the gap
-between MIMs is TM1.b plus twice that, 1.84 um. Units under 1.44 um get a
-larger overhang, so that a sheet one unit wide still meets TM1.a, and a 1.145 um
-unit has a gap of 2.14 um. The Metal5 sheet and the ring end 1.64 um past the
-outer dummies. That holds the tie vias with TV1.c and TV1.d and keeps them
-0.8 um from the dummy MIMs, which also meets the 1.17 um from Vmim to TopVia1
-that Magic's own rules ask for. Inside a cell, Metal5 is one shape, and the
-only space on TopMetal1 is the 1.64 um between the sheet and the ring, so the
-wide-metal spacing rules have nothing else to measure. Note that the Metal5
-sheet is wider than 10 um in every array but the smallest, so a neighbour that
-runs beside it on Metal5 for more than 10 um must keep 0.6 um from it (M5.f).
-
-.. code-block:: python
-
-   from jamlay.primitives.capacitor import CmimArray
-
-   array = CmimArray("c_filter", side=6.4, rows=4, columns=4)
-   cell = array.build(layout)          # under klayout -zz, layout.technology_name = "sg13g2"
-   netlist = array.subcircuit()
-
-.. list-table:: CmimArray parameters
-   :header-rows: 1
-   :widths: 14 14 72
-
-   * - Parameter
-     - Default
-     - Meaning and limit
-   * - ``side``
-     - 6.4
-     - Unit side in um, from 1.145 um to 75 um, on the 5 nm grid
-   * - ``rows``
-     - 4
-     - Rows of active units, at least 1
-   * - ``columns``
-     - 4
-     - Columns of active units, at least 1
-
-A square of 1.14 um meets MIM.a but has 1.2996 um² of MIM, under the
-1.3 um² of MIM.f, and the kit's deck flags it. 1.145 um is the least side on
-the grid that meets both. At 75 um a unit has 5625 um², the most that MIM.g
-allows.
-
-.. list-table:: CmimArray pins
-   :header-rows: 1
-   :widths: 14 86
-
-   * - Pin
-     - Function
-   * - ``top``
-     - Top plates of the active units, on TopMetal1 (the PLUS terminal of cap_cmim)
-   * - ``bot``
-     - Bottom plates, on Metal5, and both plates of every dummy. The TopMetal1 ring is on ``bot`` too.
-
-The subcircuit has one cap_cmim instance per unit, ``XC1`` to ``XCn`` from
-``top`` to ``bot`` and ``XD1`` onwards from ``bot`` to ``bot`` for the
-dummies, each with the unit's ``w`` and ``l`` and never an ``m=``.
-
-The reference cell ``cmim_array_1p`` is 4 x 4 units of 6.4 um in a ring of 20
-dummies, 50.88 um square (2588.8 um²). The sweep cell ``cmim_sweep`` holds the
-13 arrays below side by side, with the pins of member i named ``mi_top`` and
-``mi_bot``. Both passed DRC, LVS and extraction in ``signoff run
-signoff/primitives.toml`` on 2026-12-25.
-
-.. list-table:: Arrays in ``cmim_sweep``
-   :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - Member
-     - Side (um)
-     - Rows x columns
-     - Gap (um)
-   * - 0, 1
-     - 1.145
-     - 1 x 1, 2 x 3
-     - 2.14
-   * - 2, 3
-     - 1.5, 2.0
-     - 1 x 5, 3 x 1
-     - 1.84
-   * - 4, 5
-     - 3.0, 4.0
-     - 3 x 3, 2 x 4
-     - 1.84
-   * - 6, 7
-     - 5.0, 7.5
-     - 1 x 1, 2 x 2
-     - 1.84
-   * - 8, 9
-     - 10, 15
-     - 1 x 3, 2 x 1
-     - 1.84
-   * - 10, 11, 12
-     - 25, 40, 75
-     - 1 x 1, 1 x 2, 1 x 1
-     - 1.84
-
-Characterisation of the cap_cmim array
---------------------------------------
-
-``cmim_array_1p`` has one row in ``signoff/primitives.toml``,
-``cmim_array_1p_cap``, the capacitance from ``top`` to ``bot`` in pF at tt,
-slow and fast. The testbench ``benches/cmim_array_1p.sp`` drives ``top`` with
-1 V of AC, holds ``bot`` at ground with a source and reads the current in that
-source at 1 MHz, and the capacitance is its imaginary part over 2 pi f. Since
-the current is read in ``bot``, capacitance from ``top`` to the substrate is
-not counted, and capacitance from ``bot`` to the substrate carries no current.
-The array has no supply, so a corner acts only through the kit's capacitor
-corner (typ at tt, wcs at slow, bcs at fast) and the temperature.
-
-Hand figure
-~~~~~~~~~~~
-
-The kit's cap_cmim is the capacitor model ``cmim_core`` behind 55 mOhm. It
-passes ``w`` and ``l`` divided by 1e-6, so the model's CJ is per um² and its
-CJSW per um of edge.
-
-.. math::
-
-   C = \left( CJ \, w \, l + 2 \, CJSW \, (w + l) \right)
-       \left( 1 + TC1 \, \Delta T + TC2 \, \Delta T^2 \right), \quad \Delta T = T - TNOM
-
-CJ is the corner's ``cap_carea`` and the other values are the same at every
-corner. ``jamlay.capacitance`` reads them from the kit's ``capacitors_mod.lib``
-and ``cornerCAP.lib``. It also checks that cap_cmim hands its size to
-``cmim_core`` in exactly this form, and raises an error on a missing file or a
-value it can't parse.
-
-.. list-table:: Kit capacitor parameters
-   :header-rows: 1
-   :widths: 20 20 20 20 20
-
-   * - Parameter
-     - typ
-     - wcs
-     - bcs
-     - Unit
-   * - CJ (``cap_carea``)
-     - 1.5
-     - 1.65
-     - 1.35
-     - fF/um²
-   * - CJSW
-     - 0.04
-     - 0.04
-     - 0.04
-     - fF/um
-   * - TC1, TC2, TNOM
-     - 3.6e-6, 2e-9, 27
-     - same
-     - same
-     - 1/K, 1/K², C
-
-A unit of 6.4 um has 61.44 fF of area and 1.024 fF of edge at typ, 62.464 fF
-in all, and the 16 units give 0.9994 pF. The temperature terms move it by
-less than 0.03% over the corners. The dummies add nothing because both of
-their plates are on ``bot``.
-
-.. list-table:: Hand figures of ``cmim_array_1p``, from ``python -m jamlay.capacitance`` (2026-12-25)
-   :header-rows: 1
-   :widths: 30 20 20 30
-
-   * - Corner
-     - Capacitor corner
-     - Temperature
-     - C (pF)
-   * - tt
-     - typ
-     - 27 C
-     - 0.9994
-   * - slow
-     - wcs
-     - 85 C
-     - 1.0980
-   * - fast
-     - bcs
-     - -40 C
-     - 0.9009
-
-Limits
-~~~~~~
-
-The minimum is the least hand figure (fast) rounded down to 10 fF, 0.90 pF.
-The wiring only adds to the model, so an array that falls below the kit's own
-bcs figure has lost units or area. The maximum is the greatest hand figure
-(slow) plus 5% of the typical figure (50 fF) for the extracted wiring, rounded
-up to 10 fF, 1.15 pF. An array of half or twice the capacitance fails either
-way. ``tests/test_capacitance.py`` derives both limits from the kit files again
-and compares them with the row.
-
-The extraction adds 29.2 fF from ``top`` to ``bot``, which is 2.9% of the
-typical figure and is the same at every corner. Most of it is the TopMetal1
-sheet over the Metal5 sheet in the gaps between the units, 325.6 um² outside
-the MIMs, which at Magic's 42.7 aF/um² for TopMetal1 over Metal5 is 13.9 fF.
-The rest is fringe at the sheet's edge over Metal5 and towards the ring. The
-extraction also gives 31.9 fF from ``bot`` to the substrate, which the
-testbench does not see. The cell's wiring figure of 61.1 fF is the sum of
-both.
-
-Results
-~~~~~~~
-
-``pytest tests/test_capacitance.py`` runs the testbench in ngspice on the
-schematic at each corner and holds it to the hand figure within 1%, which
-still catches a lost edge term (1.6% of a 6.4 um unit). In its run on
-2026-12-25 the simulated and hand figures agreed to 1e-5 pF at every corner.
-Every run was made with ``export PDK=ihp-sg13g2`` set.
-
-.. list-table:: ``cmim_array_1p_cap``, capacitance from top to bot in pF
-   :header-rows: 1
-   :widths: 14 10 10 10 14 42
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-     - Limits
-     - Run
-   * - hand
-     - 0.9994
-     - 1.0980
-     - 0.9009
-     - 0.90 to 1.15
-     - ``python -m jamlay.capacitance``, 2026-12-25
-   * - schematic
-     - 0.99942
-     - 1.0980
-     - 0.90091
-     - 0.90 to 1.15
-     - ``signoff sim signoff/primitives.toml cmim_array_1p --schematic --corner tt`` (and ``slow``, ``fast``), 2026-12-25
-   * - extracted
-     - 1.0286
-     - 1.1271
-     - 0.9301
-     - 0.90 to 1.15
-     - ``signoff run signoff/primitives.toml``, 2026-12-25
-
-The row is met at every corner on both netlists. The extracted figures lie
-29.2 fF above the schematic ones at every corner, which is the wiring above.
-
-What was not run
-~~~~~~~~~~~~~~~~
-
-The kit's mismatch model of cap_cmim was not run, because the row has no
-samples. The kit's model has no voltage coefficient, so the capacitance was
-measured at one bias only. The extraction holds capacitance only, so the
-resistance of the sheets and vias is in neither netlist. The kit's KLayout LVS
-deck was not run on the array, and the project's own rule script does not
-exist yet, so the wide-metal spacing rules hold by construction (one sheet per
-metal) and were not measured.
-The kit's LVS deck
-------------------
-
-Besides signoff's LVS with Magic and netgen, every cell of the library is
-compared with the kit's own KLayout LVS deck (``run_lvs.py`` in the kit's
-``libs.tech/klayout/tech/lvs``), because that deck extracts the ring ties
-``ptap1`` and ``ntap1`` as devices, where signoff reads them as wires.
-
-.. code-block:: sh
-
-   make klvs                               # every cell of library.cells in signoff/primitives.toml
-   make klvs CELLS="ring_ptap ring_ntap"   # a few of them
-   .venv/bin/python -m jamlay.klvs ring_ptap --mode deep
-
-``make klvs`` runs after ``make cells`` and is part of ``make test``. Each
-cell gets a fresh folder ``build/klvs/CELL`` with the deck's copy of the
-netlist (``CELL.cdl``), the deck's log (``CELL.log``), its report
-(``CELL.lvsdb``), the extracted netlist and the output of ``run_lvs.py``. The
-script runs in the project's Python (``.venv/bin/python``, whose ``klayout``
-module it imports) and starts the ``klayout`` on the PATH itself. Two cells
-run at a time, in the deck's default flat mode.
-
-The deck exits with 0 even when the netlists differ, so the verdict is read
-from its log. A cell passes only when the log holds exactly one
-``Congratulations! Netlists match.`` line, no ``Netlists don't match`` line,
-and the deck's closing run-time line after it. Everything else fails: a
-missing layout, netlist or tie file, a log that is missing, unreadable or
-without a result line, a non-zero exit of ``run_lvs.py``, and a run longer than
-300 s. One line per cell gives the verdict and the log, for example
-
-.. code-block:: text
-
-   klvs ring_ptap: match in 8.3 s, log build/klvs/ring_ptap/ring_ptap.log
-   klvs mirror_n_1to4: FAIL, no layout build/gds/mirror_n_1to4.gds
-
-Netlist in the deck's form
-~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The deck models a tie as a two-terminal device from the ring's metal to the
-body under it, the substrate for ``ptap1`` and the NWell for ``ntap1``, and the
-bulk of every transistor in the ring sits on the body side. It also compares
-the tie's area ``A`` and perimeter ``P``. Our netlists write the tie as signoff
-reads it, with both ends on the ring's net and no size, so ``jamlay.klvs``
-writes a flat copy in the deck's form and leaves the design netlist alone.
-
-.. list-table:: Deck copy of a netlist
-   :header-rows: 1
-   :widths: 40 60
-
-   * - Our netlist
-     - Deck copy
-   * - ``XA1 d1 g1 s vss sg13_hv_nmos w=8u l=1u ng=2``
-     - ``MXA1 d1 g1 s sub! sg13_hv_nmos w=8u l=1u ng=2``
-   * - ``Xring_ptap_ring_tie vss vss ptap1``
-     - ``RXring_ptap_ring_tie vss sub! ptap1 A=9.7812p P=31.32u``
-   * - ``Xring_ntap_ring_tie vdd vdd ntap1``
-     - ``RXring_ntap_ring_tie vdd Xring_ntap_ring_tie.well ntap1 A=16.32p P=32.64u``
-   * - ``rppd`` and ``cap_cmim`` instances
-     - ``R`` and ``C`` lines with the same nets and parameters
-   * - calls of our own subcircuits
-     - flattened, inner nets named by instance (``X6.Xpair_sweep_6_ring_tie.well``)
-
-``sub!`` is the kit's substrate name and one net for the whole cell. Within
-each subcircuit, an NMOS bulk or rppd body on a net that a ``ptap1`` ties moves
-to ``sub!``, and a PMOS bulk on a net that an ``ntap1`` ties moves to that
-tie's own well. A bulk on any other net stays where the netlist puts it, so
-the copy does not hide a bulk on a wrong net. Note that a net that ties two
-wells in one subcircuit is refused, because the copy can't tell which PMOS
-lies in which well.
-
-The size of a tie is only known once the ring's contents are drawn, so
-``GuardRing.draw`` records it and ``build.py`` writes it to
-``build/spice/CELL.ties``. The deck counts a ``ptap1`` tie as the Activ of the
-four PCells, because the diffusion across the corners has no Substrate marker,
-and an ``ntap1`` tie as all n+ Activ of the labelled NWell, which is the whole
-ring. The generator's figures therefore check the drawn ring. A tie area 1%
-off makes the deck report a mismatch (``tests/test_klvs.py``).
-
-In a sweep cell the NMOS members' rings are separate Metal1 nets that are all
-labelled ``vss`` and are joined only through the substrate. For the deck they
-are separate nets, each tied to ``sub!`` by its own device. Every top-level
-net that more than one ``ptap1`` ties is therefore given to the deck's
-``--implicit_nets``, which joins its labels by name. Note that the same rule
-would hide a missing metal connection between two rings on one net.
-
-Run time
-~~~~~~~~
-
-The figures below come from ``taskset -c 0,1 .venv/bin/python -m jamlay.klvs
-diffpair_cc_n diffpair_id_p ring_ptap ring_ntap pair_sweep ring_sweep --jobs 2``
-and the same with ``--mode deep`` (2026-12-25), on two cores of a machine that
-other work was loading at the same time. The cell column is the wall time of
-``run_lvs.py``, which includes 4 to 5 s of start-up, and the deck column the
-deck's own ``LVS Total Run time``. Six cells took 23 s flat and 32 s deep, so
-flat mode is used.
-
-.. list-table:: Time per cell, in s
-   :header-rows: 1
-   :widths: 28 18 18 18 18
-
-   * - Cell
-     - Flat, cell
-     - Flat, deck
-     - Deep, cell
-     - Deep, deck
-   * - ``diffpair_cc_n``
-     - 7.0
-     - 2.7
-     - 7.5
-     - 2.3
-   * - ``diffpair_id_p``
-     - 9.2
-     - 3.9
-     - 7.5
-     - 2.5
-   * - ``ring_ptap``
-     - 8.3
-     - 3.4
-     - 7.3
-     - 3.6
-   * - ``ring_ntap``
-     - 6.5
-     - 2.6
-     - 9.1
-     - 4.3
-   * - ``pair_sweep``
-     - 7.6
-     - 3.1
-     - 17.5
-     - 11.5
-   * - ``ring_sweep``
-     - 7.0
-     - 2.4
-     - 11.5
-     - 6.3
-
-``mirror_n_1to4``, ``rppd_serp_10k`` and ``cmim_array_1p`` are not drawn yet
-and fail in ``make klvs`` until they are. The ``rppd`` and ``cap_cmim`` lines of
-the copy were tried once on the kit's own PCells in a scratch layout, where the
-deck paired both devices with equal parameters (the layout had no labels, so
-its ports did not match). No cell of ours with those devices has been run.
-
-Ratioed current mirror
-----------------------
-
-``Mirror`` is a 1:N current mirror of identical units of the kit's HV
-transistor, with N from 1 to 16. The reference units (R) and the output units
-(O) are placed about a common centre, and every row has one dummy unit (D) at
-each end. When N is even, one row holds a single reference unit in the middle
-with N/2 output units on either side, as in ``D O O R O O D`` for 1:4. When N
-is odd there is no middle place for one reference unit, so the mirror is
-doubled to two reference units and 2N output units in two rows, the second
-row being the first reversed (``D O R O O D`` over ``D O O R O D`` for 1:3,
-``D R O D`` over ``D O R D`` for 1:1). The ratio stays 1:N, and the two
-reference units sit half a pitch either side of the centre, so the reference
-and output groups share their centroid in both directions.
-
-.. list-table:: Unit order
-   :header-rows: 1
-   :widths: 14 86
-
-   * - Ratio
-     - Rows
-   * - 1:1
-     - ``DROD`` over ``DORD``
-   * - 1:2
-     - ``DOROD``
-   * - 1:3
-     - ``DOROOD`` over ``DOOROD``
-   * - 1:4
-     - ``DOOROOD``
-   * - 1:5
-     - ``DOOROOOD`` over ``DOOOROOD``
-   * - 1:8
-     - ``DOOOOROOOOD``
-   * - 1:16
-     - ``DOOOOOOOOROOOOOOOOD``
-
-The wiring follows the differential pair. Each unit's gates are strapped above
-its Activ and rise on Metal1 to one Metal2 gate bus above the row. The source
-and drain columns run down on Metal1 past five Metal2 buses below the row, in
-the order ``s``, ``dref``, ``s``, ``dout``, ``s``, and every column drops to
-its own bus through one Via1. Both drain buses therefore lie between two
-source buses and see the same via stack from each unit. The reference drain
-leaves the array on the left and the output drain on the right, each to a
-Metal3 strap placed between a source strap on the inside and a gate strap on
-the outside, so both drains run the same length past the ring and have the
-same neighbours. The gate and the source leave on both sides.
-
-The gate is a pin of its own and is not tied to ``dref`` inside the cell,
-because the amplifier's load mirror has a low-voltage cascode whose gate sits
-on the cascode's drain. The dummies have drain and source on ``s`` and the
-gate on the bulk, so they conduct nothing. The whole mirror sits in its own
-ring (ptap for NMOS, ntap in NWell for PMOS), which ties the bulk.
-
-Any finger count is allowed, because every unit has its own diffusion. With an
-odd count the drain column is outermost on the right. The first unit after the
-left dummy then faces a source column where every other unit faces a drain
-column 0.3 um away, which is a difference in Metal1 coupling only.
-
-.. code-block:: python
-
-   from jamlay.primitives.mirror import Mirror
-
-   mirror = Mirror("bias_mirror", "sg13_hv_nmos", w=4.0, l=2.0, fingers=2, ratio=4)
-   cell = mirror.build(layout)        # under klayout -zz, layout.technology_name = "sg13g2"
-   netlist = mirror.subcircuit()
-
-.. list-table:: Mirror parameters
-   :header-rows: 1
-   :widths: 14 14 72
-
-   * - Parameter
-     - Default
-     - Meaning and limit
-   * - ``device``
-     - sg13_hv_nmos
-     - ``sg13_hv_nmos`` or ``sg13_hv_pmos``, nothing else
-   * - ``w``
-     - 2.0
-     - Finger width in um, at least 0.3 um and a multiple of 10 nm
-   * - ``l``
-     - 2.0
-     - Gate length in um, at least 0.45 um (NMOS) or 0.4 um (PMOS), on the 5 nm grid
-   * - ``fingers``
-     - 2
-     - Fingers per unit, a whole number of at least 1
-   * - ``ratio``
-     - 4
-     - N of 1:N, a whole number from 1 to 16
-
-.. list-table:: Mirror pins
-   :header-rows: 1
-   :widths: 14 86
-
-   * - Pin
-     - Function
-   * - ``dref``
-     - Drain of the reference units
-   * - ``dout``
-     - Drain of the output units
-   * - ``g``
-     - Gates of the reference and output units
-   * - ``s``
-     - Shared source, also the dummies' drain and source
-   * - ``vss`` or ``vdd``
-     - Bulk and ring (``vss`` for NMOS, ``vdd`` for PMOS)
-
-The subcircuit has one instance per unit (``XR1``, ``XO1`` to ``XO4``,
-``XD1`` and so on, with ``w`` the unit's total width and ``ng`` its fingers),
-never an ``m=`` multiplier, and the ring's tie as the kit's ``ptap1`` or
-``ntap1`` device. A ratio of 0, above 16 or not a whole number is refused
-with a message that starts with ``ratio:``, and the transistor sizes are
-checked as for the pair, except that one finger is allowed.
-
-The sweep cell ``mirror_sweep`` holds 14 mirrors side by side and is signed
-off with the reference cells, so that one DRC and one LVS run cover the range
-of sizes below.
-
-.. list-table:: Members of ``mirror_sweep``
-   :header-rows: 1
-   :widths: 12 24 16 16 16 16
-
-   * - Member
-     - Device
-     - ``w`` (um)
-     - ``l`` (um)
-     - ``fingers``
-     - ``ratio``
-   * - 0
-     - sg13_hv_nmos
-     - 0.3
-     - 0.45
-     - 1
-     - 1
-   * - 1
-     - sg13_hv_nmos
-     - 1.0
-     - 1.0
-     - 2
-     - 2
-   * - 2
-     - sg13_hv_nmos
-     - 2.0
-     - 2.0
-     - 3
-     - 3
-   * - 3
-     - sg13_hv_nmos
-     - 0.5
-     - 5.0
-     - 2
-     - 4
-   * - 4
-     - sg13_hv_nmos
-     - 5.0
-     - 0.5
-     - 4
-     - 5
-   * - 5
-     - sg13_hv_nmos
-     - 1.0
-     - 1.0
-     - 8
-     - 8
-   * - 6
-     - sg13_hv_nmos
-     - 0.3
-     - 0.45
-     - 1
-     - 16
-   * - 7
-     - sg13_hv_pmos
-     - 0.3
-     - 0.4
-     - 1
-     - 1
-   * - 8
-     - sg13_hv_pmos
-     - 2.5
-     - 1.0
-     - 2
-     - 2
-   * - 9
-     - sg13_hv_pmos
-     - 1.0
-     - 0.5
-     - 5
-     - 3
-   * - 10
-     - sg13_hv_pmos
-     - 4.0
-     - 2.0
-     - 4
-     - 4
-   * - 11
-     - sg13_hv_pmos
-     - 0.8
-     - 5.0
-     - 1
-     - 5
-   * - 12
-     - sg13_hv_pmos
-     - 0.5
-     - 0.4
-     - 8
-     - 8
-   * - 13
-     - sg13_hv_pmos
-     - 1.0
-     - 1.5
-     - 2
-     - 16
 
 Characterisation of the mirror
 ------------------------------
@@ -1613,3 +1437,533 @@ capacitance only, so an IR drop in the source wiring, which would add a
 systematic error, is in neither netlist. Only the NMOS reference instance has
 a bench. The PMOS mirrors and the other sizes of ``mirror_sweep`` are checked
 by DRC and LVS alone.
+
+
+Characterisation of the rppd array
+----------------------------------
+
+``rppd_serp_10k`` has two rows in ``signoff/primitives.toml``, the end-to-end
+resistance at tt, slow and fast, and the matching of its two halves over 40
+mismatch samples at tt. Both come from one testbench,
+``benches/rppd_serp_10k.sp``, which forces 10 uA into ``a``, holds ``b`` at
+ground and leaves ``m`` open, so that no current flows in the tap.
+
+``r_kohm``
+   ``v(a)`` over the forced current, in kOhm.
+
+``match_pct``
+   (R_am - R_mb)/R_half in percent, where R_am and R_mb are the two halves
+   read from ``v(a)``, ``v(m)`` and the current, and R_half is their mean.
+
+The array has no supply, so vdd does not reach it, and the resistance row says
+so in its reason. The corners act through the sheet resistance of the
+``cornerRES`` section (``res_typ``, ``res_wcs`` at slow, ``res_bcs`` at fast)
+and through the temperature. At 10 uA the array drops 0.1 V and dissipates
+1 uW, so neither self-heating nor the model's bias dependence shows in the
+first five digits.
+
+Hand resistance
+~~~~~~~~~~~~~~~
+
+The kit models rppd with r3_cmc (``resistors_mod.lib``). Its subcircuit passes
+the model a width of w + 0.006 um, and the model card adds its own ``xw`` of
+0.006 um again, so the poly conducts as if it were w + 0.012 um wide. Each end
+adds a contact resistance of rzspec/w. The body follows the card's tc1 and
+tc2, the contacts follow tc1rc, and both are referred to 27 C, the model's
+default tnom, which the card leaves alone. For a straight segment of w x l um
+at temperature T,
+
+.. math::
+
+   R_{seg} = R_{sh} \frac{l}{w + 0.012} \left(1 + tc_1 \Delta T + tc_2 \Delta T^2\right)
+     + \frac{2\, r_z}{w} \left(1 + tc_{1rc} \Delta T\right), \quad \Delta T = T - 27
+
+with w and l in um, and the array is n such segments in series. The bias
+dependence of the model is left out, because the testbench keeps the drop
+small. ``jamlay.resistance`` reads every value from the kit's files and checks
+that the subcircuit and the card use them in exactly these forms. It raises an
+error on a missing file, a value that is not a number, a changed form, and a
+card that sets any of the r3_cmc parameters that the formula leaves out (tnom,
+the geometry and temperature terms in 1/w and 1/l, and the global variation).
+
+.. list-table:: Kit parameters of rppd (``cornerRES.lib``, ``resistors_mod.lib``)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Value
+     - Source
+   * - R_sh at typ, bcs, wcs
+     - 260, 234, 286 Ohm/sq
+     - ``rsh_rppd`` in each section
+   * - width offset
+     - 0.006 + 0.006 um
+     - ``weff`` of the subcircuit, ``xw`` of the card
+   * - r_z, each end
+     - 35 Ohm um
+     - ``rzspec`` (35e-6 Ohm m)
+   * - tc1, tc2 of the body
+     - 170e-6 /K, 0.4e-6 /K²
+     - the card
+   * - tc1rc of the contacts
+     - -950e-6 /K
+     - the card
+
+.. list-table:: Hand resistance of ``rppd_serp_10k``, from ``python -m jamlay.resistance`` (2026-12-25)
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Corner
+     - Body (Ohm)
+     - Contacts (Ohm)
+     - Array of 4 (kOhm)
+   * - tt, res_typ, 27 C
+     - 2430.43
+     - 70.00
+     - 10.0017
+   * - slow, res_wcs, 85 C
+     - 2703.44
+     - 66.14
+     - 11.0783
+   * - fast, res_bcs, -40 C
+     - 2166.40
+     - 74.46
+     - 8.9634
+
+The row's minimum is the fast figure less 1% and its maximum the slow figure
+plus 1%, rounded outward to 10 Ohm, which gives 8.87 to 11.19 kOhm. The 1% is
+the tolerance that LVS allows on a resistor's length, so a layout that passes
+LVS can lie that far from the schematic. A lost segment or a wrong sheet
+resistance moves the figure by far more.
+
+Matching limit
+~~~~~~~~~~~~~~
+
+The kit's mismatch model (``resistors_mod_mismatch.lib``) draws three
+independent shifts for every instance, each scaled by its own geometry, with W
+the instance's width (w + 0.006 um) and L its length:
+
+.. math::
+
+   \frac{\sigma_{R_{sh}}}{R_{sh}} = \frac{\mathrm{smm\_rsh}}{100 \sqrt{W L}}, \quad
+   \sigma_W = \frac{\mathrm{smm\_w}}{\sqrt{L}}, \quad
+   \sigma_L = \frac{\mathrm{smm\_l}}{\sqrt{W}}
+
+with smm_rsh = 1.5 % um and smm_w = smm_l = 0.01 um^1.5. The contacts have no
+mismatch. A segment's body then varies by
+
+.. math::
+
+   s_{seg}^2 = \left(\frac{\sigma_{R_{sh}}}{R_{sh}}\right)^2
+     + \left(\frac{\sigma_W}{w + 0.012}\right)^2 + \left(\frac{\sigma_L}{l}\right)^2
+
+and each half of n segments is the sum of n independent bodies plus its
+contacts. The matching figure is the difference of the halves over one half,
+
+.. math::
+
+   \sigma_{match} = s_{seg} \sqrt{\frac{2}{n}} \, \frac{R_{body}}{R_{body} + R_{contacts}}
+
+The kit's draw is 1 + N(0, 1) standard deviations (``gauss(1, 1, 1)``), not
+N(0, 1), so every instance is also shifted by one sigma. The shift is the same
+in both halves and leaves the matching alone, but every mismatch run of the
+array reads high. In the pytest run below the 40 samples gave a mean of
+10.021 kOhm against 10.002 kOhm without mismatch.
+
+.. list-table:: Hand matching of ``rppd_serp_10k`` (1 x 9.46 um, n = 2), from ``python -m jamlay.resistance`` (2026-12-25)
+   :header-rows: 1
+   :widths: 16 16 16 16 16 20
+
+   * - Sheet (%)
+     - Width (%)
+     - Length (%)
+     - s_seg (%)
+     - Body share
+     - sigma_match (%)
+   * - 0.486
+     - 0.321
+     - 0.105
+     - 0.592
+     - 0.972
+     - 0.576
+
+The matching is signed, so its row has min = -L and max = +L and holds the
+whole band mean ± 3 s of the 40 samples inside it, as the pairs' offset rows
+do. L = k sigma_match with k = 3.955 from ``jamlay.pelgrom.allowance``, the
+99th percentile of (abs(mean) + 3 s)/sigma for 40 normal samples. This gives
+2.277%, rounded up to 2.3%.
+
+Results
+~~~~~~~
+
+Every run was made with ``export PDK=ihp-sg13g2`` set.
+
+.. list-table:: End-to-end resistance of ``rppd_serp_10k`` without mismatch, in kOhm
+   :header-rows: 1
+   :widths: 12 10 10 10 14 44
+
+   * - Netlist
+     - tt
+     - slow
+     - fast
+     - Limits
+     - Run
+   * - schematic
+     - 10.0017
+     - 11.0783
+     - 8.9634
+     - 8.87 to 11.19
+     - ``signoff sim signoff/primitives.toml rppd_serp_10k --schematic --corner tt`` (and ``slow``, ``fast``), 2026-12-25
+   * - extracted
+     - 10.0017
+     - 11.0783
+     - 8.9634
+     - 8.87 to 11.19
+     - ``signoff run signoff/primitives.toml``, 2026-12-25
+
+.. list-table:: Matching of the halves, 40 samples at tt, in %
+   :header-rows: 1
+   :widths: 12 12 10 12 10 44
+
+   * - Netlist
+     - Row figure
+     - Mean
+     - Sample sigma
+     - Limit
+     - Run
+   * - schematic
+     - 1.893
+     - 0.075
+     - 0.606
+     - ±2.3
+     - ``signoff sim signoff/primitives.toml rppd_serp_10k --schematic --corner tt``, 2026-12-25
+   * - extracted
+     - -2.110
+     - -0.174
+     - 0.645
+     - ±2.3
+     - ``signoff run signoff/primitives.toml``, 2026-12-25
+
+Both rows are met on both netlists. The hand resistance equals the simulated
+one to five digits at all three corners, and ``pytest tests/test_resistance.py``
+holds it there within 2%. The same file holds the hand matching to a separate
+draw of 40 samples (seeds 1001 to 1040, schematic, tt) within ±35%, as for the
+pairs. In its run on 2026-12-25 the 3 sigma of the samples was 1.641%
+against 1.727% by hand. The sample sigmas of the two signoff runs are 1.05 and
+1.12 times the hand figure, inside the spread expected of 40 samples. The
+extracted row figure lies only 0.19 points inside its limit, because that
+draw's sample sigma is 12% above the hand figure and its mean sits 1.7
+standard errors below zero.
+
+In the same run ``rppd_serp_10k`` passed DRC and LVS (6 devices and 4 ports),
+with an area of 203.33 um² and 12.41 fF of extracted wiring, and
+``rppd_sweep`` passed DRC and LVS with 118 devices and 46 ports.
+
+What was not run
+~~~~~~~~~~~~~~~~
+
+Mismatch was simulated at tt only, as the row asks. The kit draws every
+instance on its own, so gradients across the array are not simulated, and the
+dummies have no effect on these figures. The extraction holds capacitance
+only, so the Metal1 straps add no resistance in either netlist. At about
+0.11 Ohm/sq they are under 1 Ohm each, against 2.5 kOhm for a segment. The kit's KLayout LVS deck was not run on the array. Self
+heating and the bias dependence were not studied beyond the 10 uA of the
+testbench.
+
+
+Characterisation of the cap_cmim array
+--------------------------------------
+
+``cmim_array_1p`` has one row in ``signoff/primitives.toml``,
+``cmim_array_1p_cap``, the capacitance from ``top`` to ``bot`` in pF at tt,
+slow and fast. The testbench ``benches/cmim_array_1p.sp`` drives ``top`` with
+1 V of AC, holds ``bot`` at ground with a source and reads the current in that
+source at 1 MHz, and the capacitance is its imaginary part over 2 pi f. Since
+the current is read in ``bot``, capacitance from ``top`` to the substrate is
+not counted, and capacitance from ``bot`` to the substrate carries no current.
+The array has no supply, so a corner acts only through the kit's capacitor
+corner (typ at tt, wcs at slow, bcs at fast) and the temperature.
+
+Hand figure
+~~~~~~~~~~~
+
+The kit's cap_cmim is the capacitor model ``cmim_core`` behind 55 mOhm. It
+passes ``w`` and ``l`` divided by 1e-6, so the model's CJ is per um² and its
+CJSW per um of edge.
+
+.. math::
+
+   C = \left( CJ \, w \, l + 2 \, CJSW \, (w + l) \right)
+       \left( 1 + TC1 \, \Delta T + TC2 \, \Delta T^2 \right), \quad \Delta T = T - TNOM
+
+CJ is the corner's ``cap_carea`` and the other values are the same at every
+corner. ``jamlay.capacitance`` reads them from the kit's ``capacitors_mod.lib``
+and ``cornerCAP.lib``. It also checks that cap_cmim hands its size to
+``cmim_core`` in exactly this form, and raises an error on a missing file or a
+value it can't parse.
+
+.. list-table:: Kit capacitor parameters
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Parameter
+     - typ
+     - wcs
+     - bcs
+     - Unit
+   * - CJ (``cap_carea``)
+     - 1.5
+     - 1.65
+     - 1.35
+     - fF/um²
+   * - CJSW
+     - 0.04
+     - 0.04
+     - 0.04
+     - fF/um
+   * - TC1, TC2, TNOM
+     - 3.6e-6, 2e-9, 27
+     - same
+     - same
+     - 1/K, 1/K², C
+
+A unit of 6.4 um has 61.44 fF of area and 1.024 fF of edge at typ, 62.464 fF
+in all, and the 16 units give 0.9994 pF. The temperature terms move it by
+less than 0.03% over the corners. The dummies add nothing because both of
+their plates are on ``bot``.
+
+.. list-table:: Hand figures of ``cmim_array_1p``, from ``python -m jamlay.capacitance`` (2026-12-25)
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Corner
+     - Capacitor corner
+     - Temperature
+     - C (pF)
+   * - tt
+     - typ
+     - 27 C
+     - 0.9994
+   * - slow
+     - wcs
+     - 85 C
+     - 1.0980
+   * - fast
+     - bcs
+     - -40 C
+     - 0.9009
+
+Limits
+~~~~~~
+
+The minimum is the least hand figure (fast) rounded down to 10 fF, 0.90 pF.
+The wiring only adds to the model, so an array that falls below the kit's own
+bcs figure has lost units or area. The maximum is the greatest hand figure
+(slow) plus 5% of the typical figure (50 fF) for the extracted wiring, rounded
+up to 10 fF, 1.15 pF. An array of half or twice the capacitance fails either
+way. ``tests/test_capacitance.py`` derives both limits from the kit files again
+and compares them with the row.
+
+The extraction adds 29.2 fF from ``top`` to ``bot``, which is 2.9% of the
+typical figure and is the same at every corner. Most of it is the TopMetal1
+sheet over the Metal5 sheet in the gaps between the units, 325.6 um² outside
+the MIMs, which at Magic's 42.7 aF/um² for TopMetal1 over Metal5 is 13.9 fF.
+The rest is fringe at the sheet's edge over Metal5 and towards the ring. The
+extraction also gives 31.9 fF from ``bot`` to the substrate, which the
+testbench does not see. The cell's wiring figure of 61.1 fF is the sum of
+both.
+
+Results
+~~~~~~~
+
+``pytest tests/test_capacitance.py`` runs the testbench in ngspice on the
+schematic at each corner and holds it to the hand figure within 1%, which
+still catches a lost edge term (1.6% of a 6.4 um unit). In its run on
+2026-12-25 the simulated and hand figures agreed to 1e-5 pF at every corner.
+Every run was made with ``export PDK=ihp-sg13g2`` set.
+
+.. list-table:: ``cmim_array_1p_cap``, capacitance from top to bot in pF
+   :header-rows: 1
+   :widths: 14 10 10 10 14 42
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limits
+     - Run
+   * - hand
+     - 0.9994
+     - 1.0980
+     - 0.9009
+     - 0.90 to 1.15
+     - ``python -m jamlay.capacitance``, 2026-12-25
+   * - schematic
+     - 0.99942
+     - 1.0980
+     - 0.90091
+     - 0.90 to 1.15
+     - ``signoff sim signoff/primitives.toml cmim_array_1p --schematic --corner tt`` (and ``slow``, ``fast``), 2026-12-25
+   * - extracted
+     - 1.0286
+     - 1.1271
+     - 0.9301
+     - 0.90 to 1.15
+     - ``signoff run signoff/primitives.toml``, 2026-12-25
+
+The row is met at every corner on both netlists. The extracted figures lie
+29.2 fF above the schematic ones at every corner, which is the wiring above.
+
+What was not run
+~~~~~~~~~~~~~~~~
+
+The kit's mismatch model of cap_cmim was not run, because the row has no
+samples. The kit's model has no voltage coefficient, so the capacitance was
+measured at one bias only. The extraction holds capacitance only, so the
+resistance of the sheets and vias is in neither netlist. The kit's KLayout LVS
+deck was not run on the array, and the project's own rule script does not
+exist yet, so the wide-metal spacing rules hold by construction (one sheet per
+metal) and were not measured.
+
+
+The kit's LVS deck
+------------------
+
+Besides signoff's LVS with Magic and netgen, every cell of the library is
+compared with the kit's own KLayout LVS deck (``run_lvs.py`` in the kit's
+``libs.tech/klayout/tech/lvs``), because that deck extracts the ring ties
+``ptap1`` and ``ntap1`` as devices, where signoff reads them as wires.
+
+.. code-block:: sh
+
+   make klvs                               # every cell of library.cells in signoff/primitives.toml
+   make klvs CELLS="ring_ptap ring_ntap"   # a few of them
+   .venv/bin/python -m jamlay.klvs ring_ptap --mode deep
+
+``make klvs`` runs after ``make cells`` and is part of ``make test``. Each
+cell gets a fresh folder ``build/klvs/CELL`` with the deck's copy of the
+netlist (``CELL.cdl``), the deck's log (``CELL.log``), its report
+(``CELL.lvsdb``), the extracted netlist and the output of ``run_lvs.py``. The
+script runs in the project's Python (``.venv/bin/python``, whose ``klayout``
+module it imports) and starts the ``klayout`` on the PATH itself. Two cells
+run at a time, in the deck's default flat mode.
+
+The deck exits with 0 even when the netlists differ, so the verdict is read
+from its log. A cell passes only when the log holds exactly one
+``Congratulations! Netlists match.`` line, no ``Netlists don't match`` line,
+and the deck's closing run-time line after it. Everything else fails: a
+missing layout, netlist or tie file, a log that is missing, unreadable or
+without a result line, a non-zero exit of ``run_lvs.py``, and a run longer than
+300 s. One line per cell gives the verdict and the log, for example
+
+.. code-block:: text
+
+   klvs ring_ptap: match in 8.3 s, log build/klvs/ring_ptap/ring_ptap.log
+   klvs mirror_n_1to4: FAIL, no layout build/gds/mirror_n_1to4.gds
+
+Netlist in the deck's form
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deck models a tie as a two-terminal device from the ring's metal to the
+body under it, the substrate for ``ptap1`` and the NWell for ``ntap1``, and the
+bulk of every transistor in the ring sits on the body side. It also compares
+the tie's area ``A`` and perimeter ``P``. Our netlists write the tie as signoff
+reads it, with both ends on the ring's net and no size, so ``jamlay.klvs``
+writes a flat copy in the deck's form and leaves the design netlist alone.
+
+.. list-table:: Deck copy of a netlist
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Our netlist
+     - Deck copy
+   * - ``XA1 d1 g1 s vss sg13_hv_nmos w=8u l=1u ng=2``
+     - ``MXA1 d1 g1 s sub! sg13_hv_nmos w=8u l=1u ng=2``
+   * - ``Xring_ptap_ring_tie vss vss ptap1``
+     - ``RXring_ptap_ring_tie vss sub! ptap1 A=9.7812p P=31.32u``
+   * - ``Xring_ntap_ring_tie vdd vdd ntap1``
+     - ``RXring_ntap_ring_tie vdd Xring_ntap_ring_tie.well ntap1 A=16.32p P=32.64u``
+   * - ``rppd`` and ``cap_cmim`` instances
+     - ``R`` and ``C`` lines with the same nets and parameters
+   * - calls of our own subcircuits
+     - flattened, inner nets named by instance (``X6.Xpair_sweep_6_ring_tie.well``)
+
+``sub!`` is the kit's substrate name and one net for the whole cell. Within
+each subcircuit, an NMOS bulk or rppd body on a net that a ``ptap1`` ties moves
+to ``sub!``, and a PMOS bulk on a net that an ``ntap1`` ties moves to that
+tie's own well. A bulk on any other net stays where the netlist puts it, so
+the copy does not hide a bulk on a wrong net. Note that a net that ties two
+wells in one subcircuit is refused, because the copy can't tell which PMOS
+lies in which well.
+
+The size of a tie is only known once the ring's contents are drawn, so
+``GuardRing.draw`` records it and ``build.py`` writes it to
+``build/spice/CELL.ties``. The deck counts a ``ptap1`` tie as the Activ of the
+four PCells, because the diffusion across the corners has no Substrate marker,
+and an ``ntap1`` tie as all n+ Activ of the labelled NWell, which is the whole
+ring. The generator's figures therefore check the drawn ring. A tie area 1%
+off makes the deck report a mismatch (``tests/test_klvs.py``).
+
+In a sweep cell the NMOS members' rings are separate Metal1 nets that are all
+labelled ``vss`` and are joined only through the substrate. For the deck they
+are separate nets, each tied to ``sub!`` by its own device. Every top-level
+net that more than one ``ptap1`` ties is therefore given to the deck's
+``--implicit_nets``, which joins its labels by name. Note that the same rule
+would hide a missing metal connection between two rings on one net.
+
+Run time
+~~~~~~~~
+
+The figures below come from ``taskset -c 0,1 .venv/bin/python -m jamlay.klvs
+diffpair_cc_n diffpair_id_p ring_ptap ring_ntap pair_sweep ring_sweep --jobs 2``
+and the same with ``--mode deep`` (2026-12-25), on two cores of a machine that
+other work was loading at the same time. The cell column is the wall time of
+``run_lvs.py``, which includes 4 to 5 s of start-up, and the deck column the
+deck's own ``LVS Total Run time``. Six cells took 23 s flat and 32 s deep, so
+flat mode is used.
+
+.. list-table:: Time per cell, in s
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Cell
+     - Flat, cell
+     - Flat, deck
+     - Deep, cell
+     - Deep, deck
+   * - ``diffpair_cc_n``
+     - 7.0
+     - 2.7
+     - 7.5
+     - 2.3
+   * - ``diffpair_id_p``
+     - 9.2
+     - 3.9
+     - 7.5
+     - 2.5
+   * - ``ring_ptap``
+     - 8.3
+     - 3.4
+     - 7.3
+     - 3.6
+   * - ``ring_ntap``
+     - 6.5
+     - 2.6
+     - 9.1
+     - 4.3
+   * - ``pair_sweep``
+     - 7.6
+     - 3.1
+     - 17.5
+     - 11.5
+   * - ``ring_sweep``
+     - 7.0
+     - 2.4
+     - 11.5
+     - 6.3
+
+``mirror_n_1to4``, ``rppd_serp_10k`` and ``cmim_array_1p`` are not drawn yet
+and fail in ``make klvs`` until they are. The ``rppd`` and ``cap_cmim`` lines of
+the copy were tried once on the kit's own PCells in a scratch layout, where the
+deck paired both devices with equal parameters (the layout had no labels, so
+its ports did not match). No cell of ours with those devices has been run.

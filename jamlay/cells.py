@@ -6,6 +6,7 @@ from .primitives.capacitor import CmimArray
 from .primitives.diffpair import DiffPair
 from .primitives.guardring import GuardRing, RingedTransistor
 from .primitives.mirror import Mirror
+from .primitives.resistor import Serpentine
 from .primitives.sweep import Sweep
 from .sizes import SizeError
 
@@ -65,21 +66,52 @@ MIRROR_SWEEP = tuple(
         ("sg13_hv_pmos", 1.0, 1.5, 2, 16),
     ]))
 
+# width, segments, length and taps of the rppd arrays in the size sweep
+RPPD_SIZES = [
+    (0.5, 1, 0.5, ()),
+    (0.5, 16, 0.5, (8,)),
+    (0.5, 3, 20.0, (1, 2)),
+    (0.75, 10, 3.0, (5,)),
+    (1.0, 1, 40.0, ()),
+    (1.0, 2, 2.0, (1,)),
+    (1.0, 8, 5.0, (2, 4, 6)),
+    (2.0, 4, 0.5, ()),
+    (2.0, 5, 12.0, (3,)),
+    (2.0, 16, 1.0, (4, 8, 12)),
+    (3.0, 2, 50.0, (1,)),
+    (4.0, 1, 0.5, ()),
+    (4.0, 6, 8.0, (3,)),
+]
+
+
+def rppd_sweep():
+    """The sweep's arrays. Two are sized by a target, which reads the kit's models, so none is made at import."""
+    given = [Serpentine(f"rppd_sweep_{index}", w=w, segments=segments, l=l, taps=taps)
+             for index, (w, segments, l, taps) in enumerate(RPPD_SIZES)]
+    count = len(given)
+    return tuple(given) + (
+        Serpentine(f"rppd_sweep_{count}", w=0.5, r=50000.0, taps=(5,)),
+        Serpentine(f"rppd_sweep_{count + 1}", w=4.0, r=2000.0, segments=3),
+    )
+
+
 CELLS = {
     "diffpair_cc_n": lambda: DiffPair("diffpair_cc_n", "sg13_hv_nmos", w=4.0, l=1.0, fingers=2, units=4, style="cc"),
     "diffpair_id_p": lambda: DiffPair("diffpair_id_p", "sg13_hv_pmos", w=3.0, l=0.5, fingers=2, units=4, style="id"),
     "ring_ptap": lambda: RingedTransistor("ring_ptap", "ptap", w=1.0),
     "ring_ntap": lambda: RingedTransistor("ring_ntap", "ntap", w=1.0),
+    "rppd_serp_10k": lambda: Serpentine("rppd_serp_10k", w=1.0, r=10000.0, segments=4, taps=(2,), tap_names=("m",)),
     "pair_sweep": lambda: Sweep("pair_sweep", PAIR_SWEEP),
     "ring_sweep": lambda: Sweep("ring_sweep", RING_SWEEP),
     "cmim_array_1p": lambda: CmimArray("cmim_array_1p", side=6.4, rows=4, columns=4),
     "cmim_sweep": lambda: Sweep("cmim_sweep", CMIM_SWEEP),
     "mirror_n_1to4": lambda: Mirror("mirror_n_1to4", "sg13_hv_nmos", w=4.0, l=2.0, fingers=2, ratio=4),
     "mirror_sweep": lambda: Sweep("mirror_sweep", MIRROR_SWEEP),
+    "rppd_sweep": lambda: Sweep("rppd_sweep", rppd_sweep()),
 }
 
 PRIMITIVES = {"DiffPair": DiffPair, "GuardRing": GuardRing, "RingedTransistor": RingedTransistor,
-              "CmimArray": CmimArray, "Mirror": Mirror}
+              "CmimArray": CmimArray, "Mirror": Mirror, "Serpentine": Serpentine}
 
 
 class CaseError(ValueError):
@@ -117,4 +149,4 @@ def from_case(path, entry=""):
         raise CaseError(f"case {path}: entry {case['name']!r}: {error}") from error
 
 
-__all__ = ["CELLS", "PRIMITIVES", "CaseError", "SizeError", "Sweep", "from_case"]
+__all__ = ["CELLS", "PRIMITIVES", "CaseError", "Serpentine", "SizeError", "Sweep", "from_case", "rppd_sweep"]
