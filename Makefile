@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all install cells signoff test pending clean
+.PHONY: all install cells signoff test pending clean rules
 
 all: signoff
 
@@ -24,11 +24,18 @@ $(VENV)/installed: pyproject.toml
 cells: install
 	$(KLAYOUT) -zz -r jamlay/build.py -rd root=.
 
+# our own layout rules on every cell of library.cells, or on RULE_CELLS="a b" while the library is incomplete
+RULES = $(PY) rules/check.py --library signoff/primitives.toml $(if $(RULE_CELLS),--cells "$(RULE_CELLS)")
+
+rules: cells
+	$(RULES)
+
 signoff: cells
 	signoff run signoff/primitives.toml
 
 test: cells
 	$(PY) -m pytest -q
+	$(RULES)
 	signoff run signoff/primitives.toml
 
 pending:
