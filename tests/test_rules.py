@@ -89,8 +89,8 @@ def test_worst_is_reported_in_either_order(checked):
     # the worse N+ area ends 23 um right of the tie's edge at x = 1 um, the closer pair lies at x = 2 or 12 um
     for name in ("lu_b_two_near_first", "lu_b_two_far_first"):
         assert " at " + name + " (23.999, " in files[name]["LU.b"][1]
-    assert f" at m1_e_two_closer_first (2.000, " in files["m1_e_two_closer_first"]["M1.e"][1]
-    assert f" at m1_e_two_closer_last (12.000, " in files["m1_e_two_closer_last"]["M1.e"][1]
+    assert " at m1_e_two_closer_first (2.000, 0.600)" in files["m1_e_two_closer_first"]["M1.e"][1]
+    assert " at m1_e_two_closer_last (12.000, 5.600)" in files["m1_e_two_closer_last"]["M1.e"][1]
 
 
 def test_status(checked):

@@ -7,7 +7,7 @@ import klayout.db as db
 
 from jamlay import tech
 
-LAYERS = dict(tech.LAYERS, TopMetal2=(134, 0))
+LAYERS = dict(tech.LAYERS, TopMetal2=(134, 0), nSDblock=(7, 21))
 
 # The spacing classes with the kit's numbers: rule, metal, wide above, run above, least space (um).
 # A neighbour is drawn narrow, and in TopMetal2 at its least width.
@@ -97,6 +97,14 @@ def latchup():
             nplus(case, far - 0.5, far, bottom, bottom + 1.0)
         cases.append(case)
 
+    # Activ under nSD:block is neither N+ nor a tie
+    case = Case("lu_b_nsd_block", "LU.b", "pass", 19.95)
+    tie(case)
+    nplus(case, 19.80, 19.95)
+    case.add("Activ", 30.0, 4.0, 31.0, 6.0)
+    case.add("nSDblock", 29.7, 3.7, 31.3, 6.3)
+    cases.append(case)
+
     case = Case("lu_b_no_tie", "LU.b", "FAIL", None)
     nplus(case, 1.0, 2.0)
     cases.append(case)
@@ -109,10 +117,10 @@ def latchup():
     return cases
 
 
-def parallel(case, metal, width, run, space, neighbour, x=0.0):
+def parallel(case, metal, width, run, space, neighbour, x=0.0, y=0.0):
     """A wide line 2 um longer than the run, and a narrow one beside it over exactly the run."""
-    case.add(metal, x, 0.0, x + run + 2.0, width)
-    case.add(metal, x + 1.0, width + space, x + 1.0 + run, width + space + neighbour)
+    case.add(metal, x, y, x + run + 2.0, y + width)
+    case.add(metal, x + 1.0, y + width + space, x + 1.0 + run, y + width + space + neighbour)
 
 
 def spacing():
@@ -131,11 +139,11 @@ def spacing():
             parallel(case, metal, line, overlap, gap, neighbour)
             cases.append(case)
 
-    # two pairs too close by unequal amounts, in both orders
+    # two pairs too close by unequal amounts, in both orders along x and y
     for name, order in [("m1_e_two_closer_first", (0.200, 0.210)), ("m1_e_two_closer_last", (0.210, 0.200))]:
         case = Case(name, "M1.e", "FAIL", 0.200)
         for index, gap in enumerate(order):
-            parallel(case, "Metal1", 0.5, 2.0, gap, 0.16, x=10.0 * index)
+            parallel(case, "Metal1", 0.5, 2.0, gap, 0.16, x=10.0 * index, y=5.0 * index)
         cases.append(case)
     return cases
 
