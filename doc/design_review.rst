@@ -126,9 +126,10 @@ built and passing.
      - The project's guard-ring rule requires every NMOS gate inside the hole
        of a closed ptap ring and every PMOS gate inside a closed ntap ring in
        its NWell. LU.b is still measured as well.
-     - ``make rules`` with its own tests, not built yet
-       (``jamlay:own_rules``). The fault ``guard_ring_deleted`` run through
-       ``make rules``, not built yet (``tia:*``).
+     - ``make rules`` with its own tests. Its case ``ring_nmos_outside``, an
+       NMOS beside a closed ptap ring, meets LU.b and fails the guard-ring
+       rule. The fault ``guard_ring_deleted`` run through ``make rules``, not
+       built yet (``tia:*``).
    * - R10
      - Integrated noise. The term en 2 pi f Ct integrates to about 6.7 nA over
        50 MHz, not 4 nA, so the total is 11.8 to 12.7 nA against the 12 nA
