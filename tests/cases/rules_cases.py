@@ -9,8 +9,7 @@ from jamlay import tech
 
 LAYERS = dict(tech.LAYERS, TopMetal2=(134, 0), nSDblock=(7, 21))
 
-# The spacing classes with the kit's numbers: rule, metal, wide above, run above, least space (um).
-# A neighbour is drawn narrow, and in TopMetal2 at its least width.
+# rule, metal, wide above, run above, least space and neighbour width (um), as the kit has them
 SPACING = [
     ("M1.e", "Metal1", 0.30, 1.0, 0.22, 0.16),
     ("M2.e", "Metal2", 0.39, 1.0, 0.24, 0.20),
