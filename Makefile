@@ -24,7 +24,7 @@ $(VENV)/installed: pyproject.toml
 cells: install
 	$(KLAYOUT) -zz -r jamlay/build.py -rd root=.
 
-# our own layout rules on every cell of library.cells, or on RULE_CELLS="a b" while the library is incomplete
+# own layout rules on library.cells, or on some of them with RULE_CELLS="a b"
 RULES = $(PY) rules/check.py --library signoff/primitives.toml $(if $(RULE_CELLS),--cells "$(RULE_CELLS)")
 
 rules: cells
