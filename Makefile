@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all install cells signoff klvs test pending clean
+.PHONY: all install cells signoff rules klvs test pending clean
 
 all: signoff
 
@@ -24,20 +24,28 @@ $(VENV)/installed: pyproject.toml
 cells: install
 	$(KLAYOUT) -zz -r jamlay/build.py -rd root=.
 
-signoff: cells
-	signoff run signoff/primitives.toml
-
-# the kit's own KLayout LVS deck on every cell of the library (or on CELLS="a b"), run folders in build/klvs
+# Own layout rules and the kit's KLayout LVS deck on every cell of library.cells, or on
+# some of them with CELLS="a b". The deck's run folders are in build/klvs.
+RULES = $(PY) rules/check.py --library signoff/primitives.toml
 KLVS = $(PY) -m jamlay.klvs --config signoff/primitives.toml --jobs 2
+
+rules: cells
+	$(RULES) $(if $(CELLS),--cells "$(CELLS)")
 
 klvs: cells
 	$(KLVS) $(CELLS)
 
-# the kit's deck runs last, so that a cell it refuses does not keep pytest and signoff from running
-test: cells
-	$(PY) -m pytest -q
+signoff: cells
 	signoff run signoff/primitives.toml
-	$(KLVS)
+
+# every step runs even when one before it fails, so that CI prints all of them
+test: cells
+	status=0; \
+	$(PY) -m pytest -q || status=1; \
+	$(RULES) || status=1; \
+	$(KLVS) || status=1; \
+	signoff run signoff/primitives.toml || status=1; \
+	exit $$status
 
 pending:
 	@echo "open rows of signoff/pending:"
