@@ -1967,3 +1967,17 @@ and fail in ``make klvs`` until they are. The ``rppd`` and ``cap_cmim`` lines of
 the copy were tried once on the kit's own PCells in a scratch layout, where the
 deck paired both devices with equal parameters (the layout had no labels, so
 its ports did not match). No cell of ours with those devices has been run.
+
+
+Own layout rules
+----------------
+
+``make rules`` runs ``rules/check.py`` on every cell of the library. It
+measures two of the kit's rules in our own code, LU.b and the wide-line
+spacing of Metal1 to Metal5 and TopMetal2, and adds the guard-ring rule of
+case R9 of the design review: every NMOS gate lies in the hole of a closed
+ptap ring, and every PMOS gate in the hole of a closed ntap ring in its own
+NWell. It prints the worst value of each rule with its place and fails on any
+violation or on a file it can't read. The layer derivations, the test cases
+and the figures on every cell are in ``rules/README.md``.
+

@@ -120,25 +120,28 @@ limits it flags LU.b and M1.e, as our script does, and on one holding both
 cases just inside it flags neither. On `lu_b_past` it flags nothing, for the
 reason given above.
 
-## Results on the reference cells
+## Results on the library
 
-From `make rules CELLS="diffpair_cc_n diffpair_id_p ring_ptap ring_ntap
-pair_sweep ring_sweep"` on 2026-12-25, with the script pinned to two cores
-(`taskset -c 0,1`). The whole run took 0.73 s.
+From `.venv/bin/python rules/check.py --library signoff/primitives.toml` on
+2026-12-25, on every cell of `library.cells`. Every rule holds on every cell.
 
-| Cell | LU.b farthest N+ (um) | M1.e least space (um) | Gates, all inside a closed ring | Time (s) |
+| Cell | LU.b farthest N+ (um) | M1.e least space (um) | M5.e and M5.f | Gates, all inside a closed ring |
 |---|---|---|---|---|
-| `diffpair_cc_n` | 7.815 | 0.960 | 24 NMOS | 0.06 |
-| `diffpair_id_p` | no N+ outside NWell | none within 1.1 | 20 PMOS | 0.02 |
-| `ring_ptap` | 1.235 | none within 1.1 | 1 NMOS | 0.03 |
-| `ring_ntap` | no N+ outside NWell | none within 1.1 | 1 PMOS | 0.00 |
-| `pair_sweep` | 11.660 | 0.960 | 144 NMOS, 140 PMOS | 0.20 |
-| `ring_sweep` | 2.010 | 0.550 | 6 NMOS, 6 PMOS | 0.09 |
+| `diffpair_cc_n` | 7.815 | 0.960 | no wide line | 24 NMOS |
+| `diffpair_id_p` | no N+ outside NWell | none within 1.1 | no wide line | 20 PMOS |
+| `ring_ptap` | 1.235 | none within 1.1 | none within 1.2 | 1 NMOS |
+| `ring_ntap` | no N+ outside NWell | none within 1.1 | none within 1.2 | 1 PMOS |
+| `mirror_n_1to4` | 4.643 | 0.960 | no wide line | 14 NMOS |
+| `rppd_serp_10k` | no N+ outside NWell | 0.590 | no wide line | none |
+| `cmim_array_1p` | no N+ outside NWell | no wide line | none within 1.2 and 3.0 | none |
+| `pair_sweep` | 11.660 | 0.960 | no wide line | 144 NMOS, 140 PMOS |
+| `ring_sweep` | 2.010 | 0.550 | none within 1.2 | 6 NMOS, 6 PMOS |
+| `mirror_sweep` | 8.815 | 0.960 | no wide line | 239 NMOS, 248 PMOS |
+| `cmim_sweep` | no N+ outside NWell | no wide line | none within 1.2 and 3.0 | none |
+| `rppd_sweep` | no N+ outside NWell | 0.590 | no wide line | none |
 
-No cell has a line wider than 0.39 um on Metal2 to Metal4, a line wider than
-10 um on any metal, or TopMetal2. The Metal5 via pads of the ring cells are
-wider than 0.39 um with nothing within 1.2 um. The mirror, rppd and MIM cells
-are not drawn in this branch, so `make rules` on the whole library fails on
-their missing files. For the amplifier's size, an array of 6 by 8 copies of
-`pair_sweep` (0.87 by 0.94 mm, 13632 gates), made by a short `klayout.db`
-script that is not kept, took 8.6 s.
+No cell has a line wider than 0.39 um on Metal2 to Metal4 or TopMetal2. The
+MIM arrays have Metal5 plates wider than 10 um, with no other Metal5 within
+3 um. For the amplifier's size, an array of 6 by 8 copies of `pair_sweep`
+(0.87 by 0.94 mm, 13632 gates), made by a short `klayout.db` script that is
+not kept, took 8.6 s.
