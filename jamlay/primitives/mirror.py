@@ -4,16 +4,12 @@ from dataclasses import dataclass
 
 from .. import sizes, tech
 from ..sizes import SizeError
-from . import unit
+from .array import UnitArray
 from .guardring import GuardRing
 
 PORTS = ["dref", "dout", "g", "s"]
+NETS = {"R": ("dref", "g"), "O": ("dout", "g")}
 LARGEST_RATIO = 16
-BUS_WIDTH = 0.38
-BUS_PITCH = 0.68
-UNIT_GAP = 0.30
-ROW_GAP = 0.60
-CLEARANCE = 0.40
 
 
 @dataclass(frozen=True)
@@ -60,7 +56,6 @@ class Mirror:
     def devices(self):
         total = round(self.w * self.fingers, 4)
         size = f"w={total:g}u l={self.l:g}u ng={self.fingers}"
-        drains = {"R": "dref", "O": "dout"}
         lines, count = [], {"R": 0, "O": 0, "D": 0}
         for row in self.rows():
             for kind in row:
@@ -68,7 +63,8 @@ class Mirror:
                 if kind == "D":
                     lines.append(f"XD{count[kind]} s {self.bulk} s {self.bulk} {self.device} {size}")
                 else:
-                    lines.append(f"X{kind}{count[kind]} {drains[kind]} g s {self.bulk} {self.device} {size}")
+                    drain, gate = NETS[kind]
+                    lines.append(f"X{kind}{count[kind]} {drain} {gate} s {self.bulk} {self.device} {size}")
         return lines
 
     def subcircuit(self):
@@ -78,103 +74,12 @@ class Mirror:
 
     # Layout
     def build(self, layout, prefix=""):
-        import klayout.db as db
-
-        from .. import pcells, route
-
-        cell = layout.create_cell(self.name)
-        device = pcells.transistor(layout, self.device, round(self.w * self.fingers, 4), self.l, self.fingers)
-        columns, gates, width = unit.geometry(layout, device)
-        height = self.w
-        pitch = width + UNIT_GAP
-
-        # vertical stack of one row, from the Activ bottom
-        strap_top = height + tech.RULES["Gat.c"] + unit.STRAP_HEIGHT
-        gate_bus = strap_top + 0.30 + 0.145
         # Both drain buses lie between two source buses, so dref and dout see the same neighbours.
-        drain_buses = [-(0.55 + index * BUS_PITCH) for index in range(5)]
-        row_top = gate_bus + BUS_WIDTH / 2
-        row_bottom = drain_buses[-1] - BUS_WIDTH / 2
-        bus_of = {"s": drain_buses[0::2], "dref": drain_buses[1:2], "dout": drain_buses[3:4], "g": [gate_bus]}
-
-        rows = self.rows()
-        length = len(rows[0]) * pitch - UNIT_GAP
-        buses = {net: [] for net in PORTS}
-        dummy_gates = []
-        device_box = db.DBox()
-        offset = 0.0
-        for row in rows:
-            for index, kind in enumerate(row):
-                x = index * pitch
-                pcells.place(cell, device, x, offset)
-                device_box += db.DBox(x, offset, x + width, offset + height)
-
-                # gate strap and contacts
-                pad, top = unit.strap(cell, gates, x, offset, height)
-                device_box += db.DBox(gates[0].left + x, offset, gates[-1].right + x, top)
-
-                # gate riser to the gate bus
-                centre = x + width / 2
-                if kind == "D":
-                    dummy_gates.append((pad, index == 0))
-                else:
-                    route.box(cell, "Metal1", centre - 0.08, pad[3] - 0.05, centre + 0.08, offset + gate_bus)
-                    route.via(cell, "Metal1", "Metal2", centre, offset + gate_bus)
-
-                # source and drain columns down past the last bus, via on their own bus
-                for number, column in enumerate(columns):
-                    column_x = column.center().x + x
-                    if kind == "D" or number % 2 == 0:
-                        net = "s"
-                    else:
-                        net = "dref" if kind == "R" else "dout"
-                    route.box(cell, "Metal1", column_x - 0.08, offset + drain_buses[-1], column_x + 0.08, offset)
-                    for level in bus_of[net]:
-                        route.via(cell, "Metal1", "Metal2", column_x, offset + level)
-
-            for net in PORTS:
-                buses[net] += [offset + level for level in bus_of[net]]
-            offset -= row_top - row_bottom + ROW_GAP
-
-        # thick oxide and implants over the whole array
-        grow = tech.RULES["TGO.c"] + 0.06
-        oxide = device_box.enlarged(grow, grow)
-        route.box(cell, "ThickGateOx", oxide.left, oxide.bottom, oxide.right, oxide.top)
-        if self.bulk == "vdd":
-            implant = device_box.enlarged(0.18, 0.18)
-            route.box(cell, "pSD", implant.left, implant.bottom, implant.right, implant.top)
-
-        # guard ring around everything drawn on Metal1 and below
-        inner = db.DBox()
-        for name in ("Activ", "GatPoly", "ThickGateOx", "pSD", "NWell", "Metal1"):
-            inner += pcells.bbox(cell, layout.layer(*tech.LAYERS[name]))
-        hole = inner.enlarged(CLEARANCE, CLEARANCE)
-        ring = GuardRing(self.name + "_ring", self.ring_kind, (hole.left, hole.bottom, hole.right, hole.top),
-                         contents=(inner.left, inner.bottom, inner.right, inner.top))
-        outer = ring.draw(cell, prefix=prefix)
-
-        # dummy gates to the ring, so the dummies stay off
-        for pad, leftmost in dummy_gates:
-            if leftmost:
-                route.box(cell, "Metal1", hole.left - ring.width / 2, pad[1], pad[2], pad[3])
-            else:
-                route.box(cell, "Metal1", pad[0], pad[1], hole.right + ring.width / 2, pad[3])
+        below, above = ["s", "dref", "s", "dout", "s"], ["g"]
 
         # The reference drain leaves on the left and the output drain on the right, each between
         # a source strap and a gate strap, so both run the same length past the ring.
-        left, right = outer[0] - 0.6, outer[2] + 0.6
-        straps = {"s": [left, right], "dref": [left - BUS_PITCH], "dout": [right + BUS_PITCH],
-                  "g": [left - 2 * BUS_PITCH, right + 2 * BUS_PITCH]}
-        for net in PORTS:
-            places = straps[net]
-            start = min(places + [-0.2])
-            end = max(places + [length + 0.2])
-            for level in buses[net]:
-                route.box(cell, "Metal2", start - BUS_WIDTH / 2, level - BUS_WIDTH / 2, end + BUS_WIDTH / 2, level + BUS_WIDTH / 2)
-            low, high = min(buses[net]), max(buses[net])
-            for strap in places:
-                for level in buses[net]:
-                    route.via(cell, "Metal2", "Metal3", strap, level)
-                route.box(cell, "Metal3", strap - BUS_WIDTH / 2, low - BUS_WIDTH / 2, strap + BUS_WIDTH / 2, high + BUS_WIDTH / 2)
-                route.label(cell, "Metal3", route.pin(prefix, net), strap, (low + high) / 2)
-        return cell
+        straps = {"dref": [("left", 1)], "dout": [("right", 1)], "g": [("left", 2), ("right", 2)],
+                  "s": [("left", 0), ("right", 0)]}
+        array = UnitArray(self.name, self.device, self.w, self.l, self.fingers, self.rows(), NETS, below, above, straps)
+        return array.build(layout, prefix)
