@@ -13,6 +13,24 @@ ROW_GAP = 0.60
 CLEARANCE = 0.40
 
 
+def subcircuit(name, device, w, l, fingers, rows, nets, ports):
+    """One instance per unit in row order, dummies with drain, source and gate tied off, and the ring's tie."""
+    bulk = tech.DEVICES[device]["bulk"]
+    size = f"w={round(w * fingers, 4):g}u l={l:g}u ng={fingers}"
+    lines, count = [], {kind: 0 for kind in [*nets, "D"]}
+    for row in rows:
+        for kind in row:
+            count[kind] += 1
+            if kind == "D":
+                lines.append(f"XD{count[kind]} s {bulk} s {bulk} {device} {size}")
+            else:
+                drain, gate = nets[kind]
+                lines.append(f"X{kind}{count[kind]} {drain} {gate} s {bulk} {device} {size}")
+    ring = GuardRing(name + "_ring", "ptap" if bulk == "vss" else "ntap", (0, 0, 10, 10))
+    body = "\n".join(lines) + "\n" + ring.netlist()
+    return f".subckt {name} {' '.join(ports)} {bulk}\n{body}.ends {name}\n"
+
+
 @dataclass(frozen=True)
 class UnitArray:
     """Units of `fingers` gates each, finger width `w` and length `l` in um, placed as `rows` gives them.

@@ -2,10 +2,9 @@
 
 from dataclasses import dataclass
 
-from .. import sizes, tech
+from .. import sizes
 from ..sizes import SizeError
-from .array import UnitArray
-from .guardring import GuardRing
+from . import array
 
 PORTS = ["d1", "d2", "g1", "g2", "s"]
 NETS = {"A": ("d1", "g1"), "B": ("d2", "g2")}
@@ -35,14 +34,6 @@ class DiffPair:
         if self.style == "cc" and self.units % 2:
             raise SizeError(f"units: {self.units} is odd; a common-centroid pair needs an even count per side")
 
-    @property
-    def bulk(self):
-        return tech.DEVICES[self.device]["bulk"]
-
-    @property
-    def ring_kind(self):
-        return "ptap" if self.bulk == "vss" else "ntap"
-
     def rows(self):
         """Unit order in each row, dummies (D) at both ends."""
         if self.style == "id":
@@ -51,25 +42,8 @@ class DiffPair:
         second = first.translate(str.maketrans("AB", "BA"))
         return ["D" + first + "D", "D" + second + "D"]
 
-    # Netlist
-    def devices(self):
-        total = round(self.w * self.fingers, 4)
-        size = f"w={total:g}u l={self.l:g}u ng={self.fingers}"
-        lines, count = [], {"A": 0, "B": 0, "D": 0}
-        for row in self.rows():
-            for kind in row:
-                count[kind] += 1
-                if kind == "D":
-                    lines.append(f"XD{count[kind]} s {self.bulk} s {self.bulk} {self.device} {size}")
-                else:
-                    drain, gate = NETS[kind]
-                    lines.append(f"X{kind}{count[kind]} {drain} {gate} s {self.bulk} {self.device} {size}")
-        return lines
-
     def subcircuit(self):
-        ring = GuardRing(self.name + "_ring", self.ring_kind, (0, 0, 10, 10))
-        body = "\n".join(self.devices()) + "\n" + ring.netlist()
-        return f".subckt {self.name} {' '.join(PORTS)} {self.bulk}\n{body}.ends {self.name}\n"
+        return array.subcircuit(self.name, self.device, self.w, self.l, self.fingers, self.rows(), NETS, PORTS)
 
     # Layout
     def build(self, layout, prefix=""):
@@ -82,5 +56,5 @@ class DiffPair:
         # on both sides.
         straps = {"d1": [("left", 1)], "d2": [("right", 1)], "g1": [("left", 2)], "g2": [("right", 2)],
                   "s": [("left", 0), ("right", 0)]}
-        array = UnitArray(self.name, self.device, self.w, self.l, self.fingers, self.rows(), NETS, below, above, straps)
-        return array.build(layout, prefix)
+        units = array.UnitArray(self.name, self.device, self.w, self.l, self.fingers, self.rows(), NETS, below, above, straps)
+        return units.build(layout, prefix)

@@ -2,10 +2,9 @@
 
 from dataclasses import dataclass
 
-from .. import sizes, tech
+from .. import sizes
 from ..sizes import SizeError
-from .array import UnitArray
-from .guardring import GuardRing
+from . import array
 
 PORTS = ["dref", "dout", "g", "s"]
 NETS = {"R": ("dref", "g"), "O": ("dout", "g")}
@@ -31,14 +30,6 @@ class Mirror:
         if self.ratio > LARGEST_RATIO:
             raise SizeError(f"ratio: 1:{self.ratio} is above the largest of 1:{LARGEST_RATIO}")
 
-    @property
-    def bulk(self):
-        return tech.DEVICES[self.device]["bulk"]
-
-    @property
-    def ring_kind(self):
-        return "ptap" if self.bulk == "vss" else "ntap"
-
     def rows(self):
         """Unit order in each row: R reference, O output, D dummy.
 
@@ -52,25 +43,8 @@ class Mirror:
         first = "O" * half + "R" + "O" * (half + 1)
         return ["D" + first + "D", "D" + first[::-1] + "D"]
 
-    # Netlist
-    def devices(self):
-        total = round(self.w * self.fingers, 4)
-        size = f"w={total:g}u l={self.l:g}u ng={self.fingers}"
-        lines, count = [], {"R": 0, "O": 0, "D": 0}
-        for row in self.rows():
-            for kind in row:
-                count[kind] += 1
-                if kind == "D":
-                    lines.append(f"XD{count[kind]} s {self.bulk} s {self.bulk} {self.device} {size}")
-                else:
-                    drain, gate = NETS[kind]
-                    lines.append(f"X{kind}{count[kind]} {drain} {gate} s {self.bulk} {self.device} {size}")
-        return lines
-
     def subcircuit(self):
-        ring = GuardRing(self.name + "_ring", self.ring_kind, (0, 0, 10, 10))
-        body = "\n".join(self.devices()) + "\n" + ring.netlist()
-        return f".subckt {self.name} {' '.join(PORTS)} {self.bulk}\n{body}.ends {self.name}\n"
+        return array.subcircuit(self.name, self.device, self.w, self.l, self.fingers, self.rows(), NETS, PORTS)
 
     # Layout
     def build(self, layout, prefix=""):
@@ -81,5 +55,5 @@ class Mirror:
         # a source strap and a gate strap, so both run the same length past the ring.
         straps = {"dref": [("left", 1)], "dout": [("right", 1)], "g": [("left", 2), ("right", 2)],
                   "s": [("left", 0), ("right", 0)]}
-        array = UnitArray(self.name, self.device, self.w, self.l, self.fingers, self.rows(), NETS, below, above, straps)
-        return array.build(layout, prefix)
+        units = array.UnitArray(self.name, self.device, self.w, self.l, self.fingers, self.rows(), NETS, below, above, straps)
+        return units.build(layout, prefix)
