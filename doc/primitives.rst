@@ -18,7 +18,7 @@ which writes ``build/gds/CELL.gds`` and ``build/spice/CELL.spice`` for every
 cell in ``jamlay/cells.py``. ``-rd cells=diffpair_cc_n,ring_ptap`` builds a
 few of them, ``-rd out=DIR`` writes elsewhere, and ``-rd case=FILE -rd
 entry=NAME`` builds one ``[[case]]`` of a TOML case file such as
-``tests/cases/sizes.toml``. Every cell is drawn before the first file is
+``tests/cases/sizes.toml`` (``entry=A,B`` builds several). Every cell is drawn before the first file is
 written, so a refused size leaves no file. The exit status is 0 when every cell
 was written, 2 for a refused size and 1 for any other error (a case file that
 can't be read, an unknown cell).
@@ -454,7 +454,8 @@ summed length within 1%. It does not compare resistor bodies, so the bulk
 terminal is not matched. Magic extracts
 every segment of ``rppd_serp_10k`` with ``w=1u l=9.46u b=0``, as in the
 schematic. The kit's KLayout LVS deck also merges rppd in series when the
-width and the bulk net agree, but it has not been run on these cells yet.
+width and the bulk net agree, and ``make klvs`` matches both rppd cells (see
+The kit's LVS deck).
 
 The reference cell ``rppd_serp_10k`` is four segments of 1 x 9.46 um, about
 10 kOhm, with the tap ``m`` after the second segment. It is the form planned
@@ -582,7 +583,9 @@ Each check names the parameter first (``w:``, ``l:``, ``units:``, ``hole:``
 and so on) and then its limit, and the build exits with status 2. The cases in
 ``tests/cases/sizes.toml`` hold one size just past and one just inside each
 limit, and ``tests/test_sizes.py`` builds every one of them through ``klayout
--zz`` and checks the message and that no file was written.
+-zz``. Each refused size gets a run of its own, which must exit with 2, name
+the parameter and its limit and write no file. The accepted sizes are drawn
+together in one run, because every run spends about 2 s starting KLayout.
 
 
 Size sweeps
@@ -621,46 +624,70 @@ Reference instances
 -------------------
 
 The library's configuration ``signoff/primitives.toml`` signs off each
-reference cell alone, with the kit's DRC and LVS decks and an extraction of
-its wiring capacitance. The figures below come from ``signoff run
-signoff/primitives.toml`` on 2026-12-25 (``build/signoff/primitives/report.json``),
-with the offset taken as the row's figure, the larger end of mean ± 3 s over
-40 mismatch samples at tt on the extracted netlist.
+reference cell and each sweep cell alone, with the kit's DRC and LVS decks and
+an extraction of its wiring capacitance. The figures below come from the
+``signoff run signoff/primitives.toml`` inside ``HOME=$(mktemp -d) taskset -c
+0,1 bash .ci/run`` on a clean clone of commit 6ab887e on 2026-12-25
+(``build/signoff/primitives/report.json``), which ended ``SIGNOFF PASS``. The
+figures of each characterisation row are in the primitive's own section
+below.
 
-.. list-table:: Reference instances
+.. list-table:: Reference instances and sweep cells
    :header-rows: 1
-   :widths: 18 32 12 14 12 12
+   :widths: 18 50 16 16
 
    * - Cell
      - Contents
      - Area (um²)
      - Wiring (fF)
-     - Offset (mV)
-     - gm at tt (uS)
    * - ``diffpair_cc_n``
      - NMOS, 4 + 4 units of 8/1 um (2 fingers), ABBA over BAAB, in a ptap ring
      - 585.7
      - 81.9
-     - -4.371
-     - 1449.6
    * - ``diffpair_id_p``
      - PMOS, 4 + 4 units of 6/0.5 um (2 fingers), ABAB, in an ntap ring
      - 362.1
      - 50.1
-     - 7.739
-     - 535.3
    * - ``ring_ptap``
      - one NMOS of 1 um at minimum length in a ptap ring
      - 18.2
      - 0.97
-     - 
-     - 
    * - ``ring_ntap``
      - one PMOS of 1 um at minimum length in an ntap ring
      - 30.9
      - 1.58
-     - 
-     - 
+   * - ``mirror_n_1to4``
+     - NMOS 1:4, units of 8/2 um (2 fingers), DOOROOD, in a ptap ring
+     - 487.2
+     - 57.9
+   * - ``rppd_serp_10k``
+     - four rppd segments of 1/9.46 um with a tap after the second, a dummy at each end, in a ptap ring
+     - 203.3
+     - 12.4
+   * - ``cmim_array_1p``
+     - 4 x 4 cap_cmim units of 6.4 um in a ring of 20 dummies
+     - 2588.8
+     - 61.1
+   * - ``pair_sweep``
+     - 12 pairs (see Size sweeps)
+     - 14965.8
+     - 1010.5
+   * - ``ring_sweep``
+     - 12 ringed transistors
+     - 3622.6
+     - 44.0
+   * - ``mirror_sweep``
+     - 14 mirrors, NMOS and PMOS, ratios 1 to 16
+     - 18098.2
+     - 1267.2
+   * - ``rppd_sweep``
+     - 15 rppd arrays, widths 0.5 to 4 um, 1 to 16 segments
+     - 18686.8
+     - 290.5
+   * - ``cmim_sweep``
+     - 13 MIM arrays, units of 1.145 to 75 um
+     - 122781.1
+     - 990.2
 
 The wiring figure is the sum of every extracted coupling capacitor of the
 cell. The drains of both sides carry nearly the same wiring, as the table
@@ -1666,7 +1693,7 @@ Mismatch was simulated at tt only, as the row asks. The kit draws every
 instance on its own, so gradients across the array are not simulated, and the
 dummies have no effect on these figures. The extraction holds capacitance
 only, so the Metal1 straps add no resistance in either netlist. At about
-0.11 Ohm/sq they are under 1 Ohm each, against 2.5 kOhm for a segment. The kit's KLayout LVS deck was not run on the array. Self
+0.11 Ohm/sq they are under 1 Ohm each, against 2.5 kOhm for a segment. Self
 heating and the bias dependence were not studied beyond the 10 uA of the
 testbench.
 
@@ -1820,10 +1847,7 @@ What was not run
 The kit's mismatch model of cap_cmim was not run, because the row has no
 samples. The kit's model has no voltage coefficient, so the capacitance was
 measured at one bias only. The extraction holds capacitance only, so the
-resistance of the sheets and vias is in neither netlist. The kit's KLayout LVS
-deck was not run on the array, and the project's own rule script does not
-exist yet, so the wide-metal spacing rules hold by construction (one sheet per
-metal) and were not measured.
+resistance of the sheets and vias is in neither netlist.
 
 
 The kit's LVS deck
@@ -1962,11 +1986,13 @@ flat mode is used.
      - 11.5
      - 6.3
 
-``mirror_n_1to4``, ``rppd_serp_10k`` and ``cmim_array_1p`` are not drawn yet
-and fail in ``make klvs`` until they are. The ``rppd`` and ``cap_cmim`` lines of
-the copy were tried once on the kit's own PCells in a scratch layout, where the
-deck paired both devices with equal parameters (the layout had no labels, so
-its ports did not match). No cell of ours with those devices has been run.
+The mirror, rppd and MIM cells were drawn after these timings were taken. In
+the clean-clone CI run of commit 6ab887e on 2026-12-25 (two cores), every one
+of the 12 cells matched, in 4.9 to 6.0 s each.
+
+The deck's extraction leaves out a MIM whose plates are one net, so the dummies
+of a MIM array are not in its netlist. The copy leaves out such a MIM too,
+while a shorted transistor, which the deck does extract, stays in.
 
 
 Own layout rules

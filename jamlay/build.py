@@ -48,7 +48,8 @@ def write(name, cell_layout, netlist, ties, out, source):
 def primitives():
     case = globals().get("case", "")
     if case:
-        return [catalogue.from_case(case, globals().get("entry", ""))], case
+        entries = globals().get("entry", "").split(",")
+        return [catalogue.from_case(case, entry) for entry in entries], case
     names = [name for name in globals().get("cells", "").split(",") if name] or list(catalogue.CELLS)
     for name in names:
         if name not in catalogue.CELLS:

@@ -28,19 +28,45 @@ def test_constructor(case):
     assert case["expect"]["limit"] in message, message
 
 
-@pytest.mark.parametrize("case", ENTRIES, ids=[case["name"] for case in ENTRIES])
-def test_build(case, klayout, tmp_path):
+ACCEPTED = [case for case in ENTRIES if case["expect"] == "accepted"]
+REFUSED = [case for case in ENTRIES if case["expect"] != "accepted"]
+
+
+@pytest.fixture(scope="module")
+def accepted(klayout, tmp_path_factory):
+    # The accepted sizes are drawn in one KLayout run, because each run spends about 3 s loading the kit.
+    out = tmp_path_factory.mktemp("accepted")
+    result = klayout(out, case=CASES, entry=",".join(case["name"] for case in ACCEPTED))
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+@pytest.mark.parametrize("case", ACCEPTED, ids=[case["name"] for case in ACCEPTED])
+def test_build_accepted(case, accepted):
+    name = case["name"]
+    assert [path.name for path in sorted(accepted.rglob(name + ".*"))] == [name + ".gds", name + ".spice", name + ".ties"]
+    netlist = (accepted / "spice" / (name + ".spice")).read_text()
+    assert " m=" not in netlist
+    assert f".subckt {name} " in netlist
+
+
+def test_accepted_run_writes_only_its_cells(accepted):
+    assert len(written(accepted)) == 3 * len(ACCEPTED)
+
+
+@pytest.mark.parametrize("case", REFUSED, ids=[case["name"] for case in REFUSED])
+def test_build_refused(case, klayout, tmp_path):
     result = klayout(tmp_path, case=CASES, entry=case["name"])
-    if case["expect"] == "accepted":
-        assert result.returncode == 0, result.stderr
-        assert written(tmp_path) == [case["name"] + ".gds", case["name"] + ".spice", case["name"] + ".ties"]
-        netlist = (tmp_path / "spice" / (case["name"] + ".spice")).read_text()
-        assert " m=" not in netlist
-        assert f".subckt {case['name']} " in netlist
-        return
     assert result.returncode == 2, result.stdout + result.stderr
     assert f"jamlay: {case['expect']['refused']}:" in result.stderr
     assert case["expect"]["limit"] in result.stderr
+    assert written(tmp_path) == []
+
+
+def test_refused_among_accepted_writes_nothing(klayout, tmp_path):
+    entries = [ACCEPTED[0]["name"], REFUSED[0]["name"], ACCEPTED[-1]["name"]]
+    result = klayout(tmp_path, case=CASES, entry=",".join(entries))
+    assert result.returncode == 2
     assert written(tmp_path) == []
 
 
