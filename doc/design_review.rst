@@ -8,9 +8,10 @@ architecture. Rows S1 to S3 come from a second review of the plan. Those three
 cases were found by reading the plan and working them by hand, and none of them
 has been simulated yet, because the amplifier does not exist yet.
 
-No netlist, layout or testbench of the amplifier exists yet, so nothing below
-has been tested. Every cover names the pending row that holds it until it is
-built and passing.
+No netlist, layout or testbench of the amplifier exists yet, so of the covers
+below only the guard-ring rule of R9 has been run, on its own test cases and
+on the library's cells. Every other cover names the pending row that holds it
+until it is built and passing.
 
 .. list-table::
    :header-rows: 1
