@@ -18,7 +18,10 @@ On a fresh machine with the PDK under `$PDK_ROOT`, two commands do all of it:
     make test     # runs the tests and signs off again
 
 `make` writes `build/gds/CELL.gds` and `build/spice/CELL.spice` for every
-reference cell and then runs `signoff run signoff/primitives.toml`. The
+reference cell and sweep cell and then runs `signoff run signoff/primitives.toml`.
+`make test` runs pytest, our own layout rules (`make rules`, see
+`rules/README.md`), the kit's KLayout LVS deck on every cell (`make klvs`) and
+the sign-off, and fails at the end if any of them failed. The
 Makefile sets `KLAYOUT_PATH` to the kit's klayout folder and `PDK=ihp-sg13g2`
 for ngspice, because the machine's own `PDK` names another kit.
 
@@ -45,8 +48,8 @@ KLayout.
 folder.
 
 On 2026-12-25, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean
-clone took 2 min 31 s on this machine (Debian 13, pinned to two of its cores),
-the install of the virtual environment included. pytest took 92 s of that and
-ended with 98 passed, and `signoff run signoff/primitives.toml` ended
-`SIGNOFF OPEN` with only rows of `signoff/pending` open (the mirror, rppd and
-MIM cells are not drawn yet).
+clone of commit 6ab887e took 6 min 44 s on this machine (Debian 13, pinned to
+two of its cores), the install of the virtual environment included. pytest
+took 277 s of that and ended with 425 passed, the own rules and the kit's LVS
+deck passed on all 12 cells, and `signoff run signoff/primitives.toml` ended
+`SIGNOFF PASS`.
