@@ -48,8 +48,9 @@ KLayout.
 folder.
 
 On 2026-12-25, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean
-clone of commit 6ab887e took 6 min 44 s on this machine (Debian 13, pinned to
+clone of commit ca422c7 took 5 min 36 s on this machine (Debian 13, pinned to
 two of its cores), the install of the virtual environment included. pytest
-took 277 s of that and ended with 425 passed, the own rules and the kit's LVS
+took 204 s of that and ended with 427 passed, the own rules and the kit's LVS
 deck passed on all 12 cells, and `signoff run signoff/primitives.toml` ended
-`SIGNOFF PASS`.
+`SIGNOFF PASS`. The lock check reads N/A in such a clone, because the clone
+has no locked files beside it. In the checkout, `signoff lock` passes.
