@@ -228,6 +228,17 @@ def printed(log, name):
     return float(found[0])
 
 
+def gm_and_length_slope(log, what, current, step, folder):
+    """gm/ID (1/V) and dVGS/dL (V/m) from the printed gm and the currents at l, l - step and l + step."""
+    gm, reference = printed(log, "gm"), printed(log, "idref")
+    shorter, longer = printed(log, "idshort"), printed(log, "idlong")
+    if not (gm > 0 and reference > 0):
+        raise RuntimeError(f"{what} carries no current or has no gm in {folder}")
+    if abs(reference - current) > 1e-3 * current:
+        raise RuntimeError(f"{what} carries {reference:g} A, not {current:g} A")
+    return gm / reference, (shorter - longer) / (2 * step * 1e-6) / gm
+
+
 def unit_point(device, width, length, fingers, current, gate, drain, bulk, folder, step=5e-3):
     """gm/ID (1/V) and dVGS/dL (V/m) of one instance at the kit's typical corner and 27 C.
 
@@ -261,15 +272,7 @@ print gm idref idshort idlong
 .endc
 .end
 """
-    log = run_ngspice(deck, folder)
-    gm, reference = printed(log, "gm"), printed(log, "idref")
-    shorter, longer = printed(log, "idshort"), printed(log, "idlong")
-    if not (gm > 0 and reference > 0):
-        raise RuntimeError(f"unit {device} carries no current or has no gm in {folder}")
-    if abs(reference - current) > 1e-3 * current:
-        raise RuntimeError(f"unit {device} carries {reference:g} A, not {current:g} A")
-    slope = (shorter - longer) / (2 * step * 1e-6) / gm
-    return gm / reference, slope
+    return gm_and_length_slope(run_ngspice(deck, folder), f"unit {device}", current, step, folder)
 
 
 def diode_point(device, width, length, fingers, current, folder, step=5e-3):
@@ -305,15 +308,7 @@ print gm idref idshort idlong
 .endc
 .end
 """
-    log = run_ngspice(deck, folder)
-    gm, reference = printed(log, "gm"), printed(log, "idref")
-    shorter, longer = printed(log, "idshort"), printed(log, "idlong")
-    if not (gm > 0 and reference > 0):
-        raise RuntimeError(f"diode {device} carries no current or has no gm in {folder}")
-    if abs(reference - current) > 1e-3 * current:
-        raise RuntimeError(f"diode {device} carries {reference:g} A, not {current:g} A")
-    slope = (shorter - longer) / (2 * step * 1e-6) / gm
-    return gm / reference, slope
+    return gm_and_length_slope(run_ngspice(deck, folder), f"diode {device}", current, step, folder)
 
 
 # Reference pairs at their testbench bias
