@@ -45,8 +45,8 @@ class Mismatch:
 
 
 @dataclass(frozen=True)
-class Offset:
-    """1-sigma input offset of a pair, in V, by the parameter that causes it."""
+class Spread:
+    """A 1-sigma figure by the parameter that causes it, combined as independent terms."""
 
     threshold: float
     mobility: float
@@ -58,18 +58,12 @@ class Offset:
         return math.hypot(self.threshold, self.mobility, self.width, self.length)
 
 
-@dataclass(frozen=True)
-class RatioError:
-    """1-sigma error of a mirror's current ratio, as a fraction of the ratio, by the parameter that causes it."""
+class Offset(Spread):
+    """1-sigma input offset of a pair, in V."""
 
-    threshold: float
-    mobility: float
-    width: float
-    length: float
 
-    @property
-    def sigma(self):
-        return math.hypot(self.threshold, self.mobility, self.width, self.length)
+class RatioError(Spread):
+    """1-sigma error of a mirror's current ratio, as a fraction of the ratio."""
 
 
 def kit_models(kit="ihp-sg13g2"):
