@@ -3,11 +3,12 @@
 import math
 import os
 import re
-import shutil
 import statistics
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
+
+from .ngspice import NUMBER, printed
+from .ngspice import run as run_ngspice
 
 PARAMETERS = ("delvto", "factuo", "dw", "dl")
 DEVICES = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
@@ -24,9 +25,6 @@ FORMS = {
     "dl": r"\bl\s*=\s*'agauss\(\s*l\s*,\s*sg13g2_hv_{kind}_dl_mm\s*,",
 }
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
-                    r"timestep too small|no such vector|unable to open|could not find")
 
 
 class MismatchError(ValueError):
@@ -190,37 +188,6 @@ def offset_limit(offsets, samples=40, coverage=0.99):
 
 
 # Nominal operating point of one unit
-
-def _spiceinit(folder, kit="ihp-sg13g2"):
-    init = Path(os.environ.get("PDK_ROOT", "")) / kit / "libs.tech" / "ngspice" / ".spiceinit"
-    (Path(folder) / ".spiceinit").write_text(_text(init) + "\nset num_threads=1\n")
-
-
-def run_ngspice(deck, folder):
-    """Run a deck in batch in its own folder with the kit's start-up file and one thread. Returns the log."""
-    program = shutil.which("ngspice")
-    if not program:
-        raise RuntimeError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    _spiceinit(folder)
-    (folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run([program, "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=120)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode != 0 or ERRORS.search(log):
-        raise RuntimeError(f"ngspice failed in {folder}; see run.log")
-    return log
-
-
-def printed(log, name):
-    """The one value printed as 'name = number'."""
-    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", log)
-    if len(found) != 1:
-        raise RuntimeError(f"{name} was printed {len(found)} times, not once")
-    return float(found[0])
-
 
 def gm_and_length_slope(log, what, current, step, folder):
     """gm/ID (1/V) and dVGS/dL (V/m) from the printed gm and the currents at l, l - step and l + step."""

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from jamlay import capacitance, cells, pelgrom
+from jamlay import capacitance, cells, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -42,8 +42,8 @@ def deck(name, corner):
 def test_hand_matches_simulation(corner, tmp_path):
     cell = cells.CELLS["cmim_array_1p"]()
     hand = capacitance.array(capacitance.read_model(), cell, corner.get("cap", "typ"), corner["temp"]) * 1e12
-    log = pelgrom.run_ngspice(deck("cmim_array_1p", corner), tmp_path)
-    simulated = pelgrom.printed(log, "cap_pf")
+    log = ngspice.run(deck("cmim_array_1p", corner), tmp_path)
+    simulated = ngspice.printed(log, "cap_pf")
     print(f"cmim_array_1p {corner['name']}: {simulated:.5f} pF simulated, {hand:.5f} pF by hand")
     assert abs(simulated / hand - 1) <= TOLERANCE, f"{simulated:.5f} pF simulated against {hand:.5f} pF by hand"
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from jamlay import cells, pelgrom
+from jamlay import cells, ngspice, pelgrom
 from jamlay.primitives.mirror import LARGEST_RATIO, Mirror
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -156,10 +156,10 @@ def test_bias_matches_bench():
 def test_equal_drains_have_no_systematic_error(corner, tmp_path):
     # Identical units at the same VGS and VDS carry the same current, so by hand the error is 0.
     probes = [f"@n.xdut.xr1.nsg13_hv_nmos[{what}]" for what in ("vth", "vdss", "gm")]
-    log = pelgrom.run_ngspice(deck(corner=corner, probes=["v(dref)"] + probes), tmp_path)
-    figure = pelgrom.printed(log, "ratio_err_pct")
-    vgs = pelgrom.printed(log, "v(dref)")
-    vth, vdsat, gm = (pelgrom.printed(log, probe) for probe in probes)
+    log = ngspice.run(deck(corner=corner, probes=["v(dref)"] + probes), tmp_path)
+    figure = ngspice.printed(log, "ratio_err_pct")
+    vgs = ngspice.printed(log, "v(dref)")
+    vth, vdsat, gm = (ngspice.printed(log, probe) for probe in probes)
     print(f"{NAME} {corner['name']}: ratio error {figure:.3e} %, 0 by hand; reference VGS {vgs:.3f} V, "
           f"VTH {vth:.3f} V, VDSAT {vdsat:.3f} V, gm/ID {gm / pelgrom.MIRROR_BIAS[NAME]:.2f} /V")
     assert abs(figure) < 1e-3
@@ -171,8 +171,8 @@ def test_lifted_drain_against_output_conductance(tmp_path):
     probes = ["@n.xdut.xo1.nsg13_hv_nmos[gds]", "@n.xdut.xo1.nsg13_hv_nmos[ids]"]
     figures = []
     for lift in (0, 0.1):
-        log = pelgrom.run_ngspice(deck(lift=lift, probes=probes), tmp_path / f"lift_{lift}")
-        figures.append([pelgrom.printed(log, probe) for probe in ["ratio_err_pct"] + probes])
+        log = ngspice.run(deck(lift=lift, probes=probes), tmp_path / f"lift_{lift}")
+        figures.append([ngspice.printed(log, probe) for probe in ["ratio_err_pct"] + probes])
     # the conductance ratio at both ends of the step, averaged
     hand = 100 * 0.1 * statistics.fmean(gds / ids for _, gds, ids in figures)
     measured = figures[1][0]
@@ -185,8 +185,8 @@ def test_hand_error_matches_mismatch_runs(tmp_path):
     error = pelgrom.mirror_reference(NAME, tmp_path / "unit")[0]
     figures = []
     for seed in SEEDS:
-        log = pelgrom.run_ngspice(deck(seed=seed), tmp_path / f"sample_{seed}")
-        figures.append(pelgrom.printed(log, "ratio_err_pct"))
+        log = ngspice.run(deck(seed=seed), tmp_path / f"sample_{seed}")
+        figures.append(ngspice.printed(log, "ratio_err_pct"))
 
     assert len(set(figures)) == SAMPLES, "samples repeat, so mismatch is not acting"
     measured = 3 * statistics.stdev(figures)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from jamlay import cells, pelgrom
+from jamlay import cells, ngspice, pelgrom
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLES = 40
@@ -79,11 +79,11 @@ def test_pairs_stay_saturated(name, corner, tmp_path):
     # 0.1 V over VDSAT, the margin that the amplifier's search holds on its load and tail
     kind = pelgrom.DEVICES[cells.CELLS[name]().device]
     probes = [f"@n.xdut.x{unit}1.nsg13_hv_{kind}[{what}]" for unit in "ab" for what in ("vds", "vdss")]
-    log = pelgrom.run_ngspice(nominal_deck(name, corner, probes + ["v(s)"]), tmp_path)
-    print(f"{name} {corner['name']}: source at {pelgrom.printed(log, 'v(s)'):.3f} V")
+    log = ngspice.run(nominal_deck(name, corner, probes + ["v(s)"]), tmp_path)
+    print(f"{name} {corner['name']}: source at {ngspice.printed(log, 'v(s)'):.3f} V")
     for unit in "ab":
-        vds = abs(pelgrom.printed(log, f"@n.xdut.x{unit}1.nsg13_hv_{kind}[vds]"))
-        vdsat = abs(pelgrom.printed(log, f"@n.xdut.x{unit}1.nsg13_hv_{kind}[vdss]"))
+        vds = abs(ngspice.printed(log, f"@n.xdut.x{unit}1.nsg13_hv_{kind}[vds]"))
+        vdsat = abs(ngspice.printed(log, f"@n.xdut.x{unit}1.nsg13_hv_{kind}[vdss]"))
         print(f"{name} {corner['name']} x{unit}1: VDS {vds:.3f} V, VDSAT {vdsat:.3f} V")
         assert vds - vdsat >= 0.1, f"{name} at {corner['name']}: x{unit}1 has VDS {vds:.3f} V against VDSAT {vdsat:.3f} V"
 
@@ -95,8 +95,8 @@ def test_hand_offset_matches_mismatch_runs(name, tmp_path):
     offset, _, _ = pelgrom.reference(name, tmp_path / "unit")
     offsets = []
     for seed in SEEDS:
-        log = pelgrom.run_ngspice(mismatch_deck(name, seed), tmp_path / f"sample_{seed}")
-        offsets.append(pelgrom.printed(log, "offset_mv"))
+        log = ngspice.run(mismatch_deck(name, seed), tmp_path / f"sample_{seed}")
+        offsets.append(ngspice.printed(log, "offset_mv"))
 
     assert len(set(offsets)) == SAMPLES, "samples repeat, so mismatch is not acting"
     measured = 3 * statistics.stdev(offsets)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from jamlay import cells, pelgrom, resistance, tech
+from jamlay import cells, ngspice, resistance, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLES = 40
@@ -53,21 +53,21 @@ def deck(section, temp, seed=None):
 @pytest.mark.parametrize("corner", resistance.corners(), ids=lambda corner: corner[0])
 def test_hand_resistance_matches_bench(corner, kit, array, tmp_path):
     name, section, temp = corner
-    log = pelgrom.run_ngspice(deck(section, temp), tmp_path)
-    simulated = pelgrom.printed(log, "r_kohm")
+    log = ngspice.run(deck(section, temp), tmp_path)
+    simulated = ngspice.printed(log, "r_kohm")
     hand = array.segments * kit.segment(array.w, array.l, section, temp) / 1000
     print(f"rppd_serp_10k {name}: {simulated:.5f} kOhm simulated, {hand:.5f} kOhm by hand")
     assert abs(simulated / hand - 1) <= HAND_TOLERANCE, f"{name}: {simulated:.4f} kOhm against {hand:.4f} kOhm by hand"
     # the halves sit at different voltages, and the model's bias dependence parts them by about 2e-5 %
-    assert abs(pelgrom.printed(log, "match_pct")) < 1e-3
+    assert abs(ngspice.printed(log, "match_pct")) < 1e-3
 
 
 def test_hand_matching_against_mismatch_runs(kit, array, tmp_path):
     values, totals = [], []
     for seed in SEEDS:
-        log = pelgrom.run_ngspice(deck("typ", 27, seed), tmp_path / f"sample_{seed}")
-        values.append(pelgrom.printed(log, "match_pct"))
-        totals.append(pelgrom.printed(log, "r_kohm"))
+        log = ngspice.run(deck("typ", 27, seed), tmp_path / f"sample_{seed}")
+        values.append(ngspice.printed(log, "match_pct"))
+        totals.append(ngspice.printed(log, "r_kohm"))
 
     assert len(set(values)) == SAMPLES, "samples repeat, so mismatch is not acting"
     measured = 3 * statistics.stdev(values)
