@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 from scipy import optimize
 
-from . import ngspice
+from . import ngspice, noise
 
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 VDS = 1.5  # V, magnitude
@@ -189,3 +189,87 @@ def gate_voltages(device, sizes, currents, corner, folder):
                                  f"or the current does not rise with VGS")
         voltages.append(float(numpy.interp(math.log(current), numpy.log(drain[used]), vgs[used])))
     return voltages
+
+
+# Hand model against .noise
+
+INVERSION = (0.1, 1.0, 10.0)
+LENGTHS = (0.5, 1.0, 2.0)
+WIDTH = 10.0  # um
+LIMITS = {"gm": 0.10, "ic": 0.20}
+
+
+@dataclass(frozen=True)
+class Comparison:
+    device: str
+    length: float
+    target: float      # IC asked for
+    ic: float          # IC of the simulated current
+    current: float     # A
+    n: float
+    simulated: float   # V^2/Hz, fitted white term
+    gm_form: float     # V^2/Hz
+    ic_form: float     # V^2/Hz
+
+    def error(self, form):
+        return (self.gm_form if form == "gm" else self.ic_form) / self.simulated - 1
+
+    def name(self):
+        return f"{self.device}_l{self.length:g}_ic{self.target:g}"
+
+
+def compare_thermal(corner, folder, lookup=None, inversion=INVERSION, lengths=LENGTHS, width=WIDTH):
+    """Both forms of the hand model against the white term of .noise, for every device, IC and L,
+    with n, I0 and IC_CRIT from the device table at the same corner and length."""
+    if lookup is None:
+        from . import devices
+
+        lookup = devices.lookup
+    temp = corner.temp + 273.15
+    rows = []
+    for device in DEVICES:
+        sizes, currents, parameters, targets = [], [], [], []
+        for length in lengths:
+            row = lookup(device, corner.name, length)
+            for ic in inversion:
+                sizes.append((width, length))
+                currents.append(row.current(ic, width, length))
+                parameters.append(row)
+                targets.append(ic)
+        voltages = gate_voltages(device, sizes, currents, corner, folder)
+        spectra = measure([Bias(device, w, l, v) for (w, l), v in zip(sizes, voltages)], corner, folder)
+        for spectrum, row, target in zip(spectra, parameters, targets):
+            ic = row.inversion(spectrum.current, spectrum.bias.width, spectrum.bias.length)
+            rows.append(Comparison(device, spectrum.bias.length, target, ic, spectrum.current, row.n,
+                                   spectrum.split().white,
+                                   noise.svg_from_gm(spectrum.gm, row.n, ic, temp),
+                                   noise.svg_from_ic(ic, spectrum.current, row.n, temp, row.ic_crit)))
+    return rows
+
+
+def table(rows):
+    """The comparison as an RST table, densities in nV/rtHz."""
+    lines = ["=============  ======  =====  =====  ==========  =========  =========  ========  ========",
+             "device         L (um)  IC     n      simulated   gm form    IC form    gm error  IC error",
+             "=============  ======  =====  =====  ==========  =========  =========  ========  ========"]
+    for row in rows:
+        lines.append(f"{row.device:<13}  {row.length:<6g}  {row.ic:<5.3g}  {row.n:<5.3f}  "
+                     f"{row.simulated ** 0.5 * 1e9:<10.3f}  {row.gm_form ** 0.5 * 1e9:<9.3f}  "
+                     f"{row.ic_form ** 0.5 * 1e9:<9.3f}  {row.error('gm') * 100:+7.1f} %  {row.error('ic') * 100:+7.1f} %")
+    lines.append(lines[0])
+    return "\n".join(lines)
+
+
+def main(arguments=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="hand model of the thermal noise against .noise")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", default="build/gatenoise")
+    options = parser.parse_args(arguments)
+    corner = ngspice.corners()[options.corner]
+    print(table(compare_thermal(corner, Path(options.folder) / corner.name)))
+
+
+if __name__ == "__main__":
+    main()
