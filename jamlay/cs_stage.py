@@ -217,6 +217,11 @@ class Stage:
                                             noise.kelvin(self.temp))
         return total * band(self.load.pole, self.low, self.high)
 
+    def white_closed_form(self, n, gamma_factor):
+        """4kT R (1 + nΓ gm R), the low-frequency PSD in V^2/Hz whose one-pole integral is the closed form."""
+        resistance = self.load.resistance
+        return 4 * noise.BOLTZMANN * noise.kelvin(self.temp) * resistance * (1 + n * gamma_factor * self.gm * resistance)
+
     def resistor_alone(self):
         """kT/C over the simulated band, in V^2, for a stage whose transistor is off."""
         return noise.BOLTZMANN * noise.kelvin(self.temp) / self.load.capacitance * band(self.load.pole, self.low, self.high)
@@ -278,9 +283,10 @@ def main():
                      f"{stage.load.pole / 1e6:.2f}", f"{stage.gm * 1e6:.1f}", f"{stage.current * 1e6:.2f}",
                      f"{n:.3f}", f"{ic:.3f}", f"{gamma_factor:.3f}", f"{stage.integral * 1e9:.3f}",
                      f"{stage.ngspice_integral * 1e9:.3f}", f"{closed * 1e9:.3f}", f"{stage.integral / closed:.3f}",
+                     f"{stage.flicker.white / stage.white_closed_form(n, gamma_factor):.3f}",
                      f"{100 * stage.flicker_share:.2f}", f"{off.integral / off.resistor_alone():.4f}"])
     header = ["corner", "R kOhm", "C fF", "pole MHz", "gm uS", "ID uA", "n", "IC", "Gamma", "integral nV2",
-              "ngspice nV2", "closed form nV2", "ratio", "flicker %", "off / kT/C"]
+              "ngspice nV2", "closed form nV2", "ratio", "white ratio", "flicker %", "off / kT/C"]
     widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
     for row in [header, *rows]:
         print("  ".join(cell.rjust(width) for cell, width in zip(row, widths)))

@@ -11,6 +11,10 @@ CORNERS = ("tt", "slow", "fast")
 TOLERANCE = 0.10
 FLICKER_SHARE = 0.02
 
+# Corners that miss the closed form, with the figure of the run that found them. Each is also
+# a jamlay:misses row of signoff/pending.
+MISSES = {}
+
 
 @pytest.fixture(scope="module")
 def stages(tmp_path_factory):
@@ -19,7 +23,12 @@ def stages(tmp_path_factory):
 
 # Against the closed form
 
-@pytest.mark.parametrize("corner", CORNERS)
+def corner_case(corner):
+    marks = [pytest.mark.xfail(strict=True, reason=MISSES[corner])] if corner in MISSES else []
+    return pytest.param(corner, marks=marks, id=corner)
+
+
+@pytest.mark.parametrize("corner", [corner_case(corner) for corner in CORNERS])
 def test_integral_matches_the_closed_form(stages, corner):
     stage, _ = stages[corner]
     n, ic, gamma_factor = cs_stage.hand_model(stage)
@@ -75,6 +84,15 @@ def test_load_against_the_kit(stages):
     cmim = capacitance.unit(capacitance.read_model(), corner.cap, sizes["cmim_side"], sizes["cmim_side"], corner.temp)
     assert cmim + stage.drain_capacitance < stage.load.capacitance
     assert stage.load.capacitance == pytest.approx(cmim + stage.drain_capacitance, rel=0.03)
+
+
+def test_the_white_level_integrates_to_the_closed_form(stages):
+    stage, _ = stages["tt"]
+    n, ic, gamma_factor = cs_stage.hand_model(stage)
+    load = stage.load
+    through_pole = stage.white_closed_form(n, gamma_factor) * load.pole * math.pi / 2
+    assert through_pole * cs_stage.band(load.pole, stage.low, stage.high) == pytest.approx(
+        stage.closed_form(n, gamma_factor), rel=1e-9)
 
 
 def test_gain_is_gm_times_r(stages):
