@@ -80,6 +80,9 @@ def test_load_against_the_kit(stages):
     assert off.load.resistance == pytest.approx(rppd, rel=1e-3)
     assert stage.load.resistance == pytest.approx(1 / (1 / rppd + stage.gds), rel=1e-3)
 
+    # the impact-ionisation current to the bulk, about 1.5% at 3.2 V, also flows in the rppd
+    assert stage.current == pytest.approx((corner.vdd - stage.vds) / rppd, rel=0.03)
+
     # the rppd's own capacitance, a few fF, is the rest
     cmim = capacitance.unit(capacitance.read_model(), corner.cap, sizes["cmim_side"], sizes["cmim_side"], corner.temp)
     assert cmim + stage.drain_capacitance < stage.load.capacitance
