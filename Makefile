@@ -38,10 +38,11 @@ klvs: cells
 signoff: cells
 	signoff run signoff/primitives.toml
 
-# every step runs even when one before it fails, so that CI prints all of them
+# every step runs even when one before it fails, so that CI prints all of them; pytest
+# runs in two worker processes, one for each core of the CI machine
 test: cells
 	status=0; \
-	$(PY) -m pytest -q || status=1; \
+	$(PY) -m pytest -q -n 2 || status=1; \
 	$(RULES) || status=1; \
 	$(KLVS) || status=1; \
 	signoff run signoff/primitives.toml || status=1; \
