@@ -47,7 +47,8 @@ def test_the_extraction_recovers_the_model_values():
 
 def test_other_values_at_another_temperature_and_size():
     row = devices.extract(model_curve(n=1.55, i0=100e-9, vt=0.68, ic_crit=400.0, temp=-40.0, width=4.0, length=5.0))
-    assert (row.n, row.i0, row.ic_crit) == pytest.approx((1.55, 100e-9, 400.0), rel=1e-2)
+    assert (row.n, row.i0) == pytest.approx((1.55, 100e-9), rel=1e-3)
+    assert row.ic_crit == pytest.approx(400.0, rel=1e-2)
     assert row.vt == pytest.approx(0.68, abs=1e-3)
 
 
@@ -245,7 +246,7 @@ def test_gm_against_the_slope_of_the_drain_current(curves, device):
     for ic in (0.1, 1.0, 10.0):
         index = at_inversion(curve, row, ic)
         slope = (curve.current[index + 1] - curve.current[index - 1]) / (curve.vgs[index + 1] - curve.vgs[index - 1])
-        assert curve.gm[index] == pytest.approx(slope, rel=1e-2), ic
+        assert curve.gm[index] == pytest.approx(slope, rel=1e-3), ic
 
 
 @pytest.mark.parametrize("device", devices.DEVICES)
@@ -255,7 +256,7 @@ def test_gds_against_the_drain_current_at_two_drain_voltages(curves, device):
     for ic in (1.0, 10.0):
         index = at_inversion(curve, row, ic)
         slope = (higher.current[index] - lower.current[index]) / 0.1
-        assert curve.gds[index] == pytest.approx(slope, rel=5e-2), ic
+        assert curve.gds[index] == pytest.approx(slope, rel=1e-2), ic
 
 
 @pytest.mark.parametrize("device", devices.DEVICES)
