@@ -31,8 +31,8 @@ COARSE = 0.05
 # extraction
 FIT_RANGE = (0.1, 100.0)   # IC
 PLATEAU = 0.03             # the largest IC at which the peak of gm/ID counts as weak inversion
-POINTS_PER_DECADE = 5       # measured points, at least
-SAMPLES_PER_DECADE = 20     # of the fit, on a log grid of IC
+POINTS_PER_DECADE = 5      # measured points, at least
+SAMPLES_PER_DECADE = 20    # of the fit, on a log grid of IC
 NO_SATURATION = 1e6        # a fitted IC_CRIT above this is written as inf
 VEFF_AT_ONE = 2 * math.log(math.e - 1)  # VEFF / (n U_T) at IC = 1
 
@@ -42,6 +42,11 @@ CURVE_COLUMNS = ("device", "corner", "length", "vgs", "id", "gm", "gds", "cgg")
 
 class DeviceError(ValueError):
     """A sweep, curve or table that can't give the device parameters."""
+
+
+def _positive_inversion(ic):
+    if not (isinstance(ic, (int, float)) and math.isfinite(ic) and ic > 0):
+        raise DeviceError(f"IC must be a positive number, not {ic!r}")
 
 
 @dataclass(frozen=True)
@@ -79,11 +84,13 @@ class Parameters:
 
     def gm_over_id(self, ic):
         """gm/I_D in 1/V at `ic`, velocity saturation included."""
+        _positive_inversion(ic)
         ut = thermal_voltage(kelvin(self.temp))
         return 1 / (self.n * ut * (math.sqrt(ic * (1 + ic / self.ic_crit) + 0.25) + 0.5))
 
     def gate_voltage(self, ic):
         """|VGS| in V at `ic`, from VEFF = 2 n U_T ln(exp(sqrt(IC)) - 1), which leaves out velocity saturation."""
+        _positive_inversion(ic)
         ut = thermal_voltage(kelvin(self.temp))
         return self.vt + 2 * self.n * ut * math.log(math.expm1(math.sqrt(ic)))
 

@@ -166,6 +166,11 @@ def test_gm_over_id_and_gate_voltage_follow_the_textbook_forms():
     assert ROW.gate_voltage(1.0) == pytest.approx(0.65 + 2 * 1.5 * ut * 0.5413, abs=1e-4)
     # deep weak inversion: a decade of current is n U_T ln 10 of gate voltage
     assert ROW.gate_voltage(1e-3) - ROW.gate_voltage(1e-4) == pytest.approx(1.5 * ut * math.log(10), rel=1e-2)
+    for ic in (0.0, -1.0, math.nan):
+        with pytest.raises(DeviceError, match="IC must be"):
+            ROW.gm_over_id(ic)
+        with pytest.raises(DeviceError, match="IC must be"):
+            ROW.gate_voltage(ic)
 
 
 # Each figure of the kit's devices at one point, from one deck at tt
