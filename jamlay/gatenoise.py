@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 from scipy import optimize
 
-from . import ngspice, noise
+from . import devices, ngspice, noise
 
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 VDS = 1.5  # V, magnitude
@@ -221,10 +221,7 @@ class Comparison:
 def compare_thermal(corner, folder, lookup=None, inversion=INVERSION, lengths=LENGTHS, width=WIDTH):
     """Both forms of the hand model against the white term of .noise, for every device, IC and L,
     with n, I0 and IC_CRIT from the device table at the same corner and length."""
-    if lookup is None:
-        from . import devices
-
-        lookup = devices.lookup
+    lookup = lookup or devices.lookup
     temp = corner.temp + 273.15
     rows = []
     for device in DEVICES:

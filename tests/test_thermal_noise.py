@@ -4,39 +4,42 @@ import pytest
 
 from jamlay import gatenoise, ngspice
 
-TT = ngspice.corners()["tt"]
+CORNERS = ngspice.corners()
 
 # Points that miss their limit, with the figure of the run that found them. Each is also a
 # jamlay:misses row of signoff/pending.
 MISSES = {}
 
-POINTS = [(device, length, ic) for device in gatenoise.DEVICES for length in gatenoise.LENGTHS
-          for ic in gatenoise.INVERSION]
+POINTS = [(corner, device, length, ic) for corner in CORNERS for device in gatenoise.DEVICES
+          for length in gatenoise.LENGTHS for ic in gatenoise.INVERSION]
 
 
 @pytest.fixture(scope="module")
 def rows(tmp_path_factory):
-    found = gatenoise.compare_thermal(TT, tmp_path_factory.mktemp("thermal"))
-    return {(row.device, row.length, row.target): row for row in found}
+    found = {}
+    for corner in CORNERS.values():
+        for row in gatenoise.compare_thermal(corner, tmp_path_factory.mktemp(corner.name)):
+            found[(corner.name, row.device, row.length, row.target)] = row
+    return found
 
 
-def case(device, length, ic, form):
-    name = f"{device}_l{length:g}_ic{ic:g}_{form}"
+def case(corner, device, length, ic, form):
+    name = f"{corner}_{device}_l{length:g}_ic{ic:g}_{form}"
     marks = [pytest.mark.xfail(strict=True, reason=MISSES[name])] if name in MISSES else []
-    return pytest.param(device, length, ic, form, marks=marks, id=name)
+    return pytest.param(corner, device, length, ic, form, marks=marks, id=name)
 
 
-@pytest.mark.parametrize("device, length, ic, form", [case(*point, form) for point in POINTS for form in ("gm", "ic")])
-def test_the_hand_model_meets_noise_analysis(rows, device, length, ic, form):
-    row = rows[(device, length, ic)]
-    print(f"{row.name()} {form}: IC {row.ic:.3g}, {row.current * 1e6:.3g} uA, "
+@pytest.mark.parametrize("corner, device, length, ic, form", [case(*point, form) for point in POINTS for form in ("gm", "ic")])
+def test_the_hand_model_meets_noise_analysis(rows, corner, device, length, ic, form):
+    row = rows[(corner, device, length, ic)]
+    print(f"{corner} {row.name()} {form}: IC {row.ic:.3g}, {row.current * 1e6:.3g} uA, "
           f"simulated {row.simulated ** 0.5 * 1e9:.3f} nV/rtHz, error {row.error(form) * 100:+.1f} %")
     assert abs(row.error(form)) <= gatenoise.LIMITS[form]
 
 
 def test_every_point_lands_near_its_inversion_coefficient(rows):
-    for (device, length, target), row in rows.items():
-        assert row.ic == pytest.approx(target, rel=0.01), row.name()
+    for key, row in rows.items():
+        assert row.ic == pytest.approx(row.target, rel=0.01), key
 
 
 def test_the_limits_catch_a_point_just_past_them():
