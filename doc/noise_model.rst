@@ -1,6 +1,141 @@
 Noise model
 ===========
 
+The amplifier is sized by code, and the code starts from a hand model of the
+two 3.3 V devices. The model has three parts. Each device and corner is
+described by its slope factor n, technology current I0, threshold VT and
+critical inversion coefficient IC_CRIT, extracted from the kit's models
+(``jamlay.devices``). The channel's thermal noise is given in the two forms of
+the textbook excerpt on MOS noise (Section 3.10, Table 3.30), as
+``jamlay.noise`` writes them. The flicker noise is a fit of the textbook's
+form to the kit's models (``jamlay.flicker``). Every part is held against
+ngspice's ``.noise`` on the kit's own devices, and the sections below give the
+figures and the runs that made them.
+
+Every simulation goes through ``jamlay.ngspice``. It writes one deck per
+corner, which loads the kit's ``.spiceinit`` and the corner's sections of
+``cornerMOShv.lib``, ``cornerRES.lib`` and ``cornerCAP.lib`` once, and then
+runs every point of a batch in that one process with ``alterparam`` and
+``reset``. Every parameter is set again at every point, so no value carries
+over from the point before. ngspice runs with one thread, and each deck has
+its own run folder. An ngspice error, a line that ngspice ignores, a failed
+measure, a missing model file, a point that prints no value or a table that
+can't be read fails the call with the deck's path. The fault cases are in
+``tests/test_ngspice.py``.
+
+Thermal noise
+-------------
+
+The drain current noise of a saturated channel is S_ID = 4kT nΓ gm, so the
+gate-referred PSD is
+
+.. code-block:: text
+
+   S_VG = 4kT nΓ / gm
+        = 4kT nΓ (sqrt(IC' + 0.25) + 0.5) n U_T / I_D,   IC' = IC (1 + IC/IC_CRIT)
+
+The first line is the gm form and the second the IC form, which writes gm
+from IC, L (through IC_CRIT) and I_D. Γ comes from integrating the inversion
+charge along a channel with no charge at the drain. With q = (sqrt(1 + 4 IC)
+- 1)/2 the normalised charge at the source,
+
+.. code-block:: text
+
+   Γ = (1/2 + 2q/3) / (1 + q)
+
+which is 1/2 in weak inversion, 0.564 at IC = 1 and 2/3 in strong
+inversion. Γ is taken at IC and not at IC', because the table leaves velocity
+saturation out of Γ. In weak inversion, where Γ = 1/2 and gm = I_D/(n U_T),
+the channel noise 4kT nΓ gm is the shot noise 2qI_D, and
+``tests/test_gatenoise.py`` finds that from ``.noise`` at 20 nA within 5 %.
+
+The textbook's convenient constants are recomputed from k and q in
+``tests/test_noise_model.py``. sqrt(4kT / 1 mS) at 300 K is 4.0704 nV/rtHz and
+sqrt(4kT U_T / 100 uA) is 2.0695 nV/rtHz, against the printed 4.07 and
+2.069 nV/rtHz, so both agree within 0.02 %. The same file checks the IC form
+against the table's limits in weak inversion, in strong inversion and with
+full velocity saturation.
+
+Against .noise
+~~~~~~~~~~~~~~
+
+``jamlay.gatenoise`` measures the gate-referred PSD of one device. The drain
+sits on a 0 V source at VDS = 1.5 V, a 1 Ohm transresistance turns its current
+into the output voltage, and the gate's AC source is the input, so
+``inoise_spectrum`` is S_VG. The drain current is set by interpolating VGS in
+a 2 mV sweep. The spectrum from 1 Hz to 1 GHz is fitted by flicker / f^AF +
+white in log PSD, and the white term is the thermal part. The fit stops at
+1/20 of the transit frequency gm/(2π Cgg), and lower still if the gate-drain
+capacitance would add 1 % to the gain. Above that the kit's long devices fall
+away from their white level (by 40 % at 1 GHz for a PMOS of 10/2 um at
+100 uA), so a white level read there would understate the noise.
+
+Each device is 10 um wide at L = 0.5, 1 and 2 um and IC = 0.1, 1 and 10, with
+n, I0 and IC_CRIT from the device table at the same corner and length. The
+errors below are of the PSD, which is stricter than the same figure of the
+density in nV/rtHz. The limits are 10 % for the gm form and 20 % for the IC
+form, and every point at every corner is well inside them, with the largest
+error at 5.3 %. Densities are in nV/rtHz at tt:
+
+=============  ======  =====  =====  ==========  =========  =========  ========  ========
+device         L (um)  IC     n      simulated   gm form    IC form    gm error  IC error
+=============  ======  =====  =====  ==========  =========  =========  ========  ========
+sg13_hv_nmos   0.5     0.1    1.347  23.548      23.880     23.986        +2.8 %     +3.8 %
+sg13_hv_nmos   0.5     1      1.347  9.614       9.732      9.675         +2.5 %     +1.3 %
+sg13_hv_nmos   0.5     10     1.347  4.895       4.871      4.889         -1.0 %     -0.3 %
+sg13_hv_nmos   1       0.1    1.332  38.170      37.963     38.163        -1.1 %     -0.0 %
+sg13_hv_nmos   1       1      1.332  15.596      15.534     15.386        -0.8 %     -2.7 %
+sg13_hv_nmos   1       10     1.332  7.753       7.751      7.728         -0.0 %     -0.6 %
+sg13_hv_nmos   2       0.1    1.353  56.967      56.581     56.727        -1.3 %     -0.8 %
+sg13_hv_nmos   2       1      1.353  23.282      23.215     22.871        -0.6 %     -3.5 %
+sg13_hv_nmos   2       10     1.353  11.402      11.537     11.488        +2.4 %     +1.5 %
+sg13_hv_pmos   0.5     0.1    1.502  49.100      48.411     48.563        -2.8 %     -2.2 %
+sg13_hv_pmos   0.5     1      1.502  19.851      19.632     19.584        -2.2 %     -2.7 %
+sg13_hv_pmos   0.5     10     1.502  9.965       9.861      9.873         -2.1 %     -1.8 %
+sg13_hv_pmos   1       0.1    1.530  70.404      69.449     69.819        -2.7 %     -1.7 %
+sg13_hv_pmos   1       1      1.530  28.428      28.104     28.159        -2.3 %     -1.9 %
+sg13_hv_pmos   1       10     1.530  14.401      14.249     14.220        -2.1 %     -2.5 %
+sg13_hv_pmos   2       0.1    1.533  102.202     100.823    101.402       -2.7 %     -1.6 %
+sg13_hv_pmos   2       1      1.533  41.245      40.783     40.897        -2.2 %     -1.7 %
+sg13_hv_pmos   2       10     1.533  20.889      20.702     20.647        -1.8 %     -2.3 %
+=============  ======  =====  =====  ==========  =========  =========  ========  ========
+
+The same points at slow and fast, as errors of each form against ``.noise``:
+
+=============  ======  ====  ========  ========  ========  ========
+device         L (um)  IC    slow gm   slow IC   fast gm   fast IC
+=============  ======  ====  ========  ========  ========  ========
+sg13_hv_nmos   0.5     0.1     +2.1 %    +3.1 %    +4.5 %    +5.3 %
+sg13_hv_nmos   0.5     1       +1.7 %    +0.9 %    +4.0 %    +2.1 %
+sg13_hv_nmos   0.5     10      -2.3 %    -1.9 %    +1.8 %    +2.5 %
+sg13_hv_nmos   1       0.1     -1.2 %    +0.2 %    -0.6 %    +0.4 %
+sg13_hv_nmos   1       1       -0.5 %    -1.1 %    -0.9 %    -4.0 %
+sg13_hv_nmos   1       10      -0.2 %    -0.1 %    +0.3 %    -1.4 %
+sg13_hv_nmos   2       0.1     -1.3 %    -0.4 %    -1.0 %    -0.6 %
+sg13_hv_nmos   2       1       -0.2 %    -1.8 %    -0.8 %    -4.7 %
+sg13_hv_nmos   2       10      +2.3 %    +2.1 %    +2.5 %    +0.9 %
+sg13_hv_pmos   0.5     0.1     -2.5 %    -1.6 %    -3.1 %    -2.8 %
+sg13_hv_pmos   0.5     1       -1.7 %    -2.1 %    -2.6 %    -3.4 %
+sg13_hv_pmos   0.5     10      -2.1 %    -2.1 %    -1.9 %    -1.5 %
+sg13_hv_pmos   1       0.1     -2.4 %    -1.1 %    -3.0 %    -2.3 %
+sg13_hv_pmos   1       1       -1.7 %    -1.1 %    -2.8 %    -2.6 %
+sg13_hv_pmos   1       10      -1.4 %    -2.0 %    -2.5 %    -2.7 %
+sg13_hv_pmos   2       0.1     -2.3 %    -1.0 %    -3.0 %    -2.2 %
+sg13_hv_pmos   2       1       -1.6 %    -0.9 %    -2.8 %    -2.4 %
+sg13_hv_pmos   2       10      -0.9 %    -1.5 %    -2.5 %    -2.8 %
+=============  ======  ====  ========  ========  ========  ========
+
+Both forms lie within 5.3 % of ``.noise`` at every point. The gm form holds
+to 4.5 %, which says that nΓ is right. The IC form adds the error of gm/I_D
+from the table, which stays small here because IC ends at 10. At higher IC
+on long NMOS the table's gm/I_D is up to 12.9 % low (see the section on device
+characterisation), and the IC form's noise would be high by about as much.
+
+These figures were made on 2026-12-25 by
+``python -m jamlay.gatenoise --corner tt`` (and ``--corner slow``,
+``--corner fast``), which prints the tables, and the same comparison runs in
+``tests/test_thermal_noise.py`` at all three corners in about 3 s.
+
 Device characterisation
 -----------------------
 
