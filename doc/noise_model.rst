@@ -337,3 +337,151 @@ on one core).
 Only one width, one VDS and VSB = 0 were run. Narrow-width and multi-finger
 effects, the body effect, other drain voltages and mismatch are not in the
 table.
+
+Common-source stage
+-------------------
+
+The lecture notes (Lecture 25: MOS transistor noise, the common-source
+amplifier) integrate the output noise of a transistor whose drain is loaded by
+R parallel C. The resistor's 4kT/R and the channel's 4kT nΓ gm both flow into
+that load, whose noise bandwidth is 1/(4RC), so the output carries
+
+.. code-block:: text
+
+   v_out^2 = kT/C (1 + nΓ gm R)
+
+``noise.cs_stage_output_noise`` gives this figure, and ``jamlay.cs_stage``
+holds ngspice's ``.noise`` to it. ``tests/test_cs_stage.py`` asks for 10 % at
+tt, slow and fast.
+
+Bench
+~~~~~
+
+The bench is ``tests/cases/cs_stage.cir``, a testbench on ideal sources and
+not a signed-off cell:
+
+==========  ====================  ===========================================  ====================================
+element     device                size                                         role
+==========  ====================  ===========================================  ====================================
+``xm``      sg13_hv_nmos          W = 160 um in 16 fingers of 10 um, L = 1 um  amplifier, source and bulk on ground
+``xr``      rppd                  w = 1 um, l = 80 um, one segment             load from ``vdd`` to ``out``
+``xc``      cap_cmim              15 x 15 um                                   load from ``out`` to ground
+``vdd``     ideal source          the corner's supply                          supply
+``vg``      ideal source          0.55 V, or 0 V for the off point             gate bias, input of ``.noise``
+``iprobe``  ideal current source  0 A, ac 1 A in the impedance run only        drives ``out`` to measure the load
+==========  ====================  ===========================================  ====================================
+
+Each figure of the closed form is read from the simulated circuit, not from
+the element values:
+
+- R is 1/Re(Y) of the output at 1 kHz, from an ac run in which ``iprobe``
+  drives ``out`` and ``vg`` has no ac value. It is the rppd's small-signal
+  resistance in parallel with the transistor's 1/gds.
+- The pole is the frequency at which that impedance falls to R/sqrt(2),
+  interpolated in log-log between the two nearest points, and
+  C = 1/(2π R f_pole). C therefore holds the cap_cmim, the drain's junction,
+  overlap and intrinsic capacitance, and the rppd's own capacitance.
+- gm and I_D are the transistor's operating-point ``gm`` and ``ids``.
+- n and I0 come from ``devices.lookup("sg13_hv_nmos", corner, 1.0)``, which
+  was characterised on one finger of 10 um at VDS = 1.5 V. IC = I_D / (I0 W/L)
+  with the whole W of 160 um, and Γ = ``noise.gamma(IC)``.
+
+The output PSD is ``.noise`` of ``v(out)`` against ``vg`` with 20 points per
+decade from 1 kHz to 10^9.5 Hz, integrated by the trapezoid rule in ln f. The
+band is a whole number of steps long, because only then do the ac runs and
+``.noise`` step through the same frequencies, and the reader checks that they
+do. The closed form is multiplied by the share of a one-pole spectrum that lies
+inside the band (0.995 to 0.997 here), so both figures cover the same band.
+The reader stops when the band starts less than 1000 times below the pole or
+ends less than 100 times above it, and on a spectrum that is missing, has
+columns of unequal length, or holds a value that is not a positive number.
+
+With the gate at 0 V the same bench gives kT/C of the load alone, which checks
+the integral and C with the transistor left out.
+
+Choice of the load
+~~~~~~~~~~~~~~~~~~
+
+Below the pole the output flicker noise is the drain's flicker current times
+R^2. Its share of the integral goes roughly as gm / (W L f_pole), so a large
+gate area, a small gm and a high pole keep it small. A high pole has a cost,
+though. The kit's PSP model gives the transistor a gate resistance, induced
+gate noise, a bulk resistance network and impact-ionisation shot noise, and the
+output noise of the first three rises above the pole, where the closed form
+expects nothing. A large gate area lowers the frequency at which that rise sets
+in. We therefore bias the transistor at a small current (4 to 9 uA, IC near
+0.15) into a high R (about 20 kOhm), so that gm R is still about 3 and the
+channel carries about 70 % of the output noise, and put the pole near 20 MHz
+with 160 um2 of gate. At this bias Γ is near 1/2, and the closed form with the
+strong-inversion Γ of 2/3 misses the integral by more than 10 %, which the
+test checks as well.
+
+The flicker share is measured on the spectrum itself. Below a tenth of the
+pole, the PSD times 1 + (f/f_pole)^2 is fitted by a white level plus a power
+law. That power law, brought back through the pole, is integrated over the
+whole band and divided by the integral. The fit takes the rppd's flicker noise
+together with the transistor's, and its slope comes out at 1.000 at every
+corner. On a synthetic spectrum with a known 1/f part the fitted share meets
+the hand integral within 2 %.
+
+The white ratio in the table is the fitted white level over
+4kT R (1 + nΓ gm R), the PSD whose one-pole integral is the closed form. It is
+within 1 % of 1 at every corner, so what is left of the difference between
+the integral and the closed form, about 2 %, is noise above the pole.
+
+Results
+~~~~~~~
+
+=============================  ======  ======  ======
+figure                         tt      slow    fast
+=============================  ======  ======  ======
+R (kOhm)                       20.105  22.262  17.997
+C (fF)                         397.6   435.0   361.5
+pole (MHz)                     19.91   16.44   24.46
+gm (uS)                        171.1   194.4   153.8
+I_D (uA)                       6.39    9.21    4.21
+n                              1.332   1.371   1.296
+IC                             0.136   0.167   0.126
+Γ                              0.518   0.521   0.517
+integral (nV^2)                36.020  48.016  25.990
+ngspice ``onoise_total`` ^2    36.001  47.991  25.977
+closed form (nV^2)             35.019  46.380  25.283
+integral / closed form         1.029   1.035   1.028
+white ratio                    1.005   1.010   0.998
+flicker share (%)              0.74    1.18    0.44
+off: integral / kT/C           1.0046  1.0045  1.0050
+=============================  ======  ======  ======
+
+Every corner is within 10 %, with 3.5 % at slow the largest. Each other figure
+is compared at tt with a second one in the test:
+
+==========================  ========================================================  =========
+figure                      compared with                                             tolerance
+==========================  ========================================================  =========
+integral                    ngspice's ``onoise_total`` squared, on and off            0.5 %
+R                           the kit's rppd resistance (``jamlay.resistance``), alone  0.1 %
+                            when off and beside 1/gds when on
+C                           the kit's cap_cmim (``jamlay.capacitance``) plus the      3 %
+                            transistor's ``cjd``, ``cgdol`` and ``cdd``
+I_D                         (vdd - v(out)) over the kit's rppd resistance             3 %
+gm                          the gain from ``vg`` to ``out`` at 1 kHz, over R           1 %
+closed form                 the white level 4kT R (1 + nΓ gm R) through the pole      1e-9
+flicker share               the hand integral of a synthetic 1/f spectrum             2 %
+==========================  ========================================================  =========
+
+The rppd carries about 1.5 % more than ``ids`` at tt, because the transistor's
+impact-ionisation current (95 nA at 3.17 V) leaves through the bulk.
+
+Run
+~~~
+
+The table was made on 2026-12-25 by
+
+.. code-block:: sh
+
+   taskset -c 2-7 .venv/bin/python -m jamlay.cs_stage
+
+which runs one deck per corner, each with the stage on and off, in about 2 s.
+``tests/test_cs_stage.py`` runs the same decks and passed on the same day.
+The bench was not laid out or extracted, and no mismatch or Monte Carlo run
+was made on it.
