@@ -26,7 +26,7 @@ PER_DECADE = 20
 FAR = 100         # the spectrum must reach this multiple of the pole
 BELOW = 1000      # and start this far below it
 FLICKER_TOP = 0.1  # the flicker fit reads the spectrum below this fraction of the pole
-FIT_RESIDUAL = 0.05
+FIT_RESIDUAL = 0.05  # rms of that fit in ln(PSD)
 
 # ac and noise step through the same frequencies only when the band is a whole number of
 # steps long, so HIGH is 10^9.5 Hz, 130 steps above LOW. ngspice numbers its plots across
@@ -119,7 +119,7 @@ class Load:
 
 
 def load(frequency, z_real, z_imag):
-    """The output's one-pole load from its impedance, which the spectrum must span from far below to far above."""
+    """The output's one-pole load from its impedance, whose band must run from far below the pole to far above it."""
     frequency, z_real, z_imag = _columns(frequency, z_real, z_imag)
     admittance = 1 / (z_real + 1j * z_imag)
     resistance = 1 / admittance[0].real
