@@ -10,6 +10,14 @@ array, the cap_cmim array and the substrate and well guard rings (see
 `doc/primitives.rst`). The amplifier is planned in `doc/tia.rst` and not built
 yet.
 
+The amplifier will be sized from a hand model of the two devices, which is
+held against the kit's models in ngspice (see `doc/noise_model.rst`).
+`jamlay.devices` extracts n, I0, VT and IC_CRIT per device, corner and
+length into `data/devices.csv`, `jamlay.noise` holds the gate-referred thermal
+noise model, `jamlay.flicker` fits the flicker noise into `data/flicker.csv`,
+and `jamlay.ngspice` runs every simulation, one deck per corner with many
+points in each.
+
 ## Set-up
 
 On a fresh machine with the PDK under `$PDK_ROOT`, two commands do all of it:
