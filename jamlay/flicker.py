@@ -110,23 +110,27 @@ def effective_voltage(device, vgs, length, corner="tt"):
 # Fit
 
 def _flicker_band(sample, band):
-    """Log frequency, log PSD and the white level over the fit band, after checking the sample."""
+    """Log frequency and log flicker PSD (the PSD less the white level) over the fit band,
+    after checking the sample."""
     if sample.device not in DEVICES:
         raise FlickerError(f"{sample.device!r} is not one of {', '.join(DEVICES)}")
     _positive(width=sample.width, length=sample.length, white=sample.white)
     _finite(vgs=sample.vgs, vt=sample.vt, inversion=sample.inversion)
+    where = f"{sample.device} {sample.width:g}/{sample.length:g} um at IC {sample.inversion:g}"
     frequency, svg = numpy.asarray(sample.frequency, float), numpy.asarray(sample.svg, float)
     if frequency.ndim != 1 or frequency.shape != svg.shape:
-        raise FlickerError(f"{sample.device} {sample.width:g}/{sample.length:g}: frequency and PSD differ in length")
+        raise FlickerError(f"{where}: frequency and PSD differ in length")
     if not (numpy.all(numpy.isfinite(frequency)) and numpy.all(numpy.isfinite(svg)) and numpy.all(svg > 0)
             and numpy.all(numpy.diff(frequency) > 0)):
-        raise FlickerError(f"{sample.device} {sample.width:g}/{sample.length:g}: the spectrum holds a value "
-                           f"that is not a positive finite PSD, or its frequencies do not rise")
+        raise FlickerError(f"{where}: the spectrum holds a value that is not a positive finite PSD, "
+                           f"or its frequencies do not rise")
     chosen = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
     if chosen.sum() < 8 or frequency[chosen][-1] / frequency[chosen][0] < 100:
-        raise FlickerError(f"{sample.device} {sample.width:g}/{sample.length:g}: {chosen.sum()} points "
-                           f"between {band[0]:g} and {band[1]:g} Hz, too few for a fit")
-    return numpy.log(frequency[chosen]), numpy.log(svg[chosen]), sample.white
+        raise FlickerError(f"{where}: {chosen.sum()} points between {band[0]:g} and {band[1]:g} Hz, too few for a fit")
+    flicker = svg[chosen] - sample.white
+    if not numpy.all(flicker > 0.1 * svg[chosen]):
+        raise FlickerError(f"{where}: the white level reaches 90 % of the PSD inside the band")
+    return numpy.log(frequency[chosen]), numpy.log(flicker)
 
 
 def _check_spread(samples):
@@ -149,8 +153,8 @@ def _check_spread(samples):
 def fit(samples, band=BAND):
     """K'F0, VKF and AF of one device, by least squares in log PSD over `band`.
 
-    Each sample's own white level is added to the flicker model, so a sample whose flicker
-    corner lies inside the band still fits. VKF is fitted as 1/VKF, which may reach 0.
+    Each sample's white level is taken off its PSD first, so the flicker part alone is fitted
+    and a model error of one sample does not tilt AF. VKF is fitted as 1/VKF, which may reach 0.
     """
     samples = list(samples)
     _check_spread(samples)
@@ -159,15 +163,12 @@ def fit(samples, band=BAND):
 
     def residuals(parameters):
         log_kf0, inverse, af = parameters
-        parts = []
-        for log_frequency, log_svg, white, log_area, veff in data:
-            flicker = numpy.exp(log_kf0 + 2 * math.log1p(veff * inverse) - log_area - af * log_frequency)
-            parts.append(numpy.log(flicker + white) - log_svg)
-        return numpy.concatenate(parts)
+        return numpy.concatenate([log_kf0 + 2 * math.log1p(veff * inverse) - log_area - af * log_frequency - log_flicker
+                                  for log_frequency, log_flicker, log_area, veff in data])
 
     # start from the data's own level at the lowest frequency, flat in VEFF, AF = 1
-    start_level = float(numpy.median([log_svg[0] + log_area + log_frequency[0]
-                                      for log_frequency, log_svg, _, log_area, _ in data]))
+    start_level = float(numpy.median([log_flicker[0] + log_area + log_frequency[0]
+                                      for log_frequency, log_flicker, log_area, _ in data]))
     found = optimize.least_squares(residuals, [start_level, 0.1, 1.0],
                                    bounds=([-200.0, 0.0, 0.3], [50.0, 1e3, 3.0]), x_scale="jac")
     if not found.success:
@@ -181,13 +182,8 @@ def fit(samples, band=BAND):
 def measured_kf(sample, af, band=BAND):
     """A sample's own K'F in V^2 um^2: (S_VG - white) W L f^AF, averaged in log over `band`."""
     _finite(af=af)
-    log_frequency, log_svg, white = _flicker_band(sample, band)
-    flicker = numpy.exp(log_svg) - white
-    if not numpy.all(flicker > 0):
-        raise FlickerError(f"{sample.device} {sample.width:g}/{sample.length:g}: the white level "
-                           f"reaches the PSD inside the band")
-    values = numpy.log(flicker) + math.log(sample.width * sample.length) + af * log_frequency
-    return float(numpy.exp(numpy.mean(values)))
+    log_frequency, log_flicker = _flicker_band(sample, band)
+    return float(numpy.exp(numpy.mean(log_flicker + math.log(sample.width * sample.length) + af * log_frequency)))
 
 
 # Measurement
