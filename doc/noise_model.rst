@@ -337,3 +337,146 @@ on one core).
 Only one width, one VDS and VSB = 0 were run. Narrow-width and multi-finger
 effects, the body effect, other drain voltages and mismatch are not in the
 table.
+
+Flicker noise
+-------------
+
+The flicker noise of each device follows the form of the textbook excerpt on
+MOS noise (Section 3.10.3, Figure 3.64 and the text around it), with its three
+parameters fitted to the kit's models. The gate-referred PSD is
+
+.. code-block:: text
+
+   S_VG(f) = K'F / (W L f^AF),   K'F = K'F0 (1 + VEFF/VKF)^2,   VEFF = VGS - VT
+
+with W and L in um and K'F in V^2 um^2. VT is the device table's threshold at
+the device's own length and corner, so VEFF is 0 at IC of about 0.5. Below
+threshold we hold VEFF at 0, so K'F stays at K'F0 in weak inversion. The
+square is meant for the rise of K'F in moderate and strong inversion, and
+below threshold it would fall towards zero at VEFF = -VKF, which the kit's
+devices do not do. Their simulated K'F at IC = 0.3 lies 2.5 % (NMOS) and 15 %
+(PMOS) below that at IC = 1, and with VEFF held at 0 the model's error at
+IC = 0.3 stays within 1.5 points of its error at IC = 1 for every size. Below
+IC = 0.3 the model was not checked.
+
+The sizing reads the fitted model from ``data/flicker.csv``:
+
+.. code-block:: python
+
+   from jamlay import flicker
+
+   model = flicker.model("sg13_hv_pmos")
+   veff = flicker.effective_voltage("sg13_hv_pmos", 0.85, 2.0)   # |VGS| = 0.85 V, L = 2 um
+   model.svg(1e3, veff, 20.0, 2.0)                                  # V^2/Hz at 1 kHz, W/L = 20/2 um
+
+Fit
+~~~
+
+Each device is simulated alone with ``jamlay.gatenoise`` at tt (27 C), with
+source and bulk at ground and VDS = 1.5 V in magnitude. The grid has five sizes
+(W/L = 10/0.5, 40/0.5, 4/1, 20/2 and 10/5 um) and five inversion
+coefficients (IC = 0.3, 1, 3, 10 and 30). The drain current of a point is
+IC I0 W/L with I0 from the device table, and the 2 mV sweep of
+``gate_voltages`` finds the VGS that carries it. From each spectrum we take
+off its white level, which ``Spectrum.split`` fits up to 1/20 of the transit
+frequency, and keep the flicker part from 1 Hz to 1 kHz (31 frequencies).
+K'F0, 1/VKF and AF are then fitted by least squares in the log of that PSD
+over all 25 spectra of a device. 1/VKF is bounded at zero, so a device whose
+K'F does not rise would come out with an infinite VKF. A fit with fewer than
+three sizes, fewer than three biases, or W or L held at one value is refused.
+A 15/3 um device at IC = 5 is left out of the fit and checks it.
+
+============  ===============  ================  =======  =====  ===========  ==================
+device        K'F0 (V^2 um^2)  K'F0^1/2 (nV um)  VKF (V)  AF     fit rms (%)  worst point (%)
+============  ===============  ================  =======  =====  ===========  ==================
+sg13_hv_nmos  3.874e-10        19681             3.46     1.000  6.8          -10.3 (10/5, IC 3)
+sg13_hv_pmos  5.285e-10        22990             0.53     1.152  14.0         +20.5 (10/5, IC 3)
+============  ===============  ================  =======  =====  ===========  ==================
+
+The fit rms is the rms relative error of the model's PSD over every frequency
+of every spectrum. The worst point is the largest error of a point's K'F,
+model against simulation. AF is the kit's own spectral slope, which is 1.000
+for the NMOS and 1.152 for the PMOS at every point. From threshold to IC = 30
+the model's K'F rises by a factor of about 3.6 for the PMOS and by about
+26 % for the NMOS, so the NMOS VKF rests on a small rise and is known only
+roughly. For context, the textbook's 0.18 um process has K'F^1/2 of 9000 to
+14000 nV um for nMOS and 7000 to 56000 nV um for pMOS, with VKF of 2 V and
+0.2 V. The kit's thick-oxide devices are noisier per unit area at threshold
+and show the same pattern, a steep rise for the PMOS and a slight one for the
+NMOS.
+
+Nearly all of the error follows the channel length and not the bias. The
+table gives the range of the model's error over the five biases of each size.
+
+============  ========  =========  ============
+device        W/L (um)  least (%)  greatest (%)
+============  ========  =========  ============
+sg13_hv_nmos  10/0.5    +4.7       +8.5
+sg13_hv_nmos  40/0.5    +8.2       +9.6
+sg13_hv_nmos  4/1       -4.1       +1.9
+sg13_hv_nmos  20/2      -5.8       -2.4
+sg13_hv_nmos  10/5      -10.3      -5.0
+sg13_hv_pmos  10/0.5    -16.4      -13.5
+sg13_hv_pmos  40/0.5    -16.4      -13.5
+sg13_hv_pmos  4/1       +0.9       +4.4
+sg13_hv_pmos  20/2      +10.3      +14.1
+sg13_hv_pmos  10/5      +17.2      +20.5
+============  ========  =========  ============
+
+A short PMOS is noisier than K'F/(W L) says and a long one quieter, as if the
+noise came from a channel shorter than drawn. The NMOS shows the opposite
+trend at about half the size. The textbook's form has no term for it, so it
+stays in the error, and a PMOS of L = 0.5 um should be expected about 15 %
+noisier than the model.
+
+Model against simulation
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The simulated K'F of a point is its flicker PSD times W L f^AF, averaged in
+log over 1 Hz to 1 kHz. The error is the model's K'F over the simulated one,
+less one. Some points of the grid and the held-out point:
+
+============  ========  ==========  ========  =======  =========  =========  =========  =========
+device        W/L (um)  IC          I_D (uA)  VGS (V)  VEFF (mV)  K'F sim.   K'F model  error (%)
+============  ========  ==========  ========  =======  =========  =========  =========  =========
+sg13_hv_nmos  10/0.5    3           22.8      0.741    +113       3.896e-10  4.129e-10  +6.0
+sg13_hv_nmos  10/5      3           1.56      0.683    +116       4.612e-10  4.137e-10  -10.3
+sg13_hv_nmos  4/1       30          35.2      1.020    +407       4.956e-10  4.837e-10  -2.4
+sg13_hv_nmos  20/2      0.3         0.821     0.564    -23        4.025e-10  3.874e-10  -3.8
+sg13_hv_nmos  15/3      5 held out  6.66      0.738    +162       4.616e-10  4.244e-10  -8.0
+sg13_hv_pmos  10/0.5    3           6.9       0.734    +125       9.366e-10  8.066e-10  -13.9
+sg13_hv_pmos  10/5      3           0.629     0.784    +127       6.731e-10  8.114e-10  +20.5
+sg13_hv_pmos  4/1       30          13.9      1.116    +475       1.884e-09  1.900e-09  +0.9
+sg13_hv_pmos  20/2      0.3         0.33      0.629    -24        4.655e-10  5.285e-10  +13.5
+sg13_hv_pmos  15/3      5 held out  2.68      0.834    +179       8.044e-10  9.448e-10  +17.5
+============  ========  ==========  ========  =======  =========  =========  =========  =========
+
+The held-out points are the gate of the fit: the model's PSD must lie within
+25 % of ``.noise`` there. ``tests/test_flicker.py`` re-simulates both at the
+table's VGS and compares at 1, 10 and 100 Hz, where the PMOS model is
++17.5, +17.4 and +16.6 % high (4582 against 4228 nV/rtHz at 1 Hz) and the
+NMOS model 8.0 to 8.2 % low (3071 against 3203 nV/rtHz). The same test file
+re-simulates the PMOS and NMOS 20/2 um points at IC = 3 and holds their
+current and K'F to the table (0.5 % and 1 %), so a stale table fails. It also
+checks that each row's VT is the device table's, that a fit over the whole
+spectrum finds the same AF, and it recomputes the PMOS point's K'F by hand
+from its PSD at 1 kHz. The fit itself is tested on synthetic spectra made
+from known values, in both orders and with a white level inside the band.
+
+Run
+~~~
+
+The table and every figure of this section were made on 2026-12-25 by
+
+.. code-block:: sh
+
+   taskset -c 2-7 .venv/bin/python -m jamlay.flicker --out data/flicker.csv
+
+which takes about 4 s (four ngspice decks) and writes the fitted values and
+every point with its simulated and modelled K'F and the error. The held-out
+densities above come from a re-run of the two held-out points at the table's
+VGS on the same day, the same deck as the test's, and
+``.venv/bin/python -m pytest tests/test_flicker.py`` passed then (53 tests,
+1.2 s on one core). Only tt was run, with one drain voltage and the bulk on the
+source. The use of the model at slow and fast is an estimate that no
+simulation has checked.
