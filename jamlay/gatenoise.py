@@ -246,9 +246,9 @@ def compare_thermal(corner, folder, lookup=None, inversion=INVERSION, lengths=LE
 
 def table(rows):
     """The comparison as an RST table, densities in nV/rtHz."""
-    lines = ["=============  ======  =====  =====  ==========  =========  =========  ========  ========",
-             "device         L (um)  IC     n      simulated   gm form    IC form    gm error  IC error",
-             "=============  ======  =====  =====  ==========  =========  =========  ========  ========"]
+    lines = ["=============  ======  =====  =====  ==========  =========  =========  =========  =========",
+             "device         L (um)  IC     n      simulated   gm form    IC form    gm error   IC error",
+             "=============  ======  =====  =====  ==========  =========  =========  =========  ========="]
     for row in rows:
         lines.append(f"{row.device:<13}  {row.length:<6g}  {row.ic:<5.3g}  {row.n:<5.3f}  "
                      f"{row.simulated ** 0.5 * 1e9:<10.3f}  {row.gm_form ** 0.5 * 1e9:<9.3f}  "
