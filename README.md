@@ -47,7 +47,7 @@ prints. No release is cut while that list holds a row.
 Every Python package named in the plan (NumPy, SciPy, Optuna, matplotlib and
 pytest) was served by PyPI, so none was replaced. The tests also install the
 `klayout` module from PyPI, so that pytest can import the layout code outside
-KLayout.
+KLayout, and pytest-xdist, which runs pytest in two processes.
 
 ## CI
 
@@ -60,5 +60,6 @@ clone of commit bc2d088 took 4 min 29 s on this machine (Debian 13, pinned to
 two of its cores), the install of the virtual environment included. pytest
 runs in two worker processes (pytest-xdist) and took 133 s of that, ending
 with 744 passed. The own rules and the kit's LVS deck passed on all 12 cells,
-and `signoff run signoff/primitives.toml` ended `SIGNOFF PASS`. The lock check reads N/A in such a clone, because the clone
-has no locked files beside it. In the checkout, `signoff lock` passes.
+and `signoff run signoff/primitives.toml` ended `SIGNOFF PASS`. The lock
+check reads N/A in such a clone, because the clone has no locked files beside
+it. In the checkout, `signoff lock` passes.
