@@ -1,10 +1,11 @@
 """Capacitance of a cap_cmim array by hand, from the kit's area and perimeter figures and its corner spread."""
 
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import ngspice
 
 MODELS_FILE = "capacitors_mod.lib"
 CORNERS_FILE = "cornerCAP.lib"
@@ -13,7 +14,7 @@ CORNERS = ("typ", "wcs", "bcs")
 # Share of the typical figure that the limit leaves for the extracted wiring from top to bot
 WIRING = 0.05
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = ngspice.NUMBER
 
 # How the kit's cap_cmim hands its size to cmim_core. The hand figure below takes w and l in um
 # against CJ per um2 and CJSW per um, which holds only for exactly this form.
@@ -36,13 +37,10 @@ class Model:
 
 
 def kit_models(kit="ihp-sg13g2"):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CapacitanceError("PDK_ROOT is not set, so the kit's model folder can't be found")
-    folder = Path(root) / kit / "libs.tech" / "ngspice" / "models"
-    if not folder.is_dir():
-        raise CapacitanceError(f"{folder} does not exist")
-    return folder
+    try:
+        return ngspice.kit_models(kit)
+    except ngspice.NgspiceError as error:
+        raise CapacitanceError(str(error)) from error
 
 
 def _text(path):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, noise
+from . import devices, ngspice, noise
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUIT = ROOT / "tests" / "cases" / "cs_stage.cir"
@@ -176,6 +176,8 @@ def flicker(frequency, psd, pole):
 
     start = [math.log(flat[-1]), max(flat[0] / flat[-1] - 1, 0.0) * scaled[0], 1.0]
     fit = optimize.least_squares(residuals, start, bounds=([-np.inf, 0, 0.5], [np.inf, np.inf, 2.5]))
+    if not fit.success:
+        raise StageError(f"the flicker fit did not converge: {fit.message}")
     level, ratio, slope = fit.x
     residual = float(np.sqrt(np.mean(fit.fun ** 2)))
     if residual > FIT_RESIDUAL:
@@ -263,8 +265,6 @@ def run(corner_names, folder, circuit=CIRCUIT, sizes=SIZES):
 
 def hand_model(stage, length=SIZES["length"], width=SIZES["width"]):
     """n, IC and Γ of the stage's transistor from the characterisation table."""
-    from . import devices
-
     parameters = devices.lookup(DEVICE, stage.corner, length)
     ic = parameters.inversion(stage.current, width, length)
     return parameters.n, ic, noise.gamma(ic)

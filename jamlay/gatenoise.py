@@ -222,7 +222,7 @@ def compare_thermal(corner, folder, lookup=None, inversion=INVERSION, lengths=LE
     """Both forms of the hand model against the white term of .noise, for every device, IC and L,
     with n, I0 and IC_CRIT from the device table at the same corner and length."""
     lookup = lookup or devices.lookup
-    temp = corner.temp + 273.15
+    temp = noise.kelvin(corner.temp)
     rows = []
     for device in DEVICES:
         sizes, currents, parameters, targets = [], [], [], []

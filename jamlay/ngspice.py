@@ -237,7 +237,8 @@ def _read(batch, corner, folder, log, first, count):
 
 
 def run_batch(batch, corner, folder, first=0, count=None, models=None, timeout=600):
-    """Run some points of a batch at one corner in one ngspice process."""
+    """Run some points of a batch at one corner in one ngspice process. `folder` is emptied
+    first, so no table of an earlier run can be read back as this one's."""
     batch.check()
     count = count if count is not None else len(batch.points) - first
     folder = Path(folder)

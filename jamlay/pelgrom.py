@@ -1,12 +1,12 @@
 """Input offset of a differential pair and ratio error of a current mirror from the kit's own mismatch parameters (Pelgrom)."""
 
 import math
-import os
 import re
 import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import ngspice
 from .ngspice import NUMBER, printed
 from .ngspice import run as run_ngspice
 
@@ -65,13 +65,10 @@ class RatioError(Spread):
 
 
 def kit_models(kit="ihp-sg13g2"):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MismatchError("PDK_ROOT is not set, so the kit's model folder can't be found")
-    folder = Path(root) / kit / "libs.tech" / "ngspice" / "models"
-    if not folder.is_dir():
-        raise MismatchError(f"{folder} does not exist")
-    return folder
+    try:
+        return ngspice.kit_models(kit)
+    except ngspice.NgspiceError as error:
+        raise MismatchError(str(error)) from error
 
 
 def _text(path):

@@ -1,10 +1,11 @@
 """Resistance and matching of straight rppd segments from the kit's own model files."""
 
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import ngspice
 
 CORNERS_FILE = "cornerRES.lib"
 MODELS_FILE = "resistors_mod.lib"
@@ -12,7 +13,7 @@ MISMATCH_FILE = "resistors_mod_mismatch.lib"
 SECTIONS = ("typ", "bcs", "wcs")
 NOMINAL = 27.0  # r3_cmc's default tnom, which the kit's card leaves alone
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = ngspice.NUMBER
 
 # The hand model rests on exactly these forms in the kit's rppd subcircuit: a straight segment
 # (b = 0) is l long, the instance is drawn w plus a fixed gain wide, and each end adds rzspec/w.
@@ -83,13 +84,10 @@ class Rppd:
 
 
 def kit_models(kit="ihp-sg13g2"):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set, so the kit's model folder can't be found")
-    folder = Path(root) / kit / "libs.tech" / "ngspice" / "models"
-    if not folder.is_dir():
-        raise KitError(f"{folder} does not exist")
-    return folder
+    try:
+        return ngspice.kit_models(kit)
+    except ngspice.NgspiceError as error:
+        raise KitError(str(error)) from error
 
 
 def _text(path):
