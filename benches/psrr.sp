@@ -1,0 +1,20 @@
+tia supply rejection at 1 MHz
+* 1 V of AC rides on vdd; psrr_1meg_db is -20 log10 |v(out)| at 1 MHz.
+
+vsup vdd 0 dc {vdd} ac 1
+cpd in 0 1p
+iph 0 in 0
+cload out 0 0.5p
+* extraction allowance, 0 unless a run sets it
+cextra_in in 0 {cextra}
+cextra_out out 0 {cextra}
+.param cextra=0
+xdut in out out vdd 0 tia
+
+.control
+ac dec 20 100k 10meg
+meas ac gain find vm(out) at=1e6
+let psrr_1meg_db = -20*log10(gain)
+print psrr_1meg_db
+.endc
+.end
