@@ -1,4 +1,4 @@
-# jamlay: build the library's cells, sign them off, and run the tests
+# jamlay: build the library's cells and the amplifier's netlist, sign them off, and run the tests
 
 PYTHON ?= python3.11
 VENV := .venv
@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all install cells signoff rules klvs test pending clean
+.PHONY: all install cells netlist signoff rules klvs crossings test pending clean
 
 all: signoff
 
@@ -21,8 +21,12 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
 
-cells: install
+cells: install netlist
 	$(KLAYOUT) -zz -r jamlay/build.py -rd root=.
+
+# the amplifier's netlist, from design/tia.toml
+netlist: install
+	$(PY) -m jamlay.tia.netlist
 
 # Own layout rules and the kit's KLayout LVS deck on every cell of library.cells, or on
 # some of them with CELLS="a b". The deck's run folders are in build/klvs.
@@ -36,7 +40,18 @@ klvs: cells
 	$(KLVS) $(CELLS)
 
 signoff: cells
-	signoff run signoff/primitives.toml
+	status=0; \
+	signoff run signoff/primitives.toml || status=1; \
+	signoff run signoff/tia.toml || status=1; \
+	exit $$status
+
+# the ac and loop benches at the four corner crossings, as drawn and with 0.1 pF more at in and
+# out for the extraction to come; outside CI, and the figures go into doc/tia.rst
+crossings: netlist
+	for bench in ac loop; do \
+	    signoff sim signoff/crossings.toml $$bench --schematic --samples 0 || exit 1; \
+	    signoff sim signoff/crossings.toml $$bench --schematic --samples 0 --at cextra=1e-13 || exit 1; \
+	done
 
 # every step runs even when one before it fails, so that CI prints all of them; pytest
 # runs in two worker processes, one for each core of the CI machine
@@ -46,6 +61,7 @@ test: cells
 	$(RULES) || status=1; \
 	$(KLVS) || status=1; \
 	signoff run signoff/primitives.toml || status=1; \
+	signoff run signoff/tia.toml || status=1; \
 	exit $$status
 
 pending:
