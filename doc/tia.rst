@@ -1,23 +1,34 @@
 Transimpedance amplifier
 ========================
 
-The amplifier (cell ``tia``) is not built yet. No netlist, layout or testbench
-of it exists, and the pending row ``tia:*`` holds it until it is sized, drawn,
-extracted and meets the rows of the specification. This note sets the rules
-that its design must follow, including those from rows S1 to S3 of the design
-review.
+The amplifier (cell ``tia``) is a shunt-feedback transimpedance stage for a
+photodiode. Its core is a telescopic cascode transconductor with a PMOS input
+pair (M1, M2), PMOS cascodes (M1c, M2c), an NMOS low-voltage cascode mirror
+(M3c, M4c over M3, M4) and a PMOS tail (M5). The high-impedance node ``out`` is
+the output, with no follower. Rf and Cf run from ``fb`` back to ``in``, and
+``fb`` is tied to ``out`` in every testbench and on the tile, so the loop
+testbench can break the loop there. The photodiode's anode sits on ``in`` and
+its current flows into ``in``, so ``out = vref_f - Iph Rf``.
 
-It is a shunt-feedback stage. An NMOS pair with a tail current drives a 1:1
-PMOS mirror, and a source follower buffers the mirror's output node ``x`` onto
-``out``. Rf and Cf run from ``fb`` back to ``in``, and ``fb`` is tied to ``out``
-outside the cell so that the loop testbench can break the loop there. The
-photodiode drives ``in`` on M2's gate (the inverting input), and M1's gate sits
-at the filtered reference ``vref_f``. A beta-multiplier bias core with its own
-start-up device sets about 20 uA for the mirrors. ``vref`` is taken from a
-replica of the input device plus a small drop and filtered by R_filt
-(100 kOhm) and C_filt (20 pF) into ``vref_f``.
+M1's gate sits at the filtered reference ``vref_f`` and M2's gate at ``in``. A
+rise at ``in`` cuts M2's current, and the mirror then pulls ``out`` down, so
+``in`` is the inverting input. With no photocurrent no DC current flows in Rf,
+and ``in``, ``out`` and ``fb`` all rest at ``vref_f``, about 1.2 V. Every node
+of the signal path except the tail is referred to ``vss`` or to ``vref_f``,
+never to ``vdd``, which is what keeps ``out`` still when the supply moves.
 
-.. list-table:: Pins
+The netlist is written by ``python -m jamlay.tia.netlist`` from
+``design/tia.toml`` into ``build/spice/tia.spice``. Every part is one of the
+library's primitives (differential pair, mirror, group of matched transistors,
+rppd serpentine, cap_cmim array) and every device is a kit device. The sizes
+were set by hand, starting from the first-cut check of the architecture, and
+the sizing search will write the file from now on. No layout exists yet, so
+every figure below is from the schematic.
+
+Pins
+----
+
+.. list-table::
    :header-rows: 1
    :widths: 10 12 78
 
@@ -29,7 +40,7 @@ replica of the input device plus a small drop and filtered by R_filt
      - Photodiode anode. Photocurrent flows into this pin.
    * - ``out``
      - output
-     - Output, falls by Iph Rf under light
+     - Output, rests at ``vref_f`` and falls by Iph Rf under light
    * - ``fb``
      - input
      - Far end of Rf and Cf, tied to ``out`` in every testbench and on the tile
@@ -40,177 +51,382 @@ replica of the input device plus a small drop and filtered by R_filt
      - supply
      - Ground and substrate
 
-.. list-table:: Devices and starting points
+Signal path
+-----------
+
+.. list-table::
    :header-rows: 1
-   :widths: 14 86
+   :widths: 14 22 24 40
 
    * - Device
-     - Starting point
-   * - M1, M2
-     - sg13_hv_nmos common-centroid pair, 0.3 mA each, gm/ID about 10,
-       L = 1 um. M1 (drain at the mirror diode) has ``vref_f`` on its gate and
-       M2 (drain at ``x``) has ``in``.
-   * - M3, M4
-     - sg13_hv_pmos 1:1 mirror with dummies, M3 the diode, L about 0.5 um,
-       Vov 0.4 to 0.5 V
+     - Instance
+     - W/L (um)
+     - Role
    * - M5
-     - Tail, 0.6 mA, L = 1 um
-   * - M6
-     - Follower from ``x`` to ``out``, 0.8 mA, gm/ID 9 to 10, bulk on ``vss``
-   * - M7
-     - Follower sink, L = 1 um
+     - ``xtail`` (mirror 1:16)
+     - 640/1, diode 40/1
+     - Tail, about 1.45 mA at tt from a 91 uA diode
+   * - M1, M2
+     - ``xpair`` (common centroid)
+     - 300.8/0.5 each
+     - Input pair in its own NWell, bulk on ``tail``
+   * - M1c, M2c
+     - ``xpair_cascode`` (group)
+     - 300/0.5 each
+     - PMOS cascodes, gate at ``vcp``, bulk on ``tail``
+   * - M3c, M4c
+     - ``xload_cascode`` (group)
+     - 64/0.5 each
+     - NMOS cascodes, gate at ``vcn``
+   * - M3, M4
+     - ``xload`` (mirror 1:1)
+     - 128/2 each
+     - Load mirror, M3's gate on the drain of M3c (``d1``)
    * - Rf
-     - rppd serpentine, about 10.0 kOhm, centred so that the slow and fast
-       corners keep equal margin to 12 and 8 kOhm
+     - ``xrf`` (rppd serpentine)
+     - 4 segments of 1 x 10
+     - Feedback resistor, about 10.3 kOhm at tt
    * - Cf
-     - cap_cmim, 100 to 300 fF including M2's Cgd (about 45 fF)
-   * - Clamp
-     - From ``in`` to ``vss``, mandatory (see below)
+     - ``xcf`` (cap_cmim)
+     - one 13 x 13 unit
+     - Across Rf, top plate on ``in``
+   * - clamp
+     - ``xclamp`` (group)
+     - 20/0.4
+     - PMOS from ``in`` to ``vss`` in a well on ``in``, gate at ``vcl``
 
-Photocurrent sign
------------------
+Bias and reference
+------------------
 
-Photocurrent flows into ``in``. The photodiode's anode is on ``in`` and its
-cathode on a quiet positive bias that is separate from vdd. For a current I
-into ``in``, ``out = vref - I Rf``, so 10 uA moves ``out`` from 1.2 V down to
-1.1 V with Rf at 10 kOhm. The pin table, the testbenches and the datasheet
-use this sign.
+A beta multiplier sets the bias current I_B of about 18 uA at tt. MB1 (one
+10/4 unit) and MB2 (four units, with R_B of about 9 kOhm of rppd under it) share
+their gate ``nbg``, and a PMOS mirror of 10/4 units above them closes the loop.
+Both legs are low-voltage cascodes: NMOS cascodes at ``ncas`` and PMOS cascodes
+at ``pcas``, each from a diode-connected device fed by one more copy of I_B.
+The start-up circuit is a long PMOS pull-up (0.5/20) that holds ``su`` high
+while the core carries no current, an injector (NMOS 1/1) from ``pbg`` to
+``nbg`` that conducts while ``su`` is high, and a sense device (NMOS 4/1) on
+``nbg`` that pulls ``su`` low once the core runs. At rest the injector is off
+(``su`` about 16 mV at tt) and the pull-up draws 2.3 uA.
 
-The other connection, with the cathode on ``in`` and the anode on ground,
-draws current out of ``in`` and ``out`` rises instead. That costs more than the
-sign. At 3.0 V and the slow corner ``x`` can only climb from about 2.3 V to
-2.75 V before M4 leaves saturation, which is about 42 uA of range instead of
-95 uA, and the input clamp never conducts because ``in`` falls in overload.
+The PMOS copies of I_B that feed the core, the tail mirror's diode (five NMOS
+units, 91 uA) and the reference are cascoded, so that ``vdd`` barely changes
+their current. The copies that feed the cascode-bias diodes, ``vcn`` and the
+``vcp`` follower are not, because a change of their current only moves a
+cascode gate.
 
-The cathode bias must be quiet because the diode's capacitance couples any
-ripple on it straight into Rf. With 1 pF and 10 kOhm the gain from the cathode
-to ``out`` at 1 MHz is 2 pi x 1 MHz x 1 pF x 10 kOhm = 0.063, so a cathode on
-vdd would leave only 24 dB of supply rejection against the 30 dB row.
+The reference leg carries three units of I_B (54 uA) into ``vref``, through
+``r_ref`` (1.7 kOhm) into ``vcl``, the drain and gate of an NMOS replica of M3
+at M3's current density. ``vref`` therefore rests about 0.1 V above M3's own
+gate voltage, so that ``out`` and ``d1`` sit close together and the mirror
+sees nearly equal drain voltages. R_filt (rppd, about 200 kOhm) and C_filt (20
+units of cap_cmim, about 19 pF) filter ``vref`` into ``vref_f``.
 
-Every testbench models the photodiode as 1 pF from ``in`` to ground, which is
-right for this connection because the cathode bias is an AC ground, and places
-an ideal current source beside it that pushes current into ``in``. The
-``pulse`` testbench steps 0 to 10 uA into ``in``, the ``overload`` testbench
-applies 500 uA into ``in``, and the ``dc`` testbench sweeps the current into
-``in`` to find the swing.
+``vcn`` is the gate of a replica of M4c at M4c's current density, standing on
+``r_vcn``, whose drop of I_B R_vcn is Vdsat of M4 plus about 0.15 V. ``vcp``
+comes from a PMOS follower on ``vref_f`` (a replica of M1, in a well on its
+source ``sf``, which therefore copies the tail's voltage), then ``r_vcp`` and a
+diode-connected replica of M1c, so that M1's Vsd is the drop on ``r_vcp``
+(about 0.4 V) and every term tracks the pair.
 
-Operating point
----------------
+The clamp's gate sits on ``vcl``, about 0.1 V below ``vref_f``, so at rest its
+Vsg is about 0.1 V and it is off. It starts to conduct once ``in`` rises about
+a PMOS threshold above ``vcl``.
 
-With no photocurrent no DC current flows in Rf, so ``out``, ``fb`` and ``in``
-all rest at ``vref_f`` (about 1.2 V) and ``x`` sits one Vgs6 higher. Because
-M6's bulk is the substrate, body effect raises Vgs6 to about 1.0 V at tt, and
-``x`` rests near 2.3 V at the slow corner. Every device must stay saturated at
-3.0 V, at both temperature ends and at the corner crossings, with these
-margins:
+Testbenches
+-----------
 
-- The load needs ``x`` at most vdd - Vsdsat4 - 0.1 V, with Vsdsat of M3 and M4
-  at most 0.25 V at ss and 85 C.
-- The tail needs ``vref_f`` - Vgs2 of at least Vdsat5 + 0.1 V, and Vgs2 is
-  highest at ss and -40 C.
-- The output falls by Iph Rf and M7 needs about 0.3 V, so the linear range is
-  about (``vref_f`` - 0.3 V)/Rf, or 95 uA at tt.
+The testbenches in ``benches/`` are plain ngspice decks. Each puts 1 pF from
+``in`` to ground with an ideal current source beside it pushing its current
+into ``in``, 0.5 pF on ``out``, ties ``fb`` to ``out`` (the loop testbench
+through its probe) and feeds the block from ``{vdd}`` alone. The parameter
+``cextra`` (0 unless a run sets it) adds the same capacitance at ``in`` and at
+``out``, the allowance for extraction.
 
-The window for ``vref_f`` is narrow, which is why ``vref`` follows a replica of
-the input device over process and temperature.
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
 
-Current budget
+   * - Testbench
+     - Figures
+     - Method
+   * - ``op``
+     - idd_ma
+     - Supply current at rest
+   * - ``ac``
+     - zt_1meg_kohm, bw_mhz, peaking_db
+     - 1 A of AC current into ``in``, Zt = -v(out). The bandwidth is where
+       \|Zt\| first falls 3 dB below its value at 1 MHz. Writes ``zt.txt``.
+   * - ``noise``
+     - in_1meg_pa, noise_factor, in_rms_na
+     - .noise at 1 MHz (output noise over \|Zt\|, and in^2 \|Zt\| / 4kT at the
+       simulation's temperature), and the output noise from 10 kHz to 50 MHz
+       over \|Zt(1 MHz)\|
+   * - ``loop``
+     - pm_deg, crossover_mhz, t_real_100k
+     - Tian probe between ``out`` and ``fb``, DC loop closed. Two AC runs
+       (voltage and current injection) give T = (Tv Ti - 1)/(Tv + Ti + 2).
+       The real part of T at 100 kHz must be positive. Writes ``loop.txt``.
+   * - ``psrr``
+     - psrr_1meg_db
+     - 1 V of AC on ``vdd``, -20 log10 \|v(out)\| at 1 MHz
+
+Results on the schematic
+------------------------
+
+``signoff run signoff/tia.toml`` on 2026-12-25 ran the five testbenches on the
+schematic at the three corners of the specification and 40 mismatch samples at
+tt. It took 53 s on two cores and ended ``SIGNOFF OPEN``, with every schematic
+item passing and only the layout and the large-signal rows open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Row
+     - Search margin
+     - Unit
+   * - Supply current
+     - 1.73
+     - 1.76
+     - 1.70
+     - at most 3
+     -
+     - mA
+   * - Zt at 1 MHz
+     - 10.33
+     - 11.44
+     - 9.26
+     - 8 to 12
+     -
+     - kOhm
+   * - Bandwidth
+     - 79.8
+     - 62.7
+     - 102.8
+     - at least 50
+     - 60
+     - MHz
+   * - Peaking
+     - 0.003
+     - 0.003
+     - 0.003
+     - at most 1
+     -
+     - dB
+   * - Phase margin
+     - 57.0
+     - 58.7
+     - 54.8
+     - at least 45
+     - 50
+     - deg
+   * - Loop crossover
+     - 131
+     - 124
+     - 141
+     -
+     -
+     - MHz
+   * - Return ratio at 100 kHz
+     - 1265
+     - 1046
+     - 1506
+     - positive
+     -
+     -
+   * - Noise at 1 MHz
+     - 1.40
+     - 1.44
+     - 1.33
+     - at most 3
+     -
+     - pA/rtHz
+   * - Noise factor
+     - 1.22
+     - 1.20
+     - 1.26
+     - at most 1.4
+     - 1.3
+     -
+   * - Integrated noise (stretch)
+     - 11.6
+     - 12.0
+     - 10.7
+     - at most 12
+     -
+     - nA
+   * - PSRR at 1 MHz
+     - 68.4
+     - 67.1
+     - 68.6
+     - at least 30
+     -
+     - dB
+
+The 40 mismatch samples at tt gave Zt from 10.25 to 10.42 kOhm and bandwidths
+from 78.9 to 80.8 MHz.
+
+Noise budget
+------------
+
+The output noise at 1 MHz and tt is 14.48 nV/rtHz, which over Zt is
+1.40 pA/rtHz. Rf alone gives 13.2 nV/rtHz. The contributions below come from a
+.noise run with one point per summary on 2026-12-25, and their powers add up
+to the total.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25
+
+   * - Source
+     - nV/rtHz at ``out``
+   * - Rf
+     - 13.2
+   * - M1 and M2 with dummies
+     - 3.1
+   * - M3 and M4
+     - 2.5
+   * - Bias core (MB1, MB2, the PMOS copies and R_B)
+     - 3.6
+   * - R_filt
+     - 2.4
+   * - Reference diode, r_ref, tail, cascodes and the rest
+     - 0.5
+
+The bias core's noise reaches ``out`` through the reference. A change of I_B
+moves ``vref`` by its share of I (R_ref + 1/gm) no matter how many units the
+reference carries, so only the filter and a quieter core help. Lengthening the
+core's devices from 2 to 4 um lowered their gm/ID and took the noise factor at
+fast from 1.33 to 1.26. The rest of the excess over the first cut of the
+architecture (noise factor 1.16) is this bias noise and R_filt.
+
+Corner crossings
+----------------
+
+``make crossings`` on 2026-12-25 ran the ``ac`` and ``loop`` testbenches
+through ``signoff sim signoff/crossings.toml`` at the four crossings that the
+operating range allows, once as drawn and once with 0.1 pF more at ``in`` and
+at ``out`` for the extraction still to come. Every crossing meets every row
+that these testbenches measure. With the allowance, the fast corner, not
+ss with bcs passives, sets the least phase margin (54.0 degrees).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 11 11 11 11 11 11 11
+
+   * - Corner
+     - Zt (kOhm)
+     - BW (MHz)
+     - PM (deg)
+     - BW +0.1 pF
+     - PM +0.1 pF
+     - Peaking +0.1 pF (dB)
+     - Crossover +0.1 pF (MHz)
+   * - tt, 3.3 V, 27 C
+     - 10.33
+     - 79.8
+     - 57.0
+     - 81.1
+     - 56.5
+     - 0.002
+     - 115
+   * - slow: ss, wcs, 3.0 V, 85 C
+     - 11.44
+     - 62.7
+     - 58.7
+     - 64.5
+     - 58.5
+     - 0.002
+     - 108
+   * - fast: ff, bcs, 3.6 V, -40 C
+     - 9.26
+     - 102.8
+     - 54.8
+     - 102.4
+     - 54.0
+     - 0.006
+     - 124
+   * - ss, wcs, 3.0 V, -40 C
+     - 11.25
+     - 64.0
+     - 58.4
+     - 66.0
+     - 58.3
+     - 0.002
+     - 112
+   * - ff, bcs, 3.0 V, 85 C
+     - 9.40
+     - 98.4
+     - 55.9
+     - 97.8
+     - 54.9
+     - 0.011
+     - 117
+   * - ss, bcs, 3.0 V, 85 C
+     - 9.40
+     - 99.5
+     - 55.6
+     - 98.9
+     - 54.7
+     - 0.007
+     - 119
+   * - ff, wcs, 3.0 V, -40 C
+     - 11.26
+     - 64.2
+     - 58.0
+     - 66.2
+     - 57.9
+     - 0.002
+     - 112
+
+The added capacitance at ``in`` lowers the input pole and raises the closed
+loop's Q a little, which is why the bandwidth rises while the phase margin
+falls.
+
+Supply current
 --------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 60 20
 
-   * - Branch
-     - Current at tt
-   * - Tail (M5)
-     - 0.6 mA
-   * - Follower (M6, M7)
-     - 0.8 mA
+   * - Branch at tt
+     - uA
+   * - Tail M5
+     - 1454
+   * - Tail mirror's diode
+     - 91
    * - Bias core, two legs
-     - 0.04 mA
-   * - Reference leg and mirror references
-     - 0.06 mA
-   * - Total
-     - about 1.5 mA
+     - 36
+   * - Reference leg
+     - 54
+   * - ``vcp`` follower and diode
+     - 36
+   * - ``vcn``, ``ncas`` and ``pcas`` legs
+     - 55
+   * - Start-up pull-up
+     - 2
+   * - Total (``op`` testbench)
+     - 1728
 
-The highest supply current is reached hot with bcs passives at 3.6 V (about
-2.35 mA), against the 3 mA row. The clamp draws nothing at rest, and any
-cascode bias added for supply rejection must fit in the remaining margin.
+The tail follows I_B, which a beta multiplier makes roughly constant in gm
+rather than in current. The supply current is highest hot with bcs passives
+(2.44 mA at ss, bcs, 3.0 V, 85 C in the operating-point run), still well
+inside the 3 mA row.
 
-Start-up and supply rejection
------------------------------
+Not built yet
+-------------
 
-The bias core has a zero-current state, so its start-up device must take it
-out of that state at all corners and both ramp rates. The ``startup`` testbench
-ramps vdd from 0 in 1 us and in 1 ms, and ``out`` must stay within 1 mV of its
-operating point within 50 us of vdd passing 90%.
-
-The slow ramp sets the supply budget. Between 95% and 100% of vdd, ``out``
-must move less than 1 mV at every corner, with the reference and bias core
-included, because with a 1 ms ramp vdd is still 5% short 50 us after it passes
-90%. This is a DC figure and is much tighter than the 30 dB PSRR row at
-1 MHz.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - Corner
-     - 5% of vdd
-     - Allowed at DC
-     - Rejection needed
-   * - tt, 3.3 V
-     - 165 mV
-     - 6.1 mV/V
-     - 44.3 dB
-   * - slow, 3.0 V
-     - 150 mV
-     - 6.7 mV/V
-     - 43.5 dB
-   * - fast, 3.6 V
-     - 180 mV
-     - 5.6 mV/V
-     - 45.1 dB
-
-The load mirror path alone puts about 1/A0 of vdd on ``out``. With A0 near 75
-that is 13.6 mV/V, so ``out`` is still about 2.3 mV off at 95% and the slow
-start-up row is missed at all three corners by about 30 us. A0 must exceed about
-180 before the reference takes any share, so the pair and load need a cascode
-or an equivalent structure. Note that a plain cascoded PMOS load has no margin
-at 3.0 V and the slow corner, because ``x`` rests near 2.3 V and two saturation
-voltages of 0.25 V plus two 0.1 V margins take the remaining 0.7 V. Whatever
-structure is chosen must have its headroom checked at the slow corner and at
-the crossings before layout, and the search scores the budget as a DC step of
-vdd from 95% to 100% at the corners it runs.
-
-The reference is the second path. The 80 kHz filter does nothing for a 1 ms
-ramp, so any change of ``vref`` with vdd reaches ``out`` at unity gain. With
-the replica at gm/ID of about 10, each percent per volt of change in the bias
-current moves ``vref`` by about 1 mV/V, and the drop adds its own share. The
-bias core's current must therefore move well below the few percent per volt
-that a plain beta multiplier gives.
-
-Input clamp and overload
-------------------------
-
-The clamp from ``in`` to ``vss`` is mandatory. It turns on once ``in`` rises
-about 0.25 V above ``vref_f`` and carries the whole overload current. Without
-it a 500 uA pulse drives ``out`` to M7's floor (about 0.1 V) and pushes all of
-the current through Rf, so ``in`` reaches about 5.1 V within roughly 13 ns, or
-5.6 V with Rf near 11 kOhm at the slow corner. M1 then turns off, M3 and M4
-carry nothing, and M2's source and drain fall to ``vss``, so its gate oxide
-sees the whole voltage. A real photodiode limits ``in`` at its cathode bias
-plus a forward drop (about 3.9 V for a 3.3 V cathode bias), which is still past
-the rating, so the clamp is needed on the tile and not only in the testbench.
-
-The clamp's capacitance adds to the input node and its leakage adds shot noise,
-so both must stay well inside the bandwidth and noise rows. For example, 30 nA
-of leakage adds about 0.1 pA/rtHz in quadrature with Rf's 1.29 pA/rtHz.
-
-The ``overload`` testbench applies a 1 us, 500 uA pulse into ``in`` at every
-corner. It reports the recovery time for the stretch row ``overload_recovery``
-and M2's largest gate-source and gate-drain voltages over the pulse and its
-recovery. A row of the project's own configuration holds both magnitudes to
-the 3.3 V rating of the sg13_hv devices at every corner, and unlike the
-recovery time it gates the release.
+The layout, its extraction and the layout faults (the open in the feedback net
+and the deleted guard ring) come with the layout of the amplifier. The
+``startup``, ``overload``, ``pulse`` and ``dc`` testbenches, and the start-up
+and clamp faults, come with the large-signal testbenches. Until then the rows
+``startup``, ``startup_slow`` and ``input_stress`` stand in ``signoff/pending``,
+and the stretch rows for settling, swing, overload recovery and area are
+reported as not measured. The layout items of every other row are pending as
+well, each with its schematic item passing.
