@@ -4,14 +4,18 @@ Design review
 This table keeps every failing case that was found in the plan of the
 amplifier, with its severity, the fix we made or the reason there is none, and
 the test or run that covers it. Rows R1 to R10 come from the review of the
-architecture. Rows S1 to S3 come from a second review of the plan. Those three
-cases were found by reading the plan and working them by hand, and none of them
-has been simulated yet, because the amplifier does not exist yet.
+architecture and rows S1 to S3 from a second reading of the plan. S1 could not
+be fixed by sizing, so the amplifier became a PMOS-input telescopic cascode
+with no follower, and one fresh review of that plan, with the first-cut decks
+rerun, gave rows T1 to T3. A review of the schematic as built gave the rows
+from U1 on.
 
-No netlist, layout or testbench of the amplifier exists yet, so of the covers
-below only the guard-ring rule of R9 has been run, on its own test cases and
-on the library's cells. Every other cover names the pending row that holds it
-until it is built and passing.
+The amplifier now exists as a schematic (see the note on the transimpedance
+amplifier). Its five small-signal testbenches run in ``signoff run
+signoff/tia.toml`` at three corners, and ``make crossings`` runs the ``ac`` and
+``loop`` testbenches at the four crossings. The layout and the large-signal
+testbenches (start-up, overload, pulse and DC) do not exist yet, so covers that
+need them name the row of ``signoff/pending`` that holds them.
 
 .. list-table::
    :header-rows: 1
@@ -28,10 +32,12 @@ until it is built and passing.
        positive and latches. ``.op`` can still land on the metastable point,
        and the AC rows then look normal.
      - high
-     - ``in`` drives M2 (drain at ``x``) and ``vref_f`` drives M1.
-     - The ``loop`` testbench checks that the return ratio is positive and
-       real at low frequency, and the ``startup`` testbench must reach the
-       operating point from a supply ramp. Not built yet (``tia:*``).
+     - ``in`` drives M2 (on the output side of the mirror) and ``vref_f``
+       drives M1.
+     - The ``loop`` testbench prints the real part of the return ratio at
+       100 kHz, 1046 to 1506 at the three corners and 579 or more at the
+       crossings. The ``startup`` testbench, which must reach the operating
+       point from a supply ramp, is not written yet (``tia:spec:startup``).
    * - R2
      - Loop probe. Every series element of the loop lies inside the cell and
        the sign-off simulates only the extracted cell, so a testbench has
@@ -40,9 +46,10 @@ until it is built and passing.
      - Rf and Cf end on their own pin ``fb``, which is tied to ``out`` in every
        testbench and on the tile. The loop testbench places a Tian probe
        between ``out`` and ``fb``. M2's Cgd stays in the forward path.
-     - The ``loop`` testbench on the extracted netlist at three corners, with
-       its phase margin compared at tt against the Q implied by the peaking in
-       the ``ac`` testbench. Not built yet (``tia:*``).
+     - The ``loop`` testbench at three corners on the schematic, and on the
+       extracted netlist once the layout exists (``tia:spec:phase_margin``).
+       Its crossover and phase margin are compared at tt with the return ratio
+       recovered from the ``ac`` testbench (T3).
    * - R3
      - Input pair width quartered. Rf's own 1.29 pA/rtHz dominates, so the
        noise at 1 MHz only rises to about 1.7 pA/rtHz (the first-cut
@@ -55,9 +62,10 @@ until it is built and passing.
        most 1.4, about 1.25 in the first cut and 1.63 with the pair
        quartered), and a second entry with the same patch is expected to fail
        on it.
-     - Fault entries on ``spec:noise_1meg`` and ``spec:noise_factor``. Not
-       built yet (``tia:*``). The quartered figures so far come from the
-       first-cut schematic only.
+     - Fault entries ``input_pair_quartered`` on ``spec:noise_1meg`` and
+       ``input_pair_quartered_factor`` on ``spec:noise_factor``, with
+       ``tests/test_tia_faults.py`` on the schematic. The figures reached are
+       in the note on the transimpedance amplifier.
    * - R4
      - Headroom at 3.0 V. Vgs6 is 1.25 to 1.4 V with body effect and ``vref_f``
        rose when hot, so at ss with bcs passives, 85 C and 3.0 V M4 leaves
@@ -71,10 +79,11 @@ until it is built and passing.
        sized for Vsdsat of at most 0.25 V at ss and 85 C and M6 for gm/ID of 9
        to 10. The search holds 0.1 V saturation margins on M4 and M5 at the
        three corners and the four crossings.
-     - Search constraints, not built yet (``jamlay:search``). The shortest
-       testbench at the crossings, not run yet (``jamlay:crossings``). The
-       operating point at each corner in the datasheet, not written yet
-       (``jamlay:views``).
+     - ``vref`` is now an NMOS replica of M3 plus about 0.1 V, so it follows
+       the mirror and not the input device, and ``tests/test_oppoint.py``
+       holds 0.1 V of margin on every device of the stack at 95% of vdd at tt,
+       slow and fast. The operating-point report prints the crossings too.
+       The search constraints are not built yet (``jamlay:search``).
    * - R5
      - CI time. A budget of 25 minutes on 8 cores does not keep a 2-core
        machine inside 60 minutes once the parallel part passes about 12
@@ -85,9 +94,9 @@ until it is built and passing.
        minutes under ``taskset -c 0,1`` with a split per stage, the CI search
        is capped by its number of decks, and the fault builds remake only the
        amplifier.
-     - A timed run of ``make test`` on 2 cores, recorded in the README. Not run
-       yet, because its largest stage is the amplifier's sign-off, which waits
-       on ``tia:*``.
+     - The timed run of ``.ci/run`` on 2 cores recorded in the README. The
+       amplifier's sign-off on the schematic takes under a minute there. Its
+       extraction and fault runs come with the layout.
    * - R6
      - Start-up. The bias core has a zero-current state that ``.op`` may pick,
        and with the core off the supply current row passes on its own maximum.
@@ -97,7 +106,9 @@ until it is built and passing.
        rows (settled within 50 us), and a planted fault removes the start-up
        device. The slow ramp needs the supply budget of S1.
      - ``spec:startup``, ``spec:startup_slow`` and the fault
-       ``startup_removed``. Not built yet (``tia:*``).
+       ``startup_removed``, not written yet (``tia:spec:startup`` and
+       ``tia:spec:startup_slow``). The bias core and its start-up device are
+       in the schematic.
    * - R7
      - Overload. Beyond about 95 uA the loop opens, ``in`` climbs without limit
        under the ideal source, and the charge pushed onto ``vref_f`` decays with
@@ -106,8 +117,8 @@ until it is built and passing.
      - The stretch row ``overload_recovery`` (1 us, 500 uA pulse) measures it.
        The clamp at ``in`` was left to the designers at first and is now
        mandatory (S2).
-     - The ``overload`` testbench at three corners. Not built yet
-       (``tia:*``).
+     - The ``overload`` testbench at three corners, not written yet
+       (``tia:spec:input_stress``). The clamp is in the schematic.
    * - R8
      - Mirror pole. The mirror node carries two wide PMOS gates, so its pole
        sits at 0.12 to 0.4 GHz rather than 1.5 GHz. With Cf at 80 fF that
@@ -116,8 +127,11 @@ until it is built and passing.
      - Mirror L near 0.5 um and Vov of 0.4 to 0.5 V. Cf spans 100 to 300 fF
        counting Cgd, and the search scores a phase margin of at least 55
        degrees at every corner on the schematic.
-     - The search score, not built yet (``jamlay:search``). The ``loop`` and
-       ``ac`` rows after extraction, not built yet (``tia:*``).
+     - In the telescopic cascode the mirror node ``d1`` carries only NMOS
+       gates, and the ``loop`` testbench gives 54.8 to 58.7 degrees at the
+       three corners and 54.0 or more at the crossings with 0.1 pF added. The
+       search score is not built yet (``jamlay:search``), and the rows after
+       extraction wait for the layout.
    * - R9
      - Guard ring deleted. The kit's LU.b only flags N+ with no tie within
        20 um, and the neighbouring rings satisfy it. Our own LU.b misses it
@@ -129,8 +143,8 @@ until it is built and passing.
        its NWell. LU.b is still measured as well.
      - ``make rules`` with its own tests. Its case ``ring_nmos_outside``, an
        NMOS beside a closed ptap ring, meets LU.b and fails the guard-ring
-       rule. The fault ``guard_ring_deleted`` run through ``make rules``, not
-       built yet (``tia:*``).
+       rule. The fault ``guard_ring_deleted`` run through ``make rules`` comes
+       with the amplifier's layout.
    * - R10
      - Integrated noise. The term en 2 pi f Ct integrates to about 6.7 nA over
        50 MHz, not 4 nA, so the total is 11.8 to 12.7 nA against the 12 nA
@@ -138,8 +152,8 @@ until it is built and passing.
      - medium
      - The budget was corrected with the noise-gain plateau 1 + Ct/Cf counted.
        A higher gm2 is the lever, and the row may stay a stretch miss.
-     - The ``noise`` testbench, stretch row ``noise_integrated``. Not built yet
-       (``tia:*``).
+     - The ``noise`` testbench, stretch row ``noise_integrated``: 11.6, 12.0
+       and 10.7 nA at tt, slow and fast on the schematic.
    * - S1
      - Slow start-up against supply rejection. With vdd ramped to 3.3 V in
        1 ms, vdd passes 90% at 0.9 ms and is still 165 mV short 50 us later,
@@ -156,15 +170,16 @@ until it is built and passing.
      - ``out`` must move less than 1 mV between 95% and 100% of vdd, reference
        included, at every corner. At 3.6 V that is 5.6 mV/V (45 dB at DC), so
        A0 must exceed about 180 before the reference takes its share, against
-       75 today. The gain comes from cascoding the pair and load or an
-       equivalent structure. A plain cascoded PMOS load has no margin at
-       3.0 V and slow, because ``x`` rests near 2.3 V and two saturation
-       voltages of 0.25 V plus two 0.1 V margins use the remaining 0.7 V. The
-       structure is therefore still open and is chosen with the headroom
-       checked at slow and at the crossings before layout.
-     - ``spec:startup_slow`` at three corners, not built yet (``tia:*``). The
-       budget as a search score, not built yet (``jamlay:search``). The
-       crossings, not run yet (``jamlay:crossings``).
+       75 today. No sizing of the NMOS pair with a follower reached that, so
+       the amplifier became a PMOS-input telescopic cascode with an NMOS
+       low-voltage cascode mirror and no follower, with every node of the
+       signal path referred to ``vss`` or ``vref_f``. Our budget is 0.5 mV
+       for that step, bias and reference included, which is why the bias core
+       and the copies that feed the tail and the reference are cascoded.
+     - The supply step in ``tests/test_oppoint.py`` (below 0.5 mV at tt, slow
+       and fast, with a hand check of one point). ``spec:startup_slow``, not
+       written yet (``tia:spec:startup_slow``). The budget as a search score,
+       not built yet (``jamlay:search``).
    * - S2
      - Overload pulse on the input gate. Without a clamp, ``out`` sits at M7's
        floor (about 0.1 V) and all 500 uA flows through Rf, so ``in`` rises to
@@ -181,10 +196,13 @@ until it is built and passing.
        above ``vref_f`` and must keep its capacitance and leakage well inside
        the bandwidth and noise rows. The overload testbench reports M2's
        largest gate-source and gate-drain voltages over the pulse and its
-       recovery, and a row of the project's own configuration holds both to
-       the 3.3 V rating at every corner.
-     - The ``overload`` testbench at three corners with the new row. Not built
-       yet (``tia:*``).
+       recovery, and the binding row ``input_stress`` of the specification
+       holds both to the 3.3 V rating at every corner. The clamp is a PMOS
+       (20/0.4 um) from ``in`` to ``vss`` in a well on ``in``, with its gate on
+       ``vcl`` about 0.1 V below ``vref_f``.
+     - The ``overload`` testbench at three corners and the fault
+       ``clamp_removed``, not written yet (``tia:spec:input_stress``). With the
+       clamp in place every small-signal row still passes on the schematic.
    * - S3
      - Photocurrent sign. The plan models the photodiode only as 1 pF to
        ground and never says which terminal sits on ``in``. With the cathode on
@@ -207,16 +225,60 @@ until it is built and passing.
        cathode on a quiet positive bias separate from vdd. The pin table, every
        testbench and the datasheet use that sign, and the testbenches keep the
        1 pF to ground with the ideal source pushing its current into ``in``.
-     - The ``pulse``, ``overload`` and ``dc`` testbenches with that sign, not
-       built yet (``tia:*``). The datasheet's pin table, not written yet
-       (``jamlay:views``).
-
-The fixes of S1 to S3 stand as design rules in the note on the transimpedance
-amplifier (sections Photocurrent sign, Start-up and supply rejection, and Input
-clamp and overload) until the amplifier is built.
+     - Every testbench pushes its current into ``in``, and the ``ac`` testbench
+       reads Zt as -v(out) for that sign. The ``pulse``, ``overload`` and
+       ``dc`` testbenches are not written yet, and the datasheet's pin table
+       waits for the datasheet (``jamlay:views``).
+   * - T1
+     - Gain-bandwidth at ss with bcs passives. The plan took gm2 near 5 mS,
+       but the PSP model gave 2.3 to 2.7 mS at 0.5 mA and L = 1 um. At ss with
+       bcs passives, 3.0 V and 85 C the first cut reached 46.9 degrees and
+       0.79 dB of peaking, and 1.15 dB with 0.1 pF added at ``in`` and
+       ``out``. Raising Cf far enough took the slow corner's bandwidth down to
+       about 40 MHz, because the slow corner's Rf Cf pole bounds Cf.
+     - high
+     - The phase margin is bought with gm: about 0.73 mA per side at tt and
+       pair L = 0.5 um.
+     - ``make crossings`` on the schematic: 55.6 degrees at ss with bcs
+       passives as drawn and 54.7 with 0.1 pF added, 54.0 at the fast corner
+       with the allowance, the least of all seven. The ``loop`` and ``ac`` rows
+       after extraction wait for the layout. The search score is not built yet
+       (``jamlay:search``).
+   * - T2
+     - Cascode bias. With ``vcn`` at 1.4 V and ``vcp`` 0.5 V below ``vref_f``,
+       M3 and M4 were in triode at every corner and M1 and M2 kept only 0.03
+       to 0.08 V of margin.
+     - medium
+     - ``vcn`` is a replica of M4c standing on a resistor drop of Vdsat of M4
+       plus about 0.15 V, and ``vcp`` comes from a follower on ``vref_f``, a
+       resistor drop and a replica of M1c, so that M1's Vsd tracks the pair.
+       The mirror is 128/2 um and the cascodes of the pair 300/0.5 um, which
+       widened the window between M1's and M2c's margins.
+     - ``tests/test_oppoint.py``: every device of the stack at least 0.1 V
+       inside saturation at 95% of vdd at tt, slow and fast. The least is
+       0.100 V (M3, M4 at ff with wcs passives, -40 C), at a crossing. The
+       operating-point table per corner in the note on the transimpedance
+       amplifier.
+   * - T3
+     - Phase-margin cross-check. The plan compared the loop testbench's phase
+       margin with the Q implied by the ``ac`` testbench's peaking, but the Rf
+       Cf roll-off hides the closed-loop peak (0.0 dB of peaking at 54.5
+       degrees in the first cut), so that check would pass any probe or fail a
+       correct one.
+     - medium
+     - The return ratio is recovered from the ``ac`` testbench as
+       T = Zt/(Zf - Zt), with Zf (Rf parallel to Cf) simulated alone at the
+       same corner and bias, and its crossover and phase margin are compared
+       with the Tian probe.
+     - ``tests/test_return_ratio.py`` at tt: crossover within 10% and phase
+       margin within 3 degrees, failing on a garbled or missing testbench
+       output and on a probe with its sense swapped (a planted patch applied
+       to a copy).
 
 Two smaller corrections came out of the review of the architecture as well. Rf
 is centred near 10.0 kOhm, because the slow corner left only 4% of margin to
 12 kOhm at 10.5 kOhm. The highest supply current is reached hot with bcs
 passives at 3.6 V (about 2.35 mA), not at the fast corner of the
-specification.
+specification. In the schematic as built the bias current follows the
+resistor corner and the temperature, and the supply current at 95% of 3.0 V
+reaches 2.44 mA at ss with bcs passives and 85 C, against 1.73 mA at tt.
