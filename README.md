@@ -7,7 +7,11 @@ primitive draws its GDS on the PDK's SG13_dev PCells under `klayout -zz` and
 writes a matching SPICE subcircuit from the same parameters. The library
 holds the differential pair, the ratioed current mirror, the serpentine rppd
 array, the cap_cmim array and the substrate and well guard rings (see
-`doc/primitives.rst`). The amplifier is planned in `doc/tia.rst` and not built
+`doc/primitives.rst`). The amplifier, a PMOS-input telescopic cascode with
+its own bias core, reference and input clamp, exists as a schematic
+(`doc/tia.rst`). `python -m jamlay.tia.netlist` writes it from the sizes in
+`design/tia.toml` into `build/spice/tia.spice`, using the primitives' own
+subcircuits, and its testbenches are in `benches/`. Its layout is not drawn
 yet.
 
 The amplifier will be sized from a hand model of the two devices, which is
@@ -26,10 +30,13 @@ On a fresh machine with the PDK under `$PDK_ROOT`, two commands do all of it:
     make test     # runs the tests and signs off again
 
 `make` writes `build/gds/CELL.gds` and `build/spice/CELL.spice` for every
-reference cell and sweep cell and then runs `signoff run signoff/primitives.toml`.
+reference cell and sweep cell and the amplifier's netlist, and then runs
+`signoff run signoff/primitives.toml` and `signoff run signoff/tia.toml`.
 `make test` runs pytest, our own layout rules (`make rules`, see
 `rules/README.md`), the kit's KLayout LVS deck on every cell (`make klvs`) and
-the sign-off, and fails at the end if any of them failed. The
+both sign-offs, and fails at the end if any of them failed. `make crossings`
+runs the amplifier's `ac` and `loop` testbenches at the four corner crossings,
+outside CI. The
 Makefile sets `KLAYOUT_PATH` to the kit's klayout folder and `PDK=ihp-sg13g2`
 for ngspice, because the machine's own `PDK` names another kit.
 
@@ -39,7 +46,11 @@ The project needs KLayout, ngspice, Python 3.11 and the sign-off command
 `signoff`, which is installed on the machine and is not part of this
 repository. `signoff run signoff/primitives.toml` runs the kit's DRC and LVS,
 extracts parasitics and simulates our benches at the corners of the
-specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
+specification. `signoff run signoff/tia.toml` does the same for the amplifier,
+which has no layout yet, so it holds the schematic to every row and ends
+`SIGNOFF OPEN` with the layout items and the large-signal rows pending. On the
+schematic it took 53 s under `taskset -c 0,1` (two cores) on 2026-12-25, the
+five testbenches at three corners and 80 mismatch runs included. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is a row of
 `signoff/pending`, the list of what is not met or not built yet, which CI
 prints. No release is cut while that list holds a row.
