@@ -63,9 +63,11 @@ need them name the row of ``signoff/pending`` that holds them.
        quartered), and a second entry with the same patch is expected to fail
        on it.
      - Fault entries ``input_pair_quartered`` on ``spec:noise_1meg`` and
-       ``input_pair_quartered_factor`` on ``spec:noise_factor``, with
-       ``tests/test_tia_faults.py`` on the schematic. The figures reached are
-       in the note on the transimpedance amplifier.
+       ``input_pair_quartered_factor`` on ``spec:noise_factor``, run by the
+       sign-off on the schematic items until the layout exists. The first is
+       missed (1.54, 1.60 and 1.45 pA/rtHz at tt, slow and fast) and stands in
+       ``signoff/pending``. The second catches it with little room (1.455,
+       1.446 and 1.475 against 1.4).
    * - R4
      - Headroom at 3.0 V. Vgs6 is 1.25 to 1.4 V with body effect and ``vref_f``
        rose when hot, so at ss with bcs passives, 85 C and 3.0 V M4 leaves

@@ -419,6 +419,65 @@ rather than in current. The supply current is highest hot with bcs passives
 (2.44 mA at ss, bcs, 3.0 V, 85 C in the operating-point run), still well
 inside the 3 mA row.
 
+Planted faults
+--------------
+
+Each fault is a patch of ``design/tia.toml`` in ``tests/faults/`` that the
+sign-off applies to a copy of the project, where it rebuilds the netlist and
+reruns the row named in its entry. Until the layout exists the entries name
+the schematic items (``spec:ROW/schematic``), and each must change to
+``spec:ROW`` once the layout is drawn. The figures below are from
+``signoff run signoff/tia.toml --only faults`` on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 12 12 12 12
+
+   * - Fault and row
+     - Figure
+     - tt
+     - slow
+     - fast
+     - Result
+   * - none
+     - noise at 1 MHz (pA/rtHz)
+     - 1.40
+     - 1.44
+     - 1.33
+     -
+   * - input pair quartered, ``noise_1meg``
+     - noise at 1 MHz (pA/rtHz)
+     - 1.54
+     - 1.60
+     - 1.45
+     - missed (row: 3)
+   * - none
+     - noise factor
+     - 1.22
+     - 1.20
+     - 1.26
+     -
+   * - input pair quartered, ``noise_factor``
+     - noise factor
+     - 1.455
+     - 1.446
+     - 1.475
+     - caught (row: 1.4)
+   * - Rf halved, ``zt_1meg``
+     - Zt at 1 MHz (kOhm)
+     - 5.20
+     - 5.73
+     - 4.68
+     - caught (row: 8 to 12)
+
+Rf's own noise dominates, so a quartered pair cannot reach 3 pA/rtHz. The
+entry on ``noise_1meg`` stays as the requirements word it and is listed in
+``signoff/pending`` with its figures, and the pair was not shrunk to make it
+trip. The noise-factor entry catches it with only 3% of room at slow, so a
+later sizing or the extraction may lose that catch. The patches carry context
+lines of the size file, so they must be made again whenever the search
+rewrites it. A stale patch fails the faults check rather than passing.
+
 Not built yet
 -------------
 
