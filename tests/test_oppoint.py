@@ -220,3 +220,9 @@ def test_a_netlist_without_a_stack_device_fails(spice, tmp_path):
 
 def test_the_corners_are_the_three_gated_ones_then_the_crossings():
     assert list(CORNERS) == ["tt", "slow", "fast", "slow_cold", "fast_hot", "ss_bcs", "ff_wcs"]
+
+
+def test_a_relative_netlist_is_included_by_its_full_path(spice, monkeypatch):
+    monkeypatch.chdir(spice.parent)
+    work = oppoint.batch(spice.name)
+    assert f".include {spice.resolve()}\n" in work.circuit

@@ -94,7 +94,7 @@ def batch(netlist=NETLIST, fractions=(LOW, HIGH), unit_paths=None):
             scalars[key("gm", device, path)] = probe(device, path, "gm")
     scalars["idd"] = "-i(vsup)"
     scalars["core"] = CORE
-    return ngspice.Batch("tia operating point", CIRCUIT.format(netlist=netlist), "op", {"fraction": LOW},
+    return ngspice.Batch("tia operating point", CIRCUIT.format(netlist=Path(netlist).resolve()), "op", {"fraction": LOW},
                          [{"fraction": fraction} for fraction in fractions], scalars=scalars)
 
 
