@@ -1,5 +1,8 @@
 """The amplifier's operating point: margins and the supply step at tt, slow and fast, second estimates at tt, and the checks."""
 
+import fcntl
+import functools
+import json
 from dataclasses import replace
 
 import pytest
@@ -22,24 +25,40 @@ def spice(tmp_path_factory):
     return path
 
 
+@pytest.fixture(scope="session")
+def shared(tmp_path_factory, worker_id):
+    base = tmp_path_factory.getbasetemp()
+    return base if worker_id == "master" else base.parent
+
+
 @pytest.fixture(scope="module")
-def runs(spice, tmp_path_factory):
-    """tt, slow and fast, both supply points of a corner in one ngspice run."""
+def runs(spice, shared):
+    """Both supply points of a corner from one ngspice run, by corner and fraction, with the raw scalars."""
     unit_paths = oppoint.units(spice)
-    work = oppoint.batch(spice, unit_paths=unit_paths)
-    work.scalars.update(EXTRA)
-    chosen = [CORNERS[name] for name in oppoint.GATED]
-    results = ngspice.run_corners(work, chosen, tmp_path_factory.mktemp("oppoint"))
-    found = {}
-    for corner in chosen:
-        found[corner.name] = {result.point["fraction"]: (oppoint.point(corner, result.point["fraction"], result.scalars,
-                                                                       unit_paths), result.scalars)
-                              for result in results[corner.name]}
-    return found
+    folder = shared / "oppoint"
+    folder.mkdir(exist_ok=True)
+
+    # The pytest workers share one run per corner through a file under a lock, because a
+    # module fixture is set up again in every worker that gets one of its tests.
+    @functools.cache
+    def at(name):
+        with open(folder / f"{name}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            cache = folder / f"{name}.json"
+            if not cache.exists():
+                work = oppoint.batch(spice, unit_paths=unit_paths)
+                work.scalars.update(EXTRA)
+                results = ngspice.run_batch(work, CORNERS[name], folder / name)
+                cache.write_text(json.dumps([[result.point["fraction"], result.scalars] for result in results]))
+            found = json.loads(cache.read_text())
+        return {fraction: (oppoint.point(CORNERS[name], fraction, scalars, unit_paths), scalars)
+                for fraction, scalars in found}
+
+    return at
 
 
 def points(runs, name):
-    return {fraction: found for fraction, (found, _) in runs[name].items()}
+    return {fraction: found for fraction, (found, _) in runs(name).items()}
 
 
 # Gated corners
@@ -86,7 +105,7 @@ def test_step_against_the_supply_gain_from_a_separate_ac_run(spice, runs, tmp_pa
 def test_step_against_the_reference_leg_by_hand(runs):
     """out follows vref_f with no current in Rf, and vref_f moves by the reference current's change
     through r_ref and the diode's 1/gm. The pair's offset is left out, and it is well under 5%."""
-    (low, low_scalars), (high, high_scalars) = runs["tt"][LOW], runs["tt"][HIGH]
+    (low, low_scalars), (high, high_scalars) = runs("tt")[LOW], runs("tt")[HIGH]
     moved = high_scalars["iref"] - low_scalars["iref"]
     estimate = moved * (rppd("r_ref") + 2 / (low_scalars["gmref"] + high_scalars["gmref"]))
     assert oppoint.step(low, high).out == pytest.approx(estimate, rel=0.05)
@@ -94,7 +113,7 @@ def test_step_against_the_reference_leg_by_hand(runs):
 
 def test_reference_and_core_current_against_the_resistors_by_hand(runs):
     """vref sits I_ref r_ref above vcl, and MB2 carries MB1's current through R_B."""
-    here, scalars = runs["tt"][LOW]
+    here, scalars = runs("tt")[LOW]
     assert here.nodes["vref"] - here.nodes["vcl"] == pytest.approx(scalars["iref"] * rppd("r_ref"), rel=0.01)
     assert here.core == pytest.approx(here.nodes["rb"] / rppd("r_b"), rel=0.01)
     assert 0 < here.idd < 3e-3
