@@ -130,8 +130,8 @@ need them name the row of ``signoff/pending`` that holds them.
        counting Cgd, and the search scores a phase margin of at least 55
        degrees at every corner on the schematic.
      - In the telescopic cascode the mirror node ``d1`` carries only NMOS
-       gates, and the ``loop`` testbench gives 54.8 to 58.7 degrees at the
-       three corners and 54.0 or more at the crossings with 0.1 pF added. The
+       gates, and the ``loop`` testbench gives 55.0 to 58.9 degrees at the
+       three corners and 54.2 or more at the crossings with 0.1 pF added. The
        search score is not built yet (``jamlay:search``), and the rows after
        extraction wait for the layout.
    * - R9
@@ -241,8 +241,8 @@ need them name the row of ``signoff/pending`` that holds them.
      - high
      - The phase margin is bought with gm: about 0.73 mA per side at tt and
        pair L = 0.5 um.
-     - ``make crossings`` on the schematic: 55.6 degrees at ss with bcs
-       passives as drawn and 54.7 with 0.1 pF added, 54.0 at the fast corner
+     - ``make crossings`` on the schematic: 55.7 degrees at ss with bcs
+       passives as drawn and 54.8 with 0.1 pF added, 54.2 at the fast corner
        with the allowance, the least of all seven. The ``loop`` and ``ac`` rows
        after extraction wait for the layout. The search score is not built yet
        (``jamlay:search``).
@@ -257,8 +257,8 @@ need them name the row of ``signoff/pending`` that holds them.
        The mirror is 128/2 um and the cascodes of the pair 300/0.5 um, which
        widened the window between M1's and M2c's margins.
      - ``tests/test_oppoint.py``: every device of the stack at least 0.1 V
-       inside saturation at 95% of vdd at tt, slow and fast. The least is
-       0.100 V (M3, M4 at ff with wcs passives, -40 C), at a crossing. The
+       inside saturation at 95% of vdd at tt, slow and fast. At the crossings
+       the least is 0.107 V (M1 at ff with wcs passives, -40 C). The
        operating-point table per corner in the note on the transimpedance
        amplifier.
    * - T3

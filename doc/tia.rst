@@ -76,7 +76,7 @@ Signal path
      - PMOS cascodes, gate at ``vcp``, bulk on ``tail``
    * - M3c, M4c
      - ``xload_cascode`` (group)
-     - 64/0.5 each
+     - 80/0.5 each
      - NMOS cascodes, gate at ``vcn``
    * - M3, M4
      - ``xload`` (mirror 1:1)
@@ -132,6 +132,490 @@ diode-connected replica of M1c, so that M1's Vsd is the drop on ``r_vcp``
 The clamp's gate sits on ``vcl``, about 0.1 V below ``vref_f``, so at rest its
 Vsg is about 0.1 V and it is off. It starts to conduct once ``in`` rises about
 a PMOS threshold above ``vcl``.
+
+Operating point and supply step
+-------------------------------
+
+With no photocurrent no DC current flows in Rf, so ``out``, ``fb`` and ``in``
+rest at ``vref_f``. ``python -m jamlay.tia.oppoint`` runs an .op of the
+schematic with the testbenches' loads at 95% and 100% of each corner's vdd,
+both points in one ngspice run per corner. It prints every node, the least
+saturation margin \|Vds\| - \|Vdsat\| (the kit's ``vdss``) over the units of
+each device of the stack, their summed gm, Idd and the current of MB1. Every
+device of the stack must keep at least 0.1 V of margin at 95% of vdd, and
+``out`` must move by less than 0.5 mV from 95% to 100% of vdd.
+``tests/test_oppoint.py`` holds both at tt, slow and fast. The crossings are
+printed and gate nothing, but every one of them meets both limits too. The
+tables below come from that run on 2026-12-25 on the schematic.
+
+.. list-table:: Node voltages at 95% of vdd
+   :header-rows: 1
+   :widths: 12 11 11 11 11 11 11 11
+
+   * - node (V)
+     - tt
+     - slow
+     - fast
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+   * - ``in``
+     - 1.171
+     - 1.248
+     - 1.102
+     - 1.161
+     - 1.212
+     - 1.364
+     - 1.034
+   * - ``out``
+     - 1.171
+     - 1.248
+     - 1.102
+     - 1.161
+     - 1.212
+     - 1.364
+     - 1.034
+   * - ``tail``
+     - 2.059
+     - 2.162
+     - 1.961
+     - 2.118
+     - 2.040
+     - 2.337
+     - 1.853
+   * - ``p1``
+     - 1.704
+     - 1.759
+     - 1.647
+     - 1.819
+     - 1.613
+     - 1.863
+     - 1.574
+   * - ``p2``
+     - 1.704
+     - 1.761
+     - 1.647
+     - 1.819
+     - 1.616
+     - 1.865
+     - 1.574
+   * - ``d1``
+     - 1.084
+     - 1.146
+     - 1.027
+     - 1.090
+     - 1.102
+     - 1.241
+     - 0.968
+   * - ``n1``
+     - 0.553
+     - 0.644
+     - 0.462
+     - 0.436
+     - 0.688
+     - 0.744
+     - 0.407
+   * - ``n2``
+     - 0.555
+     - 0.647
+     - 0.464
+     - 0.437
+     - 0.693
+     - 0.749
+     - 0.408
+   * - ``vbp``
+     - 2.107
+     - 1.783
+     - 2.433
+     - 1.785
+     - 1.841
+     - 1.697
+     - 1.914
+   * - ``vcp``
+     - 0.669
+     - 0.668
+     - 0.666
+     - 0.739
+     - 0.605
+     - 0.683
+     - 0.646
+   * - ``vcn``
+     - 1.580
+     - 1.761
+     - 1.402
+     - 1.476
+     - 1.722
+     - 1.940
+     - 1.300
+   * - ``vref``
+     - 1.171
+     - 1.248
+     - 1.102
+     - 1.161
+     - 1.212
+     - 1.364
+     - 1.034
+   * - ``vref_f``
+     - 1.171
+     - 1.248
+     - 1.102
+     - 1.161
+     - 1.212
+     - 1.364
+     - 1.034
+   * - ``vcl``
+     - 1.080
+     - 1.144
+     - 1.022
+     - 1.085
+     - 1.100
+     - 1.244
+     - 0.963
+   * - ``nbg``
+     - 0.986
+     - 1.033
+     - 0.943
+     - 1.011
+     - 0.982
+     - 1.117
+     - 0.892
+   * - ``pbg``
+     - 1.749
+     - 1.371
+     - 2.128
+     - 1.505
+     - 1.390
+     - 1.212
+     - 1.650
+   * - ``ncas``
+     - 1.272
+     - 1.380
+     - 1.173
+     - 1.227
+     - 1.353
+     - 1.523
+     - 1.094
+   * - ``pcas``
+     - 1.340
+     - 0.896
+     - 1.783
+     - 1.188
+     - 0.875
+     - 0.646
+     - 1.360
+   * - ``sf``
+     - 2.046
+     - 2.148
+     - 1.948
+     - 2.106
+     - 2.027
+     - 2.306
+     - 1.842
+   * - ``q``
+     - 1.698
+     - 1.753
+     - 1.641
+     - 1.815
+     - 1.605
+     - 1.852
+     - 1.570
+   * - ``rv``
+     - 0.545
+     - 0.619
+     - 0.480
+     - 0.451
+     - 0.663
+     - 0.711
+     - 0.424
+   * - ``rb``
+     - 0.161
+     - 0.184
+     - 0.142
+     - 0.134
+     - 0.197
+     - 0.212
+     - 0.126
+   * - ``su``
+     - 0.010
+     - 0.007
+     - 0.014
+     - 0.010
+     - 0.007
+     - 0.006
+     - 0.012
+   * - vdd (V)
+     - 3.135
+     - 2.850
+     - 3.420
+     - 2.850
+     - 2.850
+     - 2.850
+     - 2.850
+   * - Idd (mA)
+     - 1.725
+     - 1.760
+     - 1.700
+     - 1.306
+     - 2.302
+     - 2.439
+     - 1.233
+   * - MB1 (uA)
+     - 18.10
+     - 18.58
+     - 17.76
+     - 13.76
+     - 24.26
+     - 26.05
+     - 12.92
+
+.. list-table:: Least saturation margin over each device's units at 95% of vdd (V)
+   :header-rows: 1
+   :widths: 12 11 11 11 11 11 11 11
+
+   * - device
+     - tt
+     - slow
+     - fast
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+   * - M5
+     - 0.801
+     - 0.375
+     - 1.223
+     - 0.514
+     - 0.471
+     - 0.155
+     - 0.789
+   * - M1
+     - 0.135
+     - 0.156
+     - 0.120
+     - 0.119
+     - 0.163
+     - 0.197
+     - 0.106
+   * - M2
+     - 0.134
+     - 0.155
+     - 0.120
+     - 0.118
+     - 0.160
+     - 0.195
+     - 0.106
+   * - M1c
+     - 0.394
+     - 0.360
+     - 0.422
+     - 0.546
+     - 0.237
+     - 0.335
+     - 0.430
+   * - M2c
+     - 0.307
+     - 0.258
+     - 0.347
+     - 0.475
+     - 0.128
+     - 0.213
+     - 0.365
+   * - M3c
+     - 0.285
+     - 0.220
+     - 0.354
+     - 0.456
+     - 0.110
+     - 0.179
+     - 0.372
+   * - M4c
+     - 0.371
+     - 0.320
+     - 0.427
+     - 0.526
+     - 0.218
+     - 0.299
+     - 0.437
+   * - M3
+     - 0.179
+     - 0.224
+     - 0.130
+     - 0.125
+     - 0.237
+     - 0.265
+     - 0.113
+   * - M4
+     - 0.182
+     - 0.227
+     - 0.132
+     - 0.126
+     - 0.242
+     - 0.270
+     - 0.114
+
+.. list-table:: gm summed over each device's units at 95% of vdd (mS)
+   :header-rows: 1
+   :widths: 12 11 11 11 11 11 11 11
+
+   * - device
+     - tt
+     - slow
+     - fast
+     - slow_cold
+     - fast_hot
+     - ss_bcs
+     - ff_wcs
+   * - M5
+     - 7.15
+     - 6.28
+     - 8.32
+     - 6.85
+     - 7.62
+     - 7.29
+     - 6.99
+   * - M1
+     - 4.72
+     - 4.26
+     - 5.34
+     - 4.37
+     - 5.20
+     - 5.12
+     - 4.44
+   * - M2
+     - 4.72
+     - 4.26
+     - 5.34
+     - 4.37
+     - 5.20
+     - 5.12
+     - 4.44
+   * - M1c
+     - 4.84
+     - 4.36
+     - 5.46
+     - 4.49
+     - 5.25
+     - 5.19
+     - 4.55
+   * - M2c
+     - 4.81
+     - 4.32
+     - 5.44
+     - 4.48
+     - 5.13
+     - 5.11
+     - 4.54
+   * - M3c
+     - 5.12
+     - 4.44
+     - 5.96
+     - 4.86
+     - 5.27
+     - 5.22
+     - 4.94
+   * - M4c
+     - 5.15
+     - 4.49
+     - 5.98
+     - 4.87
+     - 5.42
+     - 5.33
+     - 4.96
+   * - M3
+     - 3.08
+     - 2.67
+     - 3.58
+     - 2.89
+     - 3.29
+     - 3.19
+     - 2.95
+   * - M4
+     - 3.08
+     - 2.68
+     - 3.58
+     - 2.89
+     - 3.30
+     - 3.20
+     - 2.95
+
+.. list-table:: Move of out when vdd steps from 95% to 100%
+   :header-rows: 1
+   :widths: 14 18 14 14 14 14
+
+   * - corner
+     - vdd (V)
+     - out (mV)
+     - vref_f (mV)
+     - out - vref_f (mV)
+     - held to 0.5 mV
+   * - tt
+     - 3.135 to 3.300
+     - +0.0971
+     - +0.0970
+     - +0.0001
+     - yes
+   * - slow
+     - 2.850 to 3.000
+     - +0.1088
+     - +0.1086
+     - +0.0002
+     - yes
+   * - fast
+     - 3.420 to 3.600
+     - +0.1164
+     - +0.1163
+     - +0.0001
+     - yes
+   * - slow_cold
+     - 2.850 to 3.000
+     - +0.1136
+     - +0.1135
+     - +0.0001
+     - printed only
+   * - fast_hot
+     - 2.850 to 3.000
+     - +0.0862
+     - +0.0860
+     - +0.0002
+     - printed only
+   * - ss_bcs
+     - 2.850 to 3.000
+     - +0.1068
+     - +0.1071
+     - -0.0002
+     - printed only
+   * - ff_wcs
+     - 2.850 to 3.000
+     - +0.0851
+     - +0.0851
+     - +0.0001
+     - printed only
+
+Because no current flows in Rf, the step of ``out`` is the move of
+``vref_f`` plus the change of the pair's offset (``out`` - ``vref_f``), and
+``vref_f`` carries all but 0.3 uV of it at every corner. ``vref_f`` moves
+because the bias core's current rises by 0.030% over the step at tt
+(0.18%/V), and the cascoded reference copy follows it with a relative change
+of 0.02993% against 0.02991% for MB1. That change of the reference current
+(16.25 nA at tt) through r_ref (1689 Ohm) and the diode's 1/gm (4305 Ohm)
+gives 97.4 uV, against the 97.1 uV simulated. An AC run with the supplies
+split, which is not part of the repository, gave 66.4 uV from the supply of
+the core's PMOS copies (``tia_core_p``), 20.0 uV from the ``pcas`` diode and
+10.5 uV from the bulk of the PMOS cascodes. The tail's current rises by 0.21%
+over the step, because M5 is not cascoded, but it reaches ``out`` only
+through the pair's offset (0.09 uV at tt). If the step ever needs to shrink,
+the core's PMOS copies are the place to work on.
+
+``tests/test_oppoint.py`` compares each kind of figure at tt with a second
+estimate. The step of ``out`` (97.08 uV) is held within 3% of the small-signal
+gain from vdd to ``out`` of a separate AC run integrated over the step
+(97.28 uV), and within 5% of the reference leg by hand as above (97.42 uV).
+The summed gm of M2 is held within 2% of 16 times the gm of one unit simulated
+alone at the same terminal voltages, and its margin within 2 mV of
+``v(tail)`` - ``v(p2)`` less that unit's ``vdss``. The current of MB1 is held
+within 1% of ``v(rb)`` over R_B from the kit's rppd model by hand, and
+``vref`` - ``vcl`` within 1% of the reference current times r_ref.
 
 Testbenches
 -----------
@@ -313,7 +797,7 @@ through ``signoff sim signoff/crossings.toml`` at the four crossings that the
 operating range allows, once as drawn and once with 0.1 pF more at ``in`` and
 at ``out`` for the extraction still to come. Every crossing meets every row
 that these testbenches measure. With the allowance, the fast corner, not
-ss with bcs passives, sets the least phase margin (54.0 degrees).
+ss with bcs passives, sets the least phase margin (54.2 degrees).
 
 .. list-table::
    :header-rows: 1
@@ -329,60 +813,60 @@ ss with bcs passives, sets the least phase margin (54.0 degrees).
      - Crossover +0.1 pF (MHz)
    * - tt, 3.3 V, 27 C
      - 10.33
-     - 79.8
-     - 57.0
-     - 81.1
-     - 56.5
+     - 79.7
+     - 57.2
+     - 80.9
+     - 56.7
      - 0.002
      - 115
    * - slow: ss, wcs, 3.0 V, 85 C
      - 11.44
      - 62.7
-     - 58.7
+     - 58.9
      - 64.5
-     - 58.5
+     - 58.6
      - 0.002
      - 108
    * - fast: ff, bcs, 3.6 V, -40 C
      - 9.26
-     - 102.8
-     - 54.8
-     - 102.4
-     - 54.0
-     - 0.006
-     - 124
+     - 102.5
+     - 55.0
+     - 101.9
+     - 54.2
+     - 0.007
+     - 123
    * - ss, wcs, 3.0 V, -40 C
      - 11.25
      - 64.0
-     - 58.4
-     - 66.0
-     - 58.3
+     - 58.6
+     - 65.9
+     - 58.5
      - 0.002
      - 112
    * - ff, bcs, 3.0 V, 85 C
      - 9.40
-     - 98.4
-     - 55.9
-     - 97.8
-     - 54.9
-     - 0.011
-     - 117
+     - 98.2
+     - 56.1
+     - 97.5
+     - 55.0
+     - 0.012
+     - 116
    * - ss, bcs, 3.0 V, 85 C
-     - 9.40
-     - 99.5
-     - 55.6
-     - 98.9
-     - 54.7
-     - 0.007
+     - 9.41
+     - 99.3
+     - 55.7
+     - 98.6
+     - 54.8
+     - 0.008
      - 119
    * - ff, wcs, 3.0 V, -40 C
      - 11.26
-     - 64.2
-     - 58.0
-     - 66.2
-     - 57.9
+     - 64.1
+     - 58.3
+     - 66.1
+     - 58.1
      - 0.002
-     - 112
+     - 111
 
 The added capacitance at ``in`` lowers the input pole and raises the closed
 loop's Q a little, which is why the bandwidth rises while the phase margin
