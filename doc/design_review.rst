@@ -255,7 +255,9 @@ need them name the row of ``signoff/pending`` that holds them.
        plus about 0.15 V, and ``vcp`` comes from a follower on ``vref_f``, a
        resistor drop and a replica of M1c, so that M1's Vsd tracks the pair.
        The mirror is 128/2 um and the cascodes of the pair 300/0.5 um, which
-       widened the window between M1's and M2c's margins.
+       widened the window between M1's and M2c's margins. M3c and M4c are
+       80/0.5 um, because at 64 um M3 kept only 0.0997 V at ff with wcs
+       passives and -40 C.
      - ``tests/test_oppoint.py``: every device of the stack at least 0.1 V
        inside saturation at 95% of vdd at tt, slow and fast. At the crossings
        the least is 0.107 V (M1 at ff with wcs passives, -40 C). The
