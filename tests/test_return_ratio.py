@@ -69,22 +69,39 @@ def test_feedback_network_against_the_kit_values(clean, project, tmp_path):
     assert 0.95 < values[0].real / low.real < 1
 
 
-def test_a_probe_with_its_sense_swapped_fails(clean, tmp_path):
-    spec, _ = clean
+def test_a_probe_with_its_sense_swapped_fails(tmp_path):
     root = copy_project(tmp_path / "project")
     done = subprocess.run(["patch", "-p1", "-i", str(SWAPPED_PROBE)], cwd=root, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     assert "vprobe out fb" in (root / "benches" / "loop.sp").read_text()
 
-    # the patch touches the loop bench alone, so ac and bias come from the clean run
-    swapped = returnratio.simulate(root, root / "build" / "returnratio", cores=1, benches=("loop",))
-    for bench in ("ac", "bias"):
-        shutil.copytree(spec / bench, swapped / bench)
-    with pytest.raises(ReturnRatioError, match=r"loop/tt/run\.log"):
-        returnratio.cross_check(swapped, CORNER, tmp_path, root / "build" / "spice" / "tia.spice")
+    # the probe's figures are read first, so the loop bench alone is run
+    spec = returnratio.simulate(root, root / "build" / "returnratio", cores=1, benches=("loop",))
+    with pytest.raises(ReturnRatioError, match=r"loop/tt/run\.log reports 'Error: measure +crossover"):
+        returnratio.cross_check(spec, CORNER, tmp_path, root / "build" / "spice" / "tia.spice")
 
 
-# Missing and garbled bench output
+# Missing and garbled bench output, on a run folder written by hand
+
+def closed_loop(frequency):
+    """Zt of 10 kOhm and 0.25 pF around an integrator of 1 GHz."""
+    loop = 1e9 / (1j * frequency)
+    return 10e3 / (1 + 2j * math.pi * frequency * 10e3 * 0.25e-12) * loop / (1 + loop)
+
+
+@pytest.fixture
+def written(tmp_path):
+    spec = tmp_path / "spec"
+    for bench in ("ac", "loop", "bias"):
+        (spec / bench / "tt").mkdir(parents=True)
+    rows = [(frequency, closed_loop(frequency)) for frequency in grid(1e4, 1e10)]
+    (spec / "ac/tt/zt.txt").write_text("".join(f" {f:.10e}  {z.real:.10e}  {f:.10e}  {z.imag:.10e} \n"
+                                               for f, z in rows))
+    (spec / "ac/tt/run.log").write_text("zt_1meg_kohm = 1.0e+01\nbw_mhz = 8.0e+01\npeaking_db = 0.0e+00\n")
+    (spec / "loop/tt/run.log").write_text("pm_deg = 9.0e+01\ncrossover_mhz = 1.0e+03\nt_real_100k = 1.0e+04\n")
+    (spec / "bias/tt/run.log").write_text("vin_bias = 1.2e+00\n")
+    return spec
+
 
 def spoil_line(path, number, change):
     lines = path.read_text().splitlines()
@@ -108,21 +125,29 @@ SPOILS = {
     "loop_log_missing": (lambda spec: (spec / "loop/tt/run.log").unlink(), r"loop/tt/run\.log can't be read"),
     "loop_without_margin": (lambda spec: drop_figure(spec / "loop/tt/run.log", "pm_deg"),
                             r"pm_deg was printed 0 times in .*loop/tt/run\.log"),
+    "loop_margin_twice": (lambda spec: (spec / "loop/tt/run.log").write_text(
+        (spec / "loop/tt/run.log").read_text() + "pm_deg = 4.0e+01\n"), r"pm_deg was printed 2 times"),
     "bias_missing": (lambda spec: shutil.rmtree(spec / "bias"), r"bias holds 0 run folders"),
+    "bias_twice": (lambda spec: shutil.copytree(spec / "bias/tt", spec / "bias/tt_cextra_1e-13"),
+                   r"bias holds 2 run folders"),
     "ac_log_with_error": (lambda spec: (spec / "ac/tt/run.log").write_text(
-        (spec / "ac/tt/run.log").read_text() + "Error: no such vector zt\n"), r"ac/tt/run\.log reports"),
+        (spec / "ac/tt/run.log").read_text() + "Error: no such vector zt\n"),
+                          r"ac/tt/run\.log reports 'Error: no such vector zt'"),
 }
 
 
+def test_written_run_folder_is_read_up_to_zf(written, tmp_path):
+    # every figure is read, so the first thing missing is the netlist for Zf alone
+    with pytest.raises(ReturnRatioError, match="nokit.spice can't be read"):
+        returnratio.cross_check(written, CORNER, tmp_path, tmp_path / "nokit.spice")
+
+
 @pytest.mark.parametrize("name", sorted(SPOILS))
-def test_spoiled_bench_output_fails_and_names_the_file(clean, tmp_path, name):
-    spec, _ = clean
-    copy = tmp_path / "spec"
-    shutil.copytree(spec, copy)
+def test_spoiled_bench_output_fails_and_names_the_file(written, tmp_path, name):
     spoil, message = SPOILS[name]
-    spoil(copy)
+    spoil(written)
     with pytest.raises(ReturnRatioError, match=message):
-        returnratio.cross_check(copy, CORNER, tmp_path, tmp_path / "no_netlist_needed.spice")
+        returnratio.cross_check(written, CORNER, tmp_path, tmp_path / "nokit.spice")
 
 
 # Tables

@@ -262,7 +262,9 @@ def log_figure(log, name):
         raise ReturnRatioError(f"{log} can't be read: {error.strerror or error}") from error
     fault = ngspice.ERRORS.search(text)
     if fault:
-        raise ReturnRatioError(f"{log} reports {fault.group(0).strip()!r}")
+        start = text.rfind("\n", 0, fault.start()) + 1
+        end = text.find("\n", fault.end())
+        raise ReturnRatioError(f"{log} reports {text[start:end if end >= 0 else None].strip()!r}")
     try:
         return ngspice.printed(text, name, str(log))
     except ngspice.NgspiceError as error:
@@ -271,13 +273,13 @@ def log_figure(log, name):
 
 def cross_check(spec, corner, work, netlist=NETLIST):
     """Recover T from the ac run under `spec` and read the probe's figures from the loop run."""
-    ac, loop, bias_run = run_folder(spec, "ac"), run_folder(spec, "loop"), run_folder(spec, "bias")
+    loop_log = run_folder(spec, "loop") / "run.log"
+    probe = Crossing(1e6 * log_figure(loop_log, "crossover_mhz"), log_figure(loop_log, "pm_deg"))
+    ac = run_folder(spec, "ac")
     zt_file = ac / "zt.txt"
     frequencies, transimpedance = read_table(zt_file)
     log_figure(ac / "run.log", "bw_mhz")
-    bias = log_figure(bias_run / "run.log", "vin_bias")
-    loop_log = loop / "run.log"
-    probe = Crossing(1e6 * log_figure(loop_log, "crossover_mhz"), log_figure(loop_log, "pm_deg"))
+    bias = log_figure(run_folder(spec, "bias") / "run.log", "vin_bias")
 
     feedback = feedback_impedance(frequencies, bias, corner, Path(work) / "zf", netlist)
     recovered = crossing(frequencies, return_ratio(transimpedance, feedback), f"T from {zt_file}")
