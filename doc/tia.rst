@@ -872,6 +872,57 @@ The added capacitance at ``in`` lowers the input pole and raises the closed
 loop's Q a little, which is why the bandwidth rises while the phase margin
 falls.
 
+Loop-gain cross-check
+---------------------
+
+We check the loop testbench's Tian probe with a second estimate of the return
+ratio taken from the ``ac`` testbench. With 1 A into ``in``, the current leaves
+through the feedback network, so Zt = Zf T/(1 + T) and T = Zt/(Zf - Zt).
+Zf is the amplifier's own ``tia_rf`` and ``tia_cf`` simulated alone at the same
+corner, with both ends held at the operating point of ``in``. It is taken as
+v(in) over the current that reaches ``fb``, so the substrate capacitance of the
+rppd ends does not count as feedback. The crossover is where \|T\| falls
+through 1, and the phase margin is 180 degrees plus the phase of T there,
+both interpolated on a log frequency axis.
+
+``python -m jamlay.tia.returnratio`` on 2026-12-25 ran the ``ac`` and ``loop``
+testbenches and an operating point of ``in`` through ``signoff sim`` at tt on
+the schematic. ``in`` sits at 1.1715 V, Zf is 10.56 kOhm in parallel with
+254.6 fF, and the two estimates agree within the 10% and 3 degrees that
+``tests/test_return_ratio.py`` holds them to. No other corner was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Run at tt
+     - Crossover (MHz)
+     - Phase margin (deg)
+   * - Tian probe (``loop``)
+     - 130.76
+     - 57.18
+   * - T = Zt/(Zf - Zt) (``ac``)
+     - 125.94
+     - 56.14
+   * - Tian probe, 0.1 pF more at ``in`` and ``out``
+     - 114.52
+     - 56.65
+   * - T = Zt/(Zf - Zt), 0.1 pF more
+     - 110.72
+     - 55.87
+
+The recovery leaves out what passes through Rf and Cf while the amplifier is
+dead. Near the crossover, where ``out`` is loaded by its capacitance, this
+costs a few percent. At low frequency the high output resistance makes it
+dominant: at 100 kHz the recovered T is 46 against 1265 from the probe, so the
+check holds the crossover and phase margin only. A stand-in ``tia`` of ideal
+elements (``tests/cases/tia_standin.spice``) checks the probe's formula itself
+against a hand return ratio: 113.79 against 113.75 MHz and 53.60 against
+53.60 degrees. With the probe's sense swapped (the planted patch
+``tests/faults/loop_probe_swapped.patch``, applied to a copy), T stays near
+-0.5 at every frequency, the loop testbench finds no crossover and fails, and
+the cross-check fails on that.
+
 Supply current
 --------------
 
