@@ -915,8 +915,7 @@ The recovery leaves out what passes through Rf and Cf while the amplifier is
 dead. Near the crossover, where ``out`` is loaded by its capacitance, this
 costs a few percent. At low frequency the high output resistance makes it
 dominant: at 100 kHz the recovered T is about 46 against about 1300 from the
-probe, so the
-check holds the crossover and phase margin only. A stand-in ``tia`` of ideal
+probe, so the check holds the crossover and phase margin only. A stand-in ``tia`` of ideal
 elements (``tests/cases/tia_standin.spice``) checks the probe's formula itself
 against a hand return ratio: 113.79 against 113.75 MHz and 53.60 against
 53.60 degrees. With the probe's sense swapped (the planted patch
