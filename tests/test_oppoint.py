@@ -69,6 +69,14 @@ def test_every_stack_device_keeps_its_margin_at_95_percent(runs, name):
 
 
 @pytest.mark.parametrize("name", oppoint.GATED)
+def test_the_bias_core_runs_and_its_start_up_is_off(runs, name):
+    # .op may land on the core's zero-current state; the design's 18 uA must be found instead
+    found = points(runs, name)[LOW]
+    assert 10e-6 < found.core < 40e-6, f"MB1 carries {found.core * 1e6:.2f} uA at {name}"
+    assert found.nodes["su"] < 0.1, f"the start-up injector's gate su is at {found.nodes['su']:.3f} V at {name}"
+
+
+@pytest.mark.parametrize("name", oppoint.GATED)
 def test_out_moves_less_than_half_a_millivolt_over_the_supply_step(runs, name):
     found = points(runs, name)
     assert oppoint.check_step(oppoint.step(found[LOW], found[HIGH])) == []
