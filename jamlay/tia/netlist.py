@@ -86,8 +86,7 @@ def blocks(design):
 
     # bias core: MB1 and MB2 with R_B under MB2 and the PMOS copies above. The copies that feed the
     # core, the tail and the reference are cascoded, so that vdd barely reaches their current.
-    ratio, tail_units, follower_units, reference_units = pick(design, "core_n", "ratio", "tail_units", "follower_units",
-                                                              "reference_units")
+    ratio, tail_units, reference_units = pick(design, "core_n", "ratio", "tail_units", "reference_units")
     group(Group("tia_core_n", NMOS, rows=("D" + "B" * (ratio // 2) + "A" + "B" * (ratio - ratio // 2) + "PSD",
                                         "D" + "T" * tail_units + "D"),
                 nets={"A": ("b1", "nbg", "vss"), "B": ("b2", "nbg", "rb"), "P": ("pcas", "nbg", "vss"),
@@ -95,9 +94,9 @@ def blocks(design):
     group(Group("tia_core_n_cascode", NMOS, rows=("DABD", "D" + "T" * tail_units + "D"),
                 nets={"A": ("nbg", "ncas", "b1"), "B": ("pbg", "ncas", "b2"), "T": ("vbp", "ncas", "bt")},
                 **unit(design, "core_n_cascode")))
-    group(Group("tia_core_p", PMOS, rows=("DAVBND", "D" + "F" * follower_units + "R" * reference_units + "D"),
+    group(Group("tia_core_p", PMOS, rows=("DAVBND", "D" + "R" * reference_units + "D"),
                 nets={"A": ("a1", "pbg", "vdd"), "B": ("a2", "pbg", "vdd"), "R": ("ar", "pbg", "vdd"),
-                      "V": ("vcn", "pbg", "vdd"), "N": ("ncas", "pbg", "vdd"), "F": ("sf", "pbg", "vdd")},
+                      "V": ("vcn", "pbg", "vdd"), "N": ("ncas", "pbg", "vdd")},
                 **unit(design, "core_p")))
     group(Group("tia_core_p_cascode", PMOS, rows=("DABD", "D" + "R" * reference_units + "D"),
                 nets={"A": ("nbg", "pcas", "a1"), "B": ("pbg", "pcas", "a2"), "R": ("vref", "pcas", "ar")},
@@ -130,7 +129,10 @@ def blocks(design):
     add(CmimArray("tia_c_filt", side=side, rows=rows, columns=columns), "vref_f", "vss")
 
     # vcp: a follower on vref_f copies the tail, and a replica of M1c under r_vcp hangs below it,
-    # both in a well on sf as the pair and its cascodes sit in one on the tail
+    # both in a well on sf as the pair and its cascodes sit in one on the tail. The follower's feed
+    # hangs on the tail mirror's gate, since sf sits as high as the tail and leaves a core copy
+    # no headroom at 95% of the lowest supply.
+    group(Group("tia_vcp_feed", PMOS, rows=("F",), nets={"F": ("sf", "vbp", "vdd")}, **unit(design, "vcp_feed")))
     follower, cascode = unit(design, "vcp_follower"), unit(design, "vcp_diode")
     group(Group("tia_vcp_follower", PMOS, rows=("F",), nets={"F": ("vss", "vref_f", "sf")}, **follower), "sf")
     group(Group("tia_vcp_diode", PMOS, rows=("C",), nets={"C": ("vcp", "vcp", "q")}, **cascode), "sf")
