@@ -58,10 +58,12 @@ def test_feedback_network_against_the_kit_values(clean, project, tmp_path):
     spec, check = clean
     low, high = returnratio.feedback_impedance([1e4, 1e7], check.bias, CORNER, tmp_path,
                                               project / "build" / "spice" / "tia.spice")
-    # four rppd segments of 10 x 1 um at 260 Ohm per square, and one 13 x 13 um cap_cmim at
-    # 1.5 fF/um2 with 40 aF/um along its edge
-    assert 1 / (1 / low).real == pytest.approx(4 * 10 * 260, rel=0.03)
-    assert (1 / high).imag / (2 * math.pi * 1e7) == pytest.approx(1.5e-15 * 169 + 40e-18 * 52, rel=0.02)
+    # Rf's squares at 260 Ohm each, and Cf's unit at 1.5 fF/um2 with 40 aF/um along its edge
+    design = netlist.read()
+    squares = design["rf"]["segments"] * design["rf"]["l"] / design["rf"]["w"]
+    side = design["cf"]["side"]
+    assert 1 / (1 / low).real == pytest.approx(squares * 260, rel=0.03)
+    assert (1 / high).imag / (2 * math.pi * 1e7) == pytest.approx(1.5e-15 * side ** 2 + 40e-18 * 4 * side, rel=0.02)
 
     # Zt takes the sign of Zf at low frequency, a little below it for the finite loop gain
     frequencies, values = returnratio.read_table(returnratio.run_folder(spec, "ac") / "zt.txt")
