@@ -35,7 +35,7 @@ need them name the row of ``signoff/pending`` that holds them.
      - ``in`` drives M2 (on the output side of the mirror) and ``vref_f``
        drives M1.
      - The ``loop`` testbench prints the real part of the return ratio at
-       100 kHz, 1046 to 1506 at the three corners and 579 or more at the
+       100 kHz, 1092 to 1543 at the three corners and 601 or more at the
        crossings. The ``startup`` testbench, which must reach the operating
        point from a supply ramp, is not written yet (``tia:spec:startup``).
    * - R2
@@ -65,9 +65,9 @@ need them name the row of ``signoff/pending`` that holds them.
      - Fault entries ``input_pair_quartered`` on ``spec:noise_1meg`` and
        ``input_pair_quartered_factor`` on ``spec:noise_factor``, run by the
        sign-off on the schematic items until the layout exists. The first is
-       missed (1.54, 1.60 and 1.45 pA/rtHz at tt, slow and fast) and stands in
-       ``signoff/pending``. The second catches it with little room (1.455,
-       1.446 and 1.475 against 1.4).
+       missed (1.58, 1.64 and 1.48 pA/rtHz at tt, slow and fast) and stands in
+       ``signoff/pending``. The second catches it with little room (1.480,
+       1.470 and 1.501 against 1.4).
    * - R4
      - Headroom at 3.0 V. Vgs6 is 1.25 to 1.4 V with body effect and ``vref_f``
        rose when hot, so at ss with bcs passives, 85 C and 3.0 V M4 leaves
@@ -130,8 +130,8 @@ need them name the row of ``signoff/pending`` that holds them.
        counting Cgd, and the search scores a phase margin of at least 55
        degrees at every corner on the schematic.
      - In the telescopic cascode the mirror node ``d1`` carries only NMOS
-       gates, and the ``loop`` testbench gives 55.0 to 58.9 degrees at the
-       three corners and 54.2 or more at the crossings with 0.1 pF added. The
+       gates, and the ``loop`` testbench gives 54.6 to 58.5 degrees at the
+       three corners and 53.7 or more at the crossings with 0.1 pF added. The
        search score is not built yet (``jamlay:search``), and the rows after
        extraction wait for the layout.
    * - R9
@@ -154,8 +154,10 @@ need them name the row of ``signoff/pending`` that holds them.
      - medium
      - The budget was corrected with the noise-gain plateau 1 + Ct/Cf counted.
        A higher gm2 is the lever, and the row may stay a stretch miss.
-     - The ``noise`` testbench, stretch row ``noise_integrated``: 11.6, 12.0
-       and 10.7 nA at tt, slow and fast on the schematic.
+     - The ``noise`` testbench, stretch row ``noise_integrated``: 11.8, 12.3
+       and 11.0 nA at tt, slow and fast on the schematic, so the row is missed
+       at slow. The bias core's noise, which reaches ``out`` through the
+       reference, takes 3 to 5 nA of it (U3).
    * - S1
      - Slow start-up against supply rejection. With vdd ramped to 3.3 V in
        1 ms, vdd passes 90% at 0.9 ms and is still 165 mV short 50 us later,
@@ -241,8 +243,8 @@ need them name the row of ``signoff/pending`` that holds them.
      - high
      - The phase margin is bought with gm: about 0.73 mA per side at tt and
        pair L = 0.5 um.
-     - ``make crossings`` on the schematic: 55.7 degrees at ss with bcs
-       passives as drawn and 54.8 with 0.1 pF added, 54.2 at the fast corner
+     - ``make crossings`` on the schematic: 55.2 degrees at ss with bcs
+       passives as drawn and 54.3 with 0.1 pF added, 53.7 at the fast corner
        with the allowance, the least of all seven. The ``loop`` and ``ac`` rows
        after extraction wait for the layout. The search score is not built yet
        (``jamlay:search``).
@@ -260,7 +262,7 @@ need them name the row of ``signoff/pending`` that holds them.
        passives and -40 C.
      - ``tests/test_oppoint.py``: every device of the stack at least 0.1 V
        inside saturation at 95% of vdd at tt, slow and fast. At the crossings
-       the least is 0.107 V (M1 at ff with wcs passives, -40 C). The
+       the least is 0.106 V (M1 at ff with wcs passives, -40 C). The
        operating-point table per corner in the note on the transimpedance
        amplifier.
    * - T3
@@ -278,6 +280,84 @@ need them name the row of ``signoff/pending`` that holds them.
        margin within 3 degrees, failing on a garbled or missing testbench
        output and on a probe with its sense swapped (a planted patch applied
        to a copy).
+   * - U1
+     - Follower feed. The copies of I_B that fed ``sf`` had no headroom at ss
+       with bcs passives, 85 C and 2.85 V (margin -0.08 V), so ``vcp`` moved
+       14.3 mV over the supply step and PSRR at 1 MHz fell to 52 dB there.
+     - low
+     - The follower is fed from the tail mirror's gate by a 16/1 um device,
+       which has the tail's headroom.
+     - A run of the ``psrr`` testbench at the crossings on 2026-12-25: 63.7 dB
+       at ss with bcs passives, 67 to 69 dB elsewhere. ``vcp`` now moves
+       2.9 mV there. No test holds ``vcp``'s step.
+   * - U2
+     - Thin saturation margins. The 0.1 V rule was met with no room at the
+       crossings (M3 0.0997 V at ff with wcs passives, -40 C), and in 40
+       mismatch samples at 2.85 V M3, M4 and M1 fell to 0.085 to 0.091 V at
+       that crossing and M3c to 0.087 V hot with bcs passives. The drop on
+       ``r_vcn`` runs from 0.43 to 0.72 V over the corners, which starves M3
+       and M4 cold and M3c and M4c hot.
+     - low
+     - M3c and M4c grew to 80/0.5 um and ``r_vcn`` was shortened, so every
+       device keeps at least 0.106 V at every corner and crossing. The margin
+       rule is held at the nominal point only. A drop that tracks Vdsat of M4
+       more closely (an NMOS replica in place of the rppd) is left to the
+       search.
+     - ``tests/test_oppoint.py`` at tt, slow and fast, and the crossings in
+       ``python -m jamlay.tia.oppoint``. Mismatch of the margins is not run.
+   * - U3
+     - Bias noise. The plan budgeted about 1% of noise for the reference, but
+       the bias core's current noise reaches ``vref`` through the reference
+       diode and r_ref and passes the 40 kHz filter at low frequency. At
+       1 MHz the bias and reference add 8.9% of the output noise power at tt,
+       and 3 to 5 nA to the integrated noise, which misses its stretch row at
+       slow (12.25 nA against 12).
+     - low
+     - The core's devices were lengthened from 2 to 4 um, which took the
+       noise factor at fast from 1.33 to 1.26. A trial at 8 um broke the
+       supply step and was dropped. A second filter section or a buffered
+       reference remain open, since the row is a stretch row.
+     - The ``noise`` testbench, stretch row ``noise_integrated``, and the
+       noise budget in the note on the transimpedance amplifier.
+   * - U4
+     - Overload recovery. After a 1 us, 500 uA pulse ``vref_f`` keeps 0.8 to
+       1.5 mV of offset, which decays with the 4 us filter, so recovery takes
+       29 ns at tt but 334 to 1291 ns at fast and the hot crossings, against
+       the 100 ns stretch row. tt passes only because its residue is 0.87 mV.
+     - low
+     - None yet. The plan foresaw this miss unless ``vref_f`` is buffered.
+     - The ``overload`` testbench, not written yet
+       (``tia:spec:input_stress``).
+   * - U5
+     - Rf not centred. Zt was 10.33 kOhm at tt, 0.56 kOhm below 12 at slow and
+       1.26 kOhm above 8 at fast, and wiring resistance will raise slow
+       further.
+     - low
+     - Rf's segments are 9.65 um instead of 10 um, which leaves 0.96 kOhm to
+       12 at slow and 0.94 kOhm to 8 at fast.
+     - The ``ac`` testbench: 9.97, 11.04 and 8.94 kOhm at tt, slow and fast.
+   * - U6
+     - The start-up pull-up sees the whole supply. Its gate is on ``vss`` and
+       its drain near ``vss`` at rest, so at 3.6 V both \|Vgs\| and \|Vds\|
+       are 3.6 V, above the 3.3 V that the lock applies to M2 and that the
+       model file's header names.
+     - low
+     - The pull-up is two devices in series, 0.3/10 um above 5/10 um, with
+       their gates on ``vcl`` (0 V while the core is off). At rest the lower
+       one sits near its threshold, and at 3.6 V neither device sees more
+       than 2.7 V at any process and temperature we ran (tt, ss and ff at -40
+       and 85 C).
+     - Operating points at 3.6 V on 2026-12-25, and a trial of the 1 us and
+       1 ms ramps at the seven corners (settled in 21 to 33 us). No test holds
+       the voltages, and the ``startup`` testbench is not written yet.
+   * - U7
+     - Model range. The tail's 20 um fingers, the load's 16 um fingers and
+       the pull-up's 20 um length lay outside the range that the model file
+       states (W up to 10 um per finger, L up to 10 um).
+     - low
+     - The tail is drawn with 10 um fingers, the load with 8 um fingers and
+       the pull-up with L = 10 um. The margins moved by about 1 mV.
+     - ``design/tia.toml``. No test checks the model range.
 
 Two smaller corrections came out of the review of the architecture as well. Rf
 is centred near 10.0 kOhm, because the slow corner left only 4% of margin to

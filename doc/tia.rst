@@ -84,8 +84,9 @@ Signal path
      - Load mirror, M3's gate on the drain of M3c (``d1``)
    * - Rf
      - ``xrf`` (rppd serpentine)
-     - 4 segments of 1 x 10
-     - Feedback resistor, about 10.3 kOhm at tt
+     - 4 segments of 1 x 9.65
+     - Feedback resistor, about 10.2 kOhm at tt, centred so that Zt keeps
+       equal room to 12 kOhm at slow and 8 kOhm at fast
    * - Cf
      - ``xcf`` (cap_cmim)
      - one 13 x 13 unit
@@ -103,17 +104,24 @@ A beta multiplier sets the bias current I_B of about 18 uA at tt. MB1 (one
 their gate ``nbg``, and a PMOS mirror of 10/4 units above them closes the loop.
 Both legs are low-voltage cascodes: NMOS cascodes at ``ncas`` and PMOS cascodes
 at ``pcas``, each from a diode-connected device fed by one more copy of I_B.
-The start-up circuit is a long PMOS pull-up (0.5/20) that holds ``su`` high
-while the core carries no current, an injector (NMOS 1/1) from ``pbg`` to
-``nbg`` that conducts while ``su`` is high, and a sense device (NMOS 4/1) on
-``nbg`` that pulls ``su`` low once the core runs. At rest the injector is off
-(``su`` about 16 mV at tt) and the pull-up draws 2.3 uA.
+The start-up circuit is a PMOS pull-up that holds ``su`` high while the core
+carries no current, an injector (NMOS 1/1) from ``pbg`` to ``nbg`` that
+conducts while ``su`` is high, and a sense device (NMOS 4/1) on ``nbg`` that
+pulls ``su`` low once the core runs. The pull-up is two devices in series
+(0.3/10 above 5/10), both with their gates on ``vcl``, which is 0 V while the
+core is off. Once the core runs, the wide lower device sits near its threshold
+and the narrow upper one takes the rest of the supply, so no device of the
+pull-up sees more than 2.7 V at 3.6 V (the model file names 3.3 V as the
+largest drain-source voltage). At rest the injector is off (``su`` about 5 mV
+at tt). A trial of the 1 us and 1 ms supply ramps at the seven corners and
+crossings on 2026-12-25, with decks of our own ahead of the ``startup``
+testbench, settled within 1 mV in 21 to 33 us after vdd passed 90% on the
+fast ramp, and before vdd reached 90% on the slow one.
 
 The PMOS copies of I_B that feed the core, the tail mirror's diode (five NMOS
 units, 91 uA) and the reference are cascoded, so that ``vdd`` barely changes
-their current. The copies that feed the cascode-bias diodes, ``vcn`` and the
-``vcp`` follower are not, because a change of their current only moves a
-cascode gate.
+their current. The copies that feed the cascode-bias diodes and ``vcn`` are
+not, because a change of their current only moves a cascode gate.
 
 The reference leg carries three units of I_B (54 uA) into ``vref``, through
 ``r_ref`` (1.7 kOhm) into ``vcl``, the drain and gate of an NMOS replica of M3
@@ -127,7 +135,11 @@ units of cap_cmim, about 19 pF) filter ``vref`` into ``vref_f``.
 comes from a PMOS follower on ``vref_f`` (a replica of M1, in a well on its
 source ``sf``, which therefore copies the tail's voltage), then ``r_vcp`` and a
 diode-connected replica of M1c, so that M1's Vsd is the drop on ``r_vcp``
-(about 0.4 V) and every term tracks the pair.
+(about 0.4 V) and every term tracks the pair. The follower is fed from the
+tail mirror's gate (16/1 um, 36 uA), because ``sf`` sits as high as the tail
+and a copy from the bias core had no headroom left at ss with bcs passives at
+2.85 V, where ``vcp`` then moved 14 mV over the supply step. It now moves
+2.9 mV there and at most 0.9 mV at the other corners.
 
 The clamp's gate sits on ``vcl``, about 0.1 V below ``vref_f``, so at rest its
 Vsg is about 0.1 V and it is off. It starts to conduct once ``in`` rises about
@@ -187,27 +199,27 @@ tables below come from that run on 2026-12-25 on the schematic.
    * - ``p1``
      - 1.704
      - 1.759
-     - 1.647
+     - 1.648
      - 1.819
-     - 1.613
-     - 1.863
+     - 1.614
+     - 1.873
      - 1.574
    * - ``p2``
-     - 1.704
+     - 1.705
      - 1.761
-     - 1.647
+     - 1.649
      - 1.819
-     - 1.616
-     - 1.865
-     - 1.574
+     - 1.617
+     - 1.875
+     - 1.575
    * - ``d1``
-     - 1.084
-     - 1.146
-     - 1.027
+     - 1.086
+     - 1.148
+     - 1.028
      - 1.090
-     - 1.102
-     - 1.241
-     - 0.968
+     - 1.105
+     - 1.244
+     - 0.969
    * - ``n1``
      - 0.553
      - 0.644
@@ -225,21 +237,21 @@ tables below come from that run on 2026-12-25 on the schematic.
      - 0.749
      - 0.408
    * - ``vbp``
-     - 2.107
-     - 1.783
-     - 2.433
-     - 1.785
-     - 1.841
-     - 1.697
-     - 1.914
+     - 2.108
+     - 1.784
+     - 2.434
+     - 1.786
+     - 1.843
+     - 1.699
+     - 1.915
    * - ``vcp``
      - 0.669
      - 0.668
-     - 0.666
-     - 0.739
-     - 0.605
-     - 0.683
-     - 0.646
+     - 0.668
+     - 0.738
+     - 0.606
+     - 0.697
+     - 0.647
    * - ``vcn``
      - 1.580
      - 1.761
@@ -305,20 +317,20 @@ tables below come from that run on 2026-12-25 on the schematic.
      - 0.646
      - 1.360
    * - ``sf``
-     - 2.046
+     - 2.047
      - 2.148
-     - 1.948
-     - 2.106
-     - 2.027
-     - 2.306
+     - 1.950
+     - 2.105
+     - 2.028
+     - 2.320
      - 1.842
    * - ``q``
      - 1.698
      - 1.753
-     - 1.641
+     - 1.643
      - 1.815
-     - 1.605
-     - 1.852
+     - 1.606
+     - 1.866
      - 1.570
    * - ``rv``
      - 0.545
@@ -337,13 +349,13 @@ tables below come from that run on 2026-12-25 on the schematic.
      - 0.212
      - 0.126
    * - ``su``
-     - 0.010
-     - 0.007
      - 0.014
      - 0.010
-     - 0.007
-     - 0.006
-     - 0.012
+     - 0.019
+     - 0.013
+     - 0.009
+     - 0.008
+     - 0.016
    * - vdd (V)
      - 3.135
      - 2.850
@@ -353,13 +365,13 @@ tables below come from that run on 2026-12-25 on the schematic.
      - 2.850
      - 2.850
    * - Idd (mA)
-     - 1.725
+     - 1.726
      - 1.760
-     - 1.700
-     - 1.306
-     - 2.302
-     - 2.439
-     - 1.233
+     - 1.702
+     - 1.307
+     - 2.303
+     - 2.441
+     - 1.234
    * - MB1 (uA)
      - 18.10
      - 18.58
@@ -382,53 +394,53 @@ tables below come from that run on 2026-12-25 on the schematic.
      - ss_bcs
      - ff_wcs
    * - M5
-     - 0.801
-     - 0.375
-     - 1.223
+     - 0.802
+     - 0.376
+     - 1.224
      - 0.514
-     - 0.471
-     - 0.155
-     - 0.789
-   * - M1
-     - 0.135
+     - 0.472
      - 0.156
-     - 0.120
+     - 0.790
+   * - M1
+     - 0.134
+     - 0.156
      - 0.119
-     - 0.163
-     - 0.197
+     - 0.119
+     - 0.162
+     - 0.188
      - 0.106
    * - M2
-     - 0.134
+     - 0.133
      - 0.155
-     - 0.120
-     - 0.118
-     - 0.160
-     - 0.195
+     - 0.119
+     - 0.119
+     - 0.159
+     - 0.186
      - 0.106
    * - M1c
-     - 0.394
-     - 0.360
+     - 0.392
+     - 0.357
      - 0.422
-     - 0.546
-     - 0.237
-     - 0.335
+     - 0.545
+     - 0.235
+     - 0.342
      - 0.430
    * - M2c
      - 0.307
      - 0.258
-     - 0.347
+     - 0.348
      - 0.475
-     - 0.128
-     - 0.213
+     - 0.129
+     - 0.223
      - 0.365
    * - M3c
-     - 0.285
-     - 0.220
+     - 0.287
+     - 0.223
      - 0.354
-     - 0.456
-     - 0.110
-     - 0.179
-     - 0.372
+     - 0.457
+     - 0.113
+     - 0.182
+     - 0.373
    * - M4c
      - 0.371
      - 0.320
@@ -438,20 +450,20 @@ tables below come from that run on 2026-12-25 on the schematic.
      - 0.299
      - 0.437
    * - M3
-     - 0.179
-     - 0.224
+     - 0.178
+     - 0.222
      - 0.130
-     - 0.125
-     - 0.237
-     - 0.265
+     - 0.124
+     - 0.235
+     - 0.263
      - 0.113
    * - M4
-     - 0.182
-     - 0.227
+     - 0.181
+     - 0.225
      - 0.132
      - 0.126
-     - 0.242
-     - 0.270
+     - 0.240
+     - 0.268
      - 0.114
 
 .. list-table:: gm summed over each device's units at 95% of vdd (mS)
@@ -467,28 +479,28 @@ tables below come from that run on 2026-12-25 on the schematic.
      - ss_bcs
      - ff_wcs
    * - M5
-     - 7.15
-     - 6.28
-     - 8.32
-     - 6.85
-     - 7.62
-     - 7.29
-     - 6.99
+     - 7.18
+     - 6.30
+     - 8.35
+     - 6.88
+     - 7.65
+     - 7.32
+     - 7.02
    * - M1
      - 4.72
      - 4.26
-     - 5.34
+     - 5.33
      - 4.37
      - 5.20
-     - 5.12
+     - 5.11
      - 4.44
    * - M2
      - 4.72
      - 4.26
-     - 5.34
+     - 5.33
      - 4.37
      - 5.20
-     - 5.12
+     - 5.11
      - 4.44
    * - M1c
      - 4.84
@@ -496,7 +508,7 @@ tables below come from that run on 2026-12-25 on the schematic.
      - 5.46
      - 4.49
      - 5.25
-     - 5.19
+     - 5.20
      - 4.55
    * - M2c
      - 4.81
@@ -504,7 +516,7 @@ tables below come from that run on 2026-12-25 on the schematic.
      - 5.44
      - 4.48
      - 5.13
-     - 5.11
+     - 5.12
      - 4.54
    * - M3c
      - 5.12
@@ -512,7 +524,7 @@ tables below come from that run on 2026-12-25 on the schematic.
      - 5.96
      - 4.86
      - 5.27
-     - 5.22
+     - 5.23
      - 4.94
    * - M4c
      - 5.15
@@ -523,21 +535,21 @@ tables below come from that run on 2026-12-25 on the schematic.
      - 5.33
      - 4.96
    * - M3
-     - 3.08
-     - 2.67
-     - 3.58
-     - 2.89
-     - 3.29
-     - 3.19
-     - 2.95
+     - 3.06
+     - 2.66
+     - 3.57
+     - 2.88
+     - 3.27
+     - 3.17
+     - 2.94
    * - M4
-     - 3.08
-     - 2.68
-     - 3.58
-     - 2.89
-     - 3.30
-     - 3.20
-     - 2.95
+     - 3.06
+     - 2.66
+     - 3.57
+     - 2.88
+     - 3.27
+     - 3.17
+     - 2.94
 
 .. list-table:: Move of out when vdd steps from 95% to 100%
    :header-rows: 1
@@ -563,9 +575,9 @@ tables below come from that run on 2026-12-25 on the schematic.
      - yes
    * - fast
      - 3.420 to 3.600
-     - +0.1164
      - +0.1163
-     - +0.0001
+     - +0.1163
+     - +0.0000
      - yes
    * - slow_cold
      - 2.850 to 3.000
@@ -575,15 +587,15 @@ tables below come from that run on 2026-12-25 on the schematic.
      - printed only
    * - fast_hot
      - 2.850 to 3.000
-     - +0.0862
+     - +0.0863
      - +0.0860
-     - +0.0002
+     - +0.0003
      - printed only
    * - ss_bcs
      - 2.850 to 3.000
-     - +0.1068
+     - +0.1077
      - +0.1071
-     - -0.0002
+     - +0.0006
      - printed only
    * - ff_wcs
      - 2.850 to 3.000
@@ -659,9 +671,10 @@ Results on the schematic
 ------------------------
 
 ``signoff run signoff/tia.toml`` on 2026-12-25 ran the five testbenches on the
-schematic at the three corners of the specification and 40 mismatch samples at
-tt. It took 53 s on two cores and ended ``SIGNOFF OPEN``, with every schematic
-item passing and only the layout and the large-signal rows open.
+schematic at the three corners of the specification, 40 mismatch samples at
+tt and the three fault entries. It took 61 s on two cores and ended ``SIGNOFF
+OPEN``, with every schematic item passing and only the layout items, the
+large-signal rows and the missed fault entry open.
 
 .. list-table::
    :header-rows: 1
@@ -676,22 +689,22 @@ item passing and only the layout and the large-signal rows open.
      - Unit
    * - Supply current
      - 1.73
-     - 1.76
-     - 1.70
+     - 1.77
+     - 1.71
      - at most 3
      -
      - mA
    * - Zt at 1 MHz
-     - 10.33
-     - 11.44
-     - 9.26
+     - 9.97
+     - 11.04
+     - 8.94
      - 8 to 12
      -
      - kOhm
    * - Bandwidth
-     - 79.8
-     - 62.7
-     - 102.8
+     - 83.2
+     - 65.6
+     - 106.5
      - at least 50
      - 60
      - MHz
@@ -703,63 +716,65 @@ item passing and only the layout and the large-signal rows open.
      -
      - dB
    * - Phase margin
-     - 57.0
-     - 58.7
-     - 54.8
+     - 56.7
+     - 58.5
+     - 54.6
      - at least 45
      - 50
      - deg
    * - Loop crossover
      - 131
-     - 124
+     - 123
      - 141
      -
      -
      - MHz
    * - Return ratio at 100 kHz
-     - 1265
-     - 1046
-     - 1506
+     - 1307
+     - 1092
+     - 1543
      - positive
      -
      -
    * - Noise at 1 MHz
-     - 1.40
      - 1.44
-     - 1.33
+     - 1.47
+     - 1.36
      - at most 3
      -
      - pA/rtHz
    * - Noise factor
-     - 1.22
-     - 1.20
-     - 1.26
+     - 1.24
+     - 1.21
+     - 1.28
      - at most 1.4
      - 1.3
      -
    * - Integrated noise (stretch)
-     - 11.6
-     - 12.0
-     - 10.7
+     - 11.8
+     - 12.3
+     - 11.0
      - at most 12
      -
      - nA
    * - PSRR at 1 MHz
-     - 68.4
-     - 67.1
-     - 68.6
+     - 69.0
+     - 67.8
+     - 69.2
      - at least 30
      -
      - dB
 
-The 40 mismatch samples at tt gave Zt from 10.25 to 10.42 kOhm and bandwidths
-from 78.9 to 80.8 MHz.
+The 40 mismatch samples at tt gave Zt from 9.96 to 10.07 kOhm and bandwidths
+from 82.1 to 83.6 MHz. The integrated noise misses its stretch row at slow
+(12.25 nA against 12 nA), mostly because of the bias core's noise described
+below.
 
 Noise budget
 ------------
 
-The output noise at 1 MHz and tt is 14.48 nV/rtHz, which over Zt is
-1.40 pA/rtHz. Rf alone gives 13.2 nV/rtHz. The contributions below come from a
+The output noise at 1 MHz and tt is 14.32 nV/rtHz, which over Zt is
+1.44 pA/rtHz. Rf alone gives 13.0 nV/rtHz. The contributions below come from a
 .noise run with one point per summary on 2026-12-25, and their powers add up
 to the total.
 
@@ -770,13 +785,13 @@ to the total.
    * - Source
      - nV/rtHz at ``out``
    * - Rf
-     - 13.2
+     - 13.0
    * - M1 and M2 with dummies
      - 3.1
    * - M3 and M4
      - 2.5
    * - Bias core (MB1, MB2, the PMOS copies and R_B)
-     - 3.6
+     - 3.7
    * - R_filt
      - 2.4
    * - Reference diode, r_ref, tail, cascodes and the rest
@@ -786,8 +801,11 @@ The bias core's noise reaches ``out`` through the reference. A change of I_B
 moves ``vref`` by its share of I (R_ref + 1/gm) no matter how many units the
 reference carries, so only the filter and a quieter core help. Lengthening the
 core's devices from 2 to 4 um lowered their gm/ID and took the noise factor at
-fast from 1.33 to 1.26. The rest of the excess over the first cut of the
-architecture (noise factor 1.16) is this bias noise and R_filt.
+fast from 1.33 to 1.26 (with Rf at 10.0 kOhm before it was centred). A trial
+at 8 um lowered it further, to 1.22, but left the PMOS copies too little
+headroom, so that ``out`` moved 0.9 mV at slow over the supply step, and it
+was dropped. The rest of the excess over the first cut of the architecture
+(noise factor 1.16) is this bias noise and R_filt.
 
 Corner crossings
 ----------------
@@ -797,7 +815,7 @@ through ``signoff sim signoff/crossings.toml`` at the four crossings that the
 operating range allows, once as drawn and once with 0.1 pF more at ``in`` and
 at ``out`` for the extraction still to come. Every crossing meets every row
 that these testbenches measure. With the allowance, the fast corner, not
-ss with bcs passives, sets the least phase margin (54.2 degrees).
+ss with bcs passives, sets the least phase margin (53.7 degrees).
 
 .. list-table::
    :header-rows: 1
@@ -812,61 +830,61 @@ ss with bcs passives, sets the least phase margin (54.2 degrees).
      - Peaking +0.1 pF (dB)
      - Crossover +0.1 pF (MHz)
    * - tt, 3.3 V, 27 C
-     - 10.33
-     - 79.7
-     - 57.2
-     - 80.9
+     - 9.97
+     - 83.2
      - 56.7
+     - 84.2
+     - 56.2
      - 0.002
      - 115
    * - slow: ss, wcs, 3.0 V, 85 C
-     - 11.44
-     - 62.7
-     - 58.9
-     - 64.5
-     - 58.6
+     - 11.04
+     - 65.6
+     - 58.5
+     - 67.2
+     - 58.2
      - 0.002
      - 108
    * - fast: ff, bcs, 3.6 V, -40 C
-     - 9.26
-     - 102.5
-     - 55.0
-     - 101.9
-     - 54.2
-     - 0.007
-     - 123
+     - 8.94
+     - 106.5
+     - 54.6
+     - 105.5
+     - 53.7
+     - 0.009
+     - 124
    * - ss, wcs, 3.0 V, -40 C
-     - 11.25
-     - 64.0
-     - 58.6
-     - 65.9
-     - 58.5
+     - 10.86
+     - 66.9
+     - 58.2
+     - 68.7
+     - 58.0
      - 0.002
      - 112
    * - ff, bcs, 3.0 V, 85 C
-     - 9.40
-     - 98.2
-     - 56.1
-     - 97.5
-     - 55.0
-     - 0.012
-     - 116
+     - 9.08
+     - 102.1
+     - 55.5
+     - 101.0
+     - 54.5
+     - 0.015
+     - 117
    * - ss, bcs, 3.0 V, 85 C
-     - 9.41
-     - 99.3
-     - 55.7
-     - 98.6
-     - 54.8
-     - 0.008
+     - 9.08
+     - 103.3
+     - 55.2
+     - 102.1
+     - 54.3
+     - 0.010
      - 119
    * - ff, wcs, 3.0 V, -40 C
-     - 11.26
-     - 64.1
-     - 58.3
-     - 66.1
-     - 58.1
+     - 10.86
+     - 67.0
+     - 57.9
+     - 68.9
+     - 57.7
      - 0.002
-     - 111
+     - 112
 
 The added capacitance at ``in`` lowers the input pole and raises the closed
 loop's Q a little, which is why the bandwidth rises while the phase margin
@@ -887,8 +905,7 @@ both interpolated on a log frequency axis.
 
 ``python -m jamlay.tia.returnratio`` on 2026-12-25 ran the ``ac`` and ``loop``
 testbenches and an operating point of ``in`` through ``signoff sim`` at tt on
-the schematic. ``in`` sits at 1.1715 V, Zf is 10.56 kOhm in parallel with
-254.6 fF, and the two estimates agree within the 10% and 3 degrees that
+the schematic. ``in`` sits at 1.1715 V, and the two estimates agree within the 10% and 3 degrees that
 ``tests/test_return_ratio.py`` holds them to. No other corner was run.
 
 .. list-table::
@@ -899,17 +916,17 @@ the schematic. ``in`` sits at 1.1715 V, Zf is 10.56 kOhm in parallel with
      - Crossover (MHz)
      - Phase margin (deg)
    * - Tian probe (``loop``)
-     - 130.76
-     - 57.18
+     - 131.20
+     - 56.73
    * - T = Zt/(Zf - Zt) (``ac``)
-     - 125.94
-     - 56.14
+     - 126.36
+     - 55.71
    * - Tian probe, 0.1 pF more at ``in`` and ``out``
-     - 114.52
-     - 56.65
+     - 115.04
+     - 56.15
    * - T = Zt/(Zf - Zt), 0.1 pF more
-     - 110.72
-     - 55.87
+     - 111.21
+     - 55.40
 
 The recovery leaves out what passes through Rf and Cf while the amplifier is
 dead. Near the crossover, where ``out`` is loaded by its capacitance, this
@@ -945,9 +962,9 @@ Supply current
    * - ``vcn``, ``ncas`` and ``pcas`` legs
      - 55
    * - Start-up pull-up
-     - 2
+     - 3
    * - Total (``op`` testbench)
-     - 1728
+     - 1729
 
 The tail follows I_B, which a beta multiplier makes roughly constant in gm
 rather than in current. The supply current is highest hot with bcs passives
@@ -962,7 +979,7 @@ sign-off applies to a copy of the project, where it rebuilds the netlist and
 reruns the row named in its entry. Until the layout exists the entries name
 the schematic items (``spec:ROW/schematic``), and each must change to
 ``spec:ROW`` once the layout is drawn. The figures below are from
-``signoff run signoff/tia.toml --only faults`` on 2026-12-25.
+``signoff run signoff/tia.toml`` on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -976,40 +993,40 @@ the schematic items (``spec:ROW/schematic``), and each must change to
      - Result
    * - none
      - noise at 1 MHz (pA/rtHz)
-     - 1.40
      - 1.44
-     - 1.33
+     - 1.47
+     - 1.36
      -
    * - input pair quartered, ``noise_1meg``
      - noise at 1 MHz (pA/rtHz)
-     - 1.54
-     - 1.60
-     - 1.45
+     - 1.58
+     - 1.64
+     - 1.48
      - missed (row: 3)
    * - none
      - noise factor
-     - 1.22
-     - 1.20
-     - 1.26
+     - 1.24
+     - 1.21
+     - 1.28
      -
    * - input pair quartered, ``noise_factor``
      - noise factor
-     - 1.455
-     - 1.446
-     - 1.475
+     - 1.480
+     - 1.470
+     - 1.501
      - caught (row: 1.4)
    * - Rf halved, ``zt_1meg``
      - Zt at 1 MHz (kOhm)
-     - 5.20
-     - 5.73
-     - 4.68
+     - 5.02
+     - 5.53
+     - 4.52
      - caught (row: 8 to 12)
 
 Rf's own noise dominates, so a quartered pair cannot reach 3 pA/rtHz. The
 entry on ``noise_1meg`` stays as the requirements word it and is listed in
 ``signoff/pending`` with its figures, and the pair was not shrunk to make it
-trip. The noise-factor entry catches it with only 3% of room at slow, so a
-later sizing or the extraction may lose that catch. The patches carry context
+trip. The noise-factor entry catches it with 5% of room at slow, so a later
+sizing or the extraction may lose that catch. The patches carry context
 lines of the size file, so they must be made again whenever the search
 rewrites it. A stale patch fails the faults check rather than passing.
 

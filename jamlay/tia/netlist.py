@@ -111,12 +111,16 @@ def blocks(design):
                 **unit(design, "pcas_diode")))
 
     # start-up: the pull-up holds su high until the core's current turns the sense device on,
-    # and until then the injector pulls pbg towards nbg
-    inject_w, inject_l, sense_w, sense_l, pullup_w, pullup_l = pick(
-        design, "startup", "inject_w", "inject_l", "sense_w", "sense_l", "pullup_w", "pullup_l")
+    # and until then the injector pulls pbg towards nbg. The pull-up is two devices in series with
+    # their gates on vcl, which is 0 V while the core is off. Once it runs, the wide lower device
+    # sits near its threshold and the narrow upper one takes the rest of vdd, so neither sees the
+    # whole supply at 3.6 V.
+    inject_w, inject_l, sense_w, sense_l, pullup_w, pullup_l, lower_w = pick(
+        design, "startup", "inject_w", "inject_l", "sense_w", "sense_l", "pullup_w", "pullup_l", "pullup_lower_w")
     group(Group("tia_startup_inject", NMOS, inject_w, inject_l, 1, ("S",), {"S": ("pbg", "su", "nbg")}))
     group(Group("tia_startup_sense", NMOS, sense_w, sense_l, 1, ("S",), {"S": ("su", "nbg", "vss")}))
-    group(Group("tia_startup_pullup", PMOS, pullup_w, pullup_l, 1, ("S",), {"S": ("su", "vss", "vdd")}))
+    group(Group("tia_startup_pullup", PMOS, pullup_w, pullup_l, 1, ("T",), {"T": ("sm", "vcl", "vdd")}))
+    group(Group("tia_startup_pullup_lower", PMOS, lower_w, pullup_l, 1, ("B",), {"B": ("su", "vcl", "sm")}))
 
     # reference: a replica of M3 at the bias current, I r_ref above it; the replica's gate is the clamp's
     group(Group("tia_ref_diode", NMOS, rows=("R",), nets={"R": ("vcl", "vcl", "vss")}, **unit(design, "ref_diode")))
