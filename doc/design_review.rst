@@ -130,7 +130,7 @@ need them name the row of ``signoff/pending`` that holds them.
        counting Cgd, and the search scores a phase margin of at least 55
        degrees at every corner on the schematic.
      - In the telescopic cascode the mirror node ``d1`` carries only NMOS
-       gates, and the ``loop`` testbench gives 54.6 to 58.5 degrees at the
+       gates, and the ``loop`` testbench gives 54.6 to 58.4 degrees at the
        three corners and 53.7 or more at the crossings with 0.1 pF added. The
        search score is not built yet (``jamlay:search``), and the rows after
        extraction wait for the layout.
@@ -287,8 +287,8 @@ need them name the row of ``signoff/pending`` that holds them.
      - low
      - The follower is fed from the tail mirror's gate by a 16/1 um device,
        which has the tail's headroom.
-     - A run of the ``psrr`` testbench at the crossings on 2026-12-25: 63.7 dB
-       at ss with bcs passives, 67 to 69 dB elsewhere. ``vcp`` now moves
+     - A run of the ``psrr`` testbench at the crossings on 2026-12-25: 62.2 dB
+       at ss with bcs passives, 65 to 67 dB elsewhere. ``vcp`` now moves
        2.9 mV there. No test holds ``vcp``'s step.
    * - U2
      - Thin saturation margins. The 0.1 V rule was met with no room at the

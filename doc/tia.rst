@@ -139,7 +139,8 @@ diode-connected replica of M1c, so that M1's Vsd is the drop on ``r_vcp``
 tail mirror's gate (16/1 um, 36 uA), because ``sf`` sits as high as the tail
 and a copy from the bias core had no headroom left at ss with bcs passives at
 2.85 V, where ``vcp`` then moved 14 mV over the supply step. It now moves
-2.9 mV there and at most 0.9 mV at the other corners.
+2.9 mV there and at most 0.9 mV at the other corners, and PSRR at 1 MHz is
+62.2 dB there (65 to 67 dB elsewhere).
 
 The clamp's gate sits on ``vcl``, about 0.1 V below ``vref_f``, so at rest its
 Vsg is about 0.1 V and it is off. It starts to conduct once ``in`` rises about
@@ -349,13 +350,13 @@ tables below come from that run on 2026-12-25 on the schematic.
      - 0.212
      - 0.126
    * - ``su``
-     - 0.014
-     - 0.010
-     - 0.019
-     - 0.013
-     - 0.009
+     - 0.004
+     - 0.002
      - 0.008
-     - 0.016
+     - 0.003
+     - 0.003
+     - 0.002
+     - 0.005
    * - vdd (V)
      - 3.135
      - 2.850
@@ -365,13 +366,13 @@ tables below come from that run on 2026-12-25 on the schematic.
      - 2.850
      - 2.850
    * - Idd (mA)
-     - 1.726
-     - 1.760
-     - 1.702
-     - 1.307
-     - 2.303
-     - 2.441
-     - 1.234
+     - 1.724
+     - 1.759
+     - 1.699
+     - 1.305
+     - 2.301
+     - 2.440
+     - 1.232
    * - MB1 (uA)
      - 18.10
      - 18.58
@@ -672,7 +673,7 @@ Results on the schematic
 
 ``signoff run signoff/tia.toml`` on 2026-12-25 ran the five testbenches on the
 schematic at the three corners of the specification, 40 mismatch samples at
-tt and the three fault entries. It took 61 s on two cores and ended ``SIGNOFF
+tt and the three fault entries. It took 64 s on two cores and ended ``SIGNOFF
 OPEN``, with every schematic item passing and only the layout items, the
 large-signal rows and the missed fault entry open.
 
@@ -689,8 +690,8 @@ large-signal rows and the missed fault entry open.
      - Unit
    * - Supply current
      - 1.73
-     - 1.77
-     - 1.71
+     - 1.76
+     - 1.70
      - at most 3
      -
      - mA
@@ -717,7 +718,7 @@ large-signal rows and the missed fault entry open.
      - dB
    * - Phase margin
      - 56.7
-     - 58.5
+     - 58.4
      - 54.6
      - at least 45
      - 50
@@ -758,9 +759,9 @@ large-signal rows and the missed fault entry open.
      -
      - nA
    * - PSRR at 1 MHz
-     - 69.0
-     - 67.8
-     - 69.2
+     - 66.7
+     - 65.9
+     - 66.7
      - at least 30
      -
      - dB
@@ -840,7 +841,7 @@ ss with bcs passives, sets the least phase margin (53.7 degrees).
    * - slow: ss, wcs, 3.0 V, 85 C
      - 11.04
      - 65.6
-     - 58.5
+     - 58.4
      - 67.2
      - 58.2
      - 0.002
@@ -962,9 +963,9 @@ Supply current
    * - ``vcn``, ``ncas`` and ``pcas`` legs
      - 55
    * - Start-up pull-up
-     - 3
+     - 1
    * - Total (``op`` testbench)
-     - 1729
+     - 1727
 
 The tail follows I_B, which a beta multiplier makes roughly constant in gm
 rather than in current. The supply current is highest hot with bcs passives

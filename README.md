@@ -48,9 +48,10 @@ repository. `signoff run signoff/primitives.toml` runs the kit's DRC and LVS,
 extracts parasitics and simulates our benches at the corners of the
 specification. `signoff run signoff/tia.toml` does the same for the amplifier,
 which has no layout yet, so it holds the schematic to every row and ends
-`SIGNOFF OPEN` with the layout items and the large-signal rows pending. On the
-schematic it took 53 s under `taskset -c 0,1` (two cores) on 2026-12-25, the
-five testbenches at three corners and 80 mismatch runs included. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` with the layout items, the large-signal rows and one missed
+fault entry pending. On the schematic it took 64 s on two cores (`taskset -c
+2,3`) on 2026-12-25, with the five testbenches at three corners, 80 mismatch
+runs and the three fault entries. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is a row of
 `signoff/pending`, the list of what is not met or not built yet, which CI
 prints. No release is cut while that list holds a row.
