@@ -112,7 +112,7 @@ pulls ``su`` low once the core runs. The pull-up is two devices in series
 core is off. Once the core runs, the wide lower device sits near its threshold
 and the narrow upper one takes the rest of the supply, so no device of the
 pull-up sees more than 2.7 V at 3.6 V (the model file names 3.3 V as the
-largest drain-source voltage). At rest the injector is off (``su`` about 5 mV
+largest drain-source voltage). At rest the injector is off (``su`` about 4 mV
 at tt). A trial of the 1 us and 1 ms supply ramps at the seven corners and
 crossings on 2026-12-25, with decks of our own ahead of the ``startup``
 testbench, settled within 1 mV in 21 to 33 us after vdd passed 90% on the
