@@ -287,7 +287,8 @@ need them name the row of ``signoff/pending`` that holds them.
      - low
      - The follower is fed from the tail mirror's gate by a 16/1 um device,
        which has the tail's headroom.
-     - A run of the ``psrr`` testbench at the crossings on 2026-12-25: 62.2 dB
+     - One run of the ``psrr`` testbench at the crossings on 2026-12-25,
+       through a configuration that is not in the repository: 62.2 dB
        at ss with bcs passives, 65 to 67 dB elsewhere. ``vcp`` now moves
        2.9 mV there. No test holds ``vcp``'s step.
    * - U2

@@ -114,9 +114,10 @@ and the narrow upper one takes the rest of the supply, so no device of the
 pull-up sees more than 2.7 V at 3.6 V (the model file names 3.3 V as the
 largest drain-source voltage). At rest the injector is off (``su`` about 4 mV
 at tt). A trial of the 1 us and 1 ms supply ramps at the seven corners and
-crossings on 2026-12-25, with decks of our own ahead of the ``startup``
-testbench, settled within 1 mV in 21 to 33 us after vdd passed 90% on the
-fast ramp, and before vdd reached 90% on the slow one.
+crossings on 2026-12-25, with decks of our own that are not in the repository
+and stand in until the ``startup`` testbench exists, settled within 1 mV in 21
+to 33 us after vdd passed 90% on the fast ramp, and before vdd reached 90% on
+the slow one.
 
 The PMOS copies of I_B that feed the core, the tail mirror's diode (five NMOS
 units, 91 uA) and the reference are cascoded, so that ``vdd`` barely changes
@@ -776,8 +777,9 @@ Noise budget
 
 The output noise at 1 MHz and tt is 14.32 nV/rtHz, which over Zt is
 1.44 pA/rtHz. Rf alone gives 13.0 nV/rtHz. The contributions below come from a
-.noise run with one point per summary on 2026-12-25, and their powers add up
-to the total.
+.noise run with one point per summary on 2026-12-25, a deck of the ``noise``
+testbench's circuit that is not in the repository, and their powers add up to
+the total.
 
 .. list-table::
    :header-rows: 1
