@@ -12,11 +12,17 @@ cextra_in in 0 {cextra}
 cextra_out out 0 {cextra}
 .param cextra=0
 xdut in out out vdd 0 tia
+* the bias core's live state, the same in every bench that starts from .op; the bench's post
+* (jamlay.tia.largesignal) holds idd_op_ma and vrb_op_v within 20% of the corner's nominal
+.nodeset v(xdut.nbg)=1.0 v(xdut.pbg)={vdd-1.4}
 rtemp tsense 0 1k
 
 .control
 op
 let kelvin = @rtemp[temp] + 273.15
+let idd_op_ma = -i(vsup)*1000
+let vrb_op_v = v(xdut.rb)
+print idd_op_ma vrb_op_v
 
 * spot noise at 1 MHz, a single point, so noise1 holds only its spectrum
 noise v(out) iph lin 1 1meg 1meg

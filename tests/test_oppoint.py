@@ -1,4 +1,4 @@
-"""The amplifier's operating point: margins and the supply step at tt, slow and fast, second estimates at tt, and the checks."""
+"""The amplifier's operating point: margins and the supply step at the four corners of the specification, second estimates at tt, and the checks."""
 
 import fcntl
 import functools
@@ -245,8 +245,8 @@ def test_a_netlist_without_a_stack_device_fails(spice, tmp_path):
         oppoint.units(units)
 
 
-def test_the_corners_are_the_three_gated_ones_then_the_crossings():
-    assert list(CORNERS) == ["tt", "slow", "fast", "slow_cold", "fast_hot", "ss_bcs", "ff_wcs"]
+def test_the_corners_are_the_four_gated_ones_then_the_crossings():
+    assert list(CORNERS) == ["tt", "slow", "fast", "ss_bcs", "slow_cold", "fast_hot", "ff_wcs"]
 
 
 def test_a_relative_netlist_is_included_by_its_full_path(spice, monkeypatch):

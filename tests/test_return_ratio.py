@@ -20,6 +20,8 @@ SWAPPED_PROBE = ROOT / "tests" / "faults" / "loop_probe_swapped.patch"
 def copy_project(root):
     shutil.copytree(ROOT / "benches", root / "benches")
     shutil.copytree(ROOT / "signoff", root / "signoff")
+    # the benches' post runs the project's own Python
+    (root / ".venv").symlink_to(ROOT / ".venv")
     assert netlist.main(["--out", str(root / "build" / "spice" / "tia.spice")]) == 0
     return root
 

@@ -18,7 +18,7 @@ CROSSINGS = ROOT / "signoff" / "crossings.toml"
 LOW, HIGH = 0.95, 1.0
 MARGIN = 0.1       # V, least |Vds| - |Vdsat| of every device of the stack
 STEP = 0.5e-3      # V, out must move by less than this from LOW to HIGH
-GATED = ("tt", "slow", "fast")
+GATED = ("tt", "slow", "fast", "ss_bcs")
 
 NODES = ("in", "out", "tail", "p1", "p2", "d1", "n1", "n2", "vbp", "vcp", "vcn", "vref", "vref_f", "vcl", "nbg",
          "pbg", "ncas", "pcas", "sf", "q", "rv", "rb", "su")
@@ -37,6 +37,8 @@ STACK = {
     "M4": ("xload", "tia_load", "xo", NMOS),
 }
 CORE = f"@n.xdut.xcore_n.xa1.n{NMOS}[ids]"
+# the bias core's live state, the same line in every bench that starts from .op
+NODESET = ".nodeset v(xdut.nbg)=1.0 v(xdut.pbg)={vdd-1.4}"
 
 # the benches' loads, fed from vdd alone; the AC on vsup is for the supply gain
 CIRCUIT = """
@@ -46,7 +48,7 @@ cpd in 0 1p
 iph 0 in 0
 cload out 0 0.5p
 xdut in out out vdd 0 tia
-"""
+""" + NODESET.replace("{", "{{").replace("}", "}}") + "\n"
 
 
 class OppointError(RuntimeError):
@@ -193,7 +195,7 @@ def check_step(change, most=STEP):
 # Runs
 
 def corners():
-    """tt, slow and fast of the specification, then the crossings."""
+    """The corners of the specification, then the crossings."""
     found = ngspice.corners(LIMITS)
     missing = [name for name in GATED if name not in found]
     if missing:
