@@ -45,8 +45,9 @@ signoff: cells
 	signoff run signoff/tia.toml || status=1; \
 	exit $$status
 
-# the ac and loop benches at the four corner crossings, as drawn and with 0.1 pF more at in and
-# out for the extraction to come; outside CI, and the figures go into doc/tia.rst
+# the ac and loop benches at the three corner crossings that the specification leaves out, as
+# drawn and with 0.1 pF more at in and out for the extraction to come; outside CI, and the figures
+# go into doc/tia.rst
 crossings: netlist
 	for bench in ac loop; do \
 	    signoff sim signoff/crossings.toml $$bench --schematic --samples 0 || exit 1; \

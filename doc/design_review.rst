@@ -7,15 +7,17 @@ the test or run that covers it. Rows R1 to R10 come from the review of the
 architecture and rows S1 to S3 from a second reading of the plan. S1 could not
 be fixed by sizing, so the amplifier became a PMOS-input telescopic cascode
 with no follower, and one fresh review of that plan, with the first-cut decks
-rerun, gave rows T1 to T3. A review of the schematic as built gave the rows
-from U1 on.
+rerun, gave rows T1 to T3. A review of the schematic as built gave rows U1 to
+U7. Rows L1 to L6 come from a review of the plan for the search, the layout
+and the hand-over views.
 
 The amplifier now exists as a schematic (see the note on the transimpedance
-amplifier). Its five small-signal testbenches run in ``signoff run
-signoff/tia.toml`` at three corners, and ``make crossings`` runs the ``ac`` and
-``loop`` testbenches at the four crossings. The layout and the large-signal
-testbenches (start-up, overload, pulse and DC) do not exist yet, so covers that
-need them name the row of ``signoff/pending`` that holds them.
+amplifier). Its nine testbenches, five small-signal and four large-signal, run
+in ``signoff run signoff/tia.toml`` at the four corners of the specification
+(tt, slow, fast and ss_bcs), and ``make crossings`` runs the ``ac`` and
+``loop`` testbenches at the other three crossings. The layout does not exist
+yet, so covers that need it name the row of ``signoff/pending`` that holds
+them.
 
 .. list-table::
    :header-rows: 1
@@ -35,9 +37,10 @@ need them name the row of ``signoff/pending`` that holds them.
      - ``in`` drives M2 (on the output side of the mirror) and ``vref_f``
        drives M1.
      - The ``loop`` testbench prints the real part of the return ratio at
-       100 kHz, 1092 to 1543 at the three corners and 601 or more at the
-       crossings. The ``startup`` testbench, which must reach the operating
-       point from a supply ramp, is not written yet (``tia:spec:startup``).
+       100 kHz, 888 to 1543 at the four corners and 601 or more at the
+       crossings. The ``startup`` testbench reaches the operating point from
+       both supply ramps at every corner (``spec:startup`` and
+       ``spec:startup_slow``).
    * - R2
      - Loop probe. Every series element of the loop lies inside the cell and
        the sign-off simulates only the extracted cell, so a testbench has
@@ -46,7 +49,7 @@ need them name the row of ``signoff/pending`` that holds them.
      - Rf and Cf end on their own pin ``fb``, which is tied to ``out`` in every
        testbench and on the tile. The loop testbench places a Tian probe
        between ``out`` and ``fb``. M2's Cgd stays in the forward path.
-     - The ``loop`` testbench at three corners on the schematic, and on the
+     - The ``loop`` testbench at four corners on the schematic, and on the
        extracted netlist once the layout exists (``tia:spec:phase_margin``).
        Its crossover and phase margin are compared at tt with the return ratio
        recovered from the ``ac`` testbench (T3).
@@ -65,9 +68,9 @@ need them name the row of ``signoff/pending`` that holds them.
      - Fault entries ``input_pair_quartered`` on ``spec:noise_1meg`` and
        ``input_pair_quartered_factor`` on ``spec:noise_factor``, run by the
        sign-off on the schematic items until the layout exists. The first is
-       missed (1.58, 1.64 and 1.48 pA/rtHz at tt, slow and fast) and stands in
-       ``signoff/pending``. The second catches it with little room (1.480,
-       1.470 and 1.501 against 1.4).
+       missed (1.58, 1.64, 1.48 and 1.91 pA/rtHz at tt, slow, fast and
+       ss_bcs) and stands in ``signoff/pending``. The second catches it with
+       little room (1.480, 1.470, 1.501 and 1.639 against 1.4).
    * - R4
      - Headroom at 3.0 V. Vgs6 is 1.25 to 1.4 V with body effect and ``vref_f``
        rose when hot, so at ss with bcs passives, 85 C and 3.0 V M4 leaves
@@ -83,8 +86,8 @@ need them name the row of ``signoff/pending`` that holds them.
        three corners and the four crossings.
      - ``vref`` is now an NMOS replica of M3 plus about 0.1 V, so it follows
        the mirror and not the input device, and ``tests/test_oppoint.py``
-       holds 0.1 V of margin on every device of the stack at 95% of vdd at tt,
-       slow and fast. The operating-point report prints the crossings too.
+       holds 0.1 V of margin on every device of the stack at 95% of vdd at the
+       four corners. The operating-point report prints the crossings too.
        The search constraints are not built yet (``jamlay:search``).
    * - R5
      - CI time. A budget of 25 minutes on 8 cores does not keep a 2-core
@@ -97,8 +100,9 @@ need them name the row of ``signoff/pending`` that holds them.
        is capped by its number of decks, and the fault builds remake only the
        amplifier.
      - The timed run of ``.ci/run`` on 2 cores recorded in the README. The
-       amplifier's sign-off on the schematic takes under a minute there. Its
-       extraction and fault runs come with the layout.
+       amplifier's sign-off on the schematic took 7 min 5 s on 2 cores, of
+       which the six fault entries took 222 s. Its extraction comes with the
+       layout.
    * - R6
      - Start-up. The bias core has a zero-current state that ``.op`` may pick,
        and with the core off the supply current row passes on its own maximum.
@@ -107,10 +111,12 @@ need them name the row of ``signoff/pending`` that holds them.
      - A ``startup`` testbench ramps vdd in 1 us and in 1 ms, with two binding
        rows (settled within 50 us), and a planted fault removes the start-up
        device. The slow ramp needs the supply budget of S1.
-     - ``spec:startup``, ``spec:startup_slow`` and the fault
-       ``startup_removed``, not written yet (``tia:spec:startup`` and
-       ``tia:spec:startup_slow``). The bias core and its start-up device are
-       in the schematic.
+     - ``spec:startup`` and ``spec:startup_slow`` on the schematic: 21.5 to
+       33.4 us on the 1 us ramp and 0 us on the 1 ms ramp at the four corners.
+       The faults ``startup_removed`` and ``startup_removed_slow`` take the
+       injector out, and the core then stays off at every corner, so both
+       rows fail and both entries are caught. The layout items wait for the
+       layout (``tia:spec:startup``, ``tia:spec:startup_slow``).
    * - R7
      - Overload. Beyond about 95 uA the loop opens, ``in`` climbs without limit
        under the ideal source, and the charge pushed onto ``vref_f`` decays with
@@ -119,8 +125,9 @@ need them name the row of ``signoff/pending`` that holds them.
      - The stretch row ``overload_recovery`` (1 us, 500 uA pulse) measures it.
        The clamp at ``in`` was left to the designers at first and is now
        mandatory (S2).
-     - The ``overload`` testbench at three corners, not written yet
-       (``tia:spec:input_stress``). The clamp is in the schematic.
+     - The ``overload`` testbench at four corners, stretch row
+       ``overload_recovery``: 24 and 28 ns at tt and slow, missed at fast (296
+       ns) and ss_bcs (1268 ns), as U4 describes.
    * - R8
      - Mirror pole. The mirror node carries two wide PMOS gates, so its pole
        sits at 0.12 to 0.4 GHz rather than 1.5 GHz. With Cf at 80 fF that
@@ -131,7 +138,7 @@ need them name the row of ``signoff/pending`` that holds them.
        degrees at every corner on the schematic.
      - In the telescopic cascode the mirror node ``d1`` carries only NMOS
        gates, and the ``loop`` testbench gives 54.6 to 58.4 degrees at the
-       three corners and 53.7 or more at the crossings with 0.1 pF added. The
+       four corners and 53.7 or more at the crossings with 0.1 pF added. The
        search score is not built yet (``jamlay:search``), and the rows after
        extraction wait for the layout.
    * - R9
@@ -154,9 +161,9 @@ need them name the row of ``signoff/pending`` that holds them.
      - medium
      - The budget was corrected with the noise-gain plateau 1 + Ct/Cf counted.
        A higher gm2 is the lever, and the row may stay a stretch miss.
-     - The ``noise`` testbench, stretch row ``noise_integrated``: 11.8, 12.3
-       and 11.0 nA at tt, slow and fast on the schematic, so the row is missed
-       at slow. The bias core's noise, which reaches ``out`` through the
+     - The ``noise`` testbench, stretch row ``noise_integrated``: 11.8, 12.3,
+       11.0 and 13.7 nA at tt, slow, fast and ss_bcs on the schematic, so the
+       row is missed at slow and ss_bcs. The bias core's noise, which reaches ``out`` through the
        reference, takes 3 to 5 nA of it (U3).
    * - S1
      - Slow start-up against supply rejection. With vdd ramped to 3.3 V in
@@ -180,9 +187,12 @@ need them name the row of ``signoff/pending`` that holds them.
        signal path referred to ``vss`` or ``vref_f``. Our budget is 0.5 mV
        for that step, bias and reference included, which is why the bias core
        and the copies that feed the tail and the reference are cascoded.
-     - The supply step in ``tests/test_oppoint.py`` (below 0.5 mV at tt, slow
-       and fast, with a hand check of one point). ``spec:startup_slow``, not
-       written yet (``tia:spec:startup_slow``). The budget as a search score,
+     - The supply step in ``tests/test_oppoint.py`` (below 0.5 mV at the four
+       corners, with a hand check of one point), and the same step printed by
+       the ``startup`` testbench (0.097 to 0.116 mV), held against the
+       operating-point runs in ``tests/test_largesignal_hand.py``.
+       ``spec:startup_slow`` on the schematic: ``out`` is inside its window
+       before vdd reaches 90% at every corner. The budget as a search score is
        not built yet (``jamlay:search``).
    * - S2
      - Overload pulse on the input gate. Without a clamp, ``out`` sits at M7's
@@ -204,9 +214,11 @@ need them name the row of ``signoff/pending`` that holds them.
        holds both to the 3.3 V rating at every corner. The clamp is a PMOS
        (20/0.4 um) from ``in`` to ``vss`` in a well on ``in``, with its gate on
        ``vcl`` about 0.1 V below ``vref_f``.
-     - The ``overload`` testbench at three corners and the fault
-       ``clamp_removed``, not written yet (``tia:spec:input_stress``). With the
-       clamp in place every small-signal row still passes on the schematic.
+     - ``spec:input_stress`` on the schematic: 0.94, 1.08, 0.89 and 1.04 V at
+       tt, slow, fast and ss_bcs. The fault ``clamp_removed`` reaches 3.90,
+       4.46, 3.34 and 3.36 V and is caught at every corner, with only 0.04 V
+       of room at fast. With the clamp in place every small-signal row still
+       passes on the schematic.
    * - S3
      - Photocurrent sign. The plan models the photodiode only as 1 pF to
        ground and never says which terminal sits on ``in``. With the cathode on
@@ -231,8 +243,9 @@ need them name the row of ``signoff/pending`` that holds them.
        1 pF to ground with the ideal source pushing its current into ``in``.
      - Every testbench pushes its current into ``in``, and the ``ac`` testbench
        reads Zt as -v(out) for that sign. The ``pulse``, ``overload`` and
-       ``dc`` testbenches are not written yet, and the datasheet's pin table
-       waits for the datasheet (``jamlay:views``).
+       ``dc`` testbenches push their step, pulse and sweep into ``in``, and
+       the ``dc`` testbench measures the swing on that side. The datasheet's
+       pin table waits for the datasheet (``jamlay:views``).
    * - T1
      - Gain-bandwidth at ss with bcs passives. The plan took gm2 near 5 mS,
        but the PSP model gave 2.3 to 2.7 mS at 0.5 mA and L = 1 um. At ss with
@@ -261,7 +274,7 @@ need them name the row of ``signoff/pending`` that holds them.
        80/0.5 um, because at 64 um M3 kept only 0.0997 V at ff with wcs
        passives and -40 C.
      - ``tests/test_oppoint.py``: every device of the stack at least 0.1 V
-       inside saturation at 95% of vdd at tt, slow and fast. At the crossings
+       inside saturation at 95% of vdd at the four corners. At the crossings
        the least is 0.106 V (M1 at ff with wcs passives, -40 C). The
        operating-point table per corner in the note on the transimpedance
        amplifier.
@@ -304,7 +317,7 @@ need them name the row of ``signoff/pending`` that holds them.
        rule is held at the nominal point only. A drop that tracks Vdsat of M4
        more closely (an NMOS replica in place of the rppd) is left to the
        search.
-     - ``tests/test_oppoint.py`` at tt, slow and fast, and the crossings in
+     - ``tests/test_oppoint.py`` at the four corners, and the crossings in
        ``python -m jamlay.tia.oppoint``. Mismatch of the margins is not run.
    * - U3
      - Bias noise. The plan budgeted about 1% of noise for the reference, but
@@ -326,9 +339,12 @@ need them name the row of ``signoff/pending`` that holds them.
        29 ns at tt but 334 to 1291 ns at fast and the hot crossings, against
        the 100 ns stretch row. tt passes only because its residue is 0.87 mV.
      - low
-     - None yet. The plan foresaw this miss unless ``vref_f`` is buffered.
-     - The ``overload`` testbench, not written yet
-       (``tia:spec:input_stress``).
+     - None. The filter's time constant is set by the start-up rows and
+       R_filt's noise, and a buffered ``vref_f`` or a larger C_filt is left
+       open because the row is a stretch row. The plan foresaw this miss.
+     - The ``overload`` testbench, stretch row ``overload_recovery``: 24, 28,
+       296 and 1268 ns at tt, slow, fast and ss_bcs on the schematic, with
+       0.7 to 1.3 mV of residue after the pulse.
    * - U5
      - Rf not centred. Zt was 10.33 kOhm at tt, 0.56 kOhm below 12 at slow and
        1.26 kOhm above 8 at fast, and wiring resistance will raise slow
@@ -348,9 +364,9 @@ need them name the row of ``signoff/pending`` that holds them.
        one sits near its threshold, and at 3.6 V neither device sees more
        than 2.7 V at any process and temperature we ran (tt, ss and ff at -40
        and 85 C).
-     - Operating points at 3.6 V on 2026-12-25, and a trial of the 1 us and
-       1 ms ramps at the seven corners (settled in 21 to 33 us). No test holds
-       the voltages, and the ``startup`` testbench is not written yet.
+     - Operating points at 3.6 V on 2026-12-25, and the ``startup`` testbench
+       at the four corners (settled in 21.5 to 33.4 us). No test holds the
+       pull-up's voltages.
    * - U7
      - Model range. The tail's 20 um fingers, the load's 16 um fingers and
        the pull-up's 20 um length lay outside the range that the model file
@@ -359,6 +375,77 @@ need them name the row of ``signoff/pending`` that holds them.
      - The tail is drawn with 10 um fingers, the load with 8 um fingers and
        the pull-up with L = 10 um. The margins moved by about 1 mV.
      - ``design/tia.toml``. No test checks the model range.
+   * - L1
+     - Start-up target. With the start-up device removed, or a core that fails
+       to start, every current stays at leakage under ``uic`` and ``out`` ends
+       flat. If the testbench compared ``out`` with the run's own final value,
+       the slow ramp would read near 0 and pass. If it compared with ``.op``,
+       which may land on the zero-current state, the figure would flip between
+       a false pass and a false fail.
+     - high
+     - The target is the live operating point: ``.op`` with a nodeset on the
+       bias core, accepted only when Idd and ``v(rb)`` (I_B times R_B) are
+       within 20% of the corner's nominal in ``design/tia_nominal.toml``. A
+       ramp whose Idd at its end is below half of the .op's counts as never
+       settled, and a run that never settles reports its whole span after the
+       90% mark, never 0. Every testbench that starts from ``.op`` uses the
+       same nodeset and check, the crossings' too.
+     - The post ``jamlay.tia.largesignal`` with ``tests/test_largesignal.py``
+       (a dead core with a flat ``out`` reports the span, an Idd 21% off is
+       refused) and ``tests/test_benches.py`` (the same nodeset in every
+       testbench, the nominal file against a fresh .op at tt). The faults
+       ``startup_removed`` and ``startup_removed_slow`` are caught at all four
+       corners. The search's evaluator and the mismatch target are not built
+       yet (``jamlay:search``, ``jamlay:mc_target``).
+   * - L2
+     - Drift at the crossing that sets the phase margin. The search minimises
+       current until the worst crossing binds, and a later change can move it
+       by a few degrees while the sign-off ran only tt, slow and fast.
+     - high
+     - The lock gained a fourth corner, ss with bcs passives at 3.0 V and
+       85 C (``ss_bcs``), so every row is held there. A test of the committed
+       point against both netlists and a gate on the extracted capacitance of
+       ``in`` and ``out`` come with the search and the extraction.
+     - ``signoff run signoff/tia.toml`` at four corners: every row met at
+       ss_bcs on the schematic (55.2 degrees, 9.08 kOhm, noise factor 1.31).
+       The committed-point test and the parasitics check are not built yet
+       (``jamlay:search``, ``tia:spec:*``).
+   * - L3
+     - Verilog-A check order. pytest runs before ``signoff run``, so a test
+       that compares the model with the extracted level finds nothing on a
+       clean clone.
+     - medium
+     - The comparison runs after ``signoff run`` in ``make test`` and reads
+       signoff's report.json. A missing report or figure fails.
+     - Not built yet (``jamlay:views``).
+   * - L4
+     - Testbench time. A 1 ms ramp with a fine step takes minutes once the
+       netlist is extracted, and nine such ramps would dominate CI.
+     - medium
+     - Every transient testbench sets a maximum step suited to what it
+       measures, shown once to give the same figure as a finer step. The
+       plan's 0.5 us on the 1 ms ramp stopped at fast with a timestep too
+       small at ``in``, so the testbench uses 0.2 us.
+     - The step table in the note on the transimpedance amplifier (27.022
+       against 27.023 us, 23.95 against 24.41 ns, 7.804 against 7.808 ns).
+       The times on the extracted netlist come with the layout.
+   * - L5
+     - Grids. A searched or quartered width off the 10 nm grid makes the
+       faulted build stop, which signoff counts as no catch.
+     - medium
+     - Widths are searched on 10 nm (40 nm for the pair) and lengths on 5 nm,
+       and each fault's test checks that the faulted copy builds.
+     - ``tests/test_faults.py``: every fault patch applies to a copy, the
+       copy builds, and its netlist shows the fault. The search's grids are
+       not built yet (``jamlay:search``).
+   * - L6
+     - Wells that extraction cannot see. Magic's rules give no NWell to
+       substrate capacitance, so the clamp's well on ``in`` adds 16 to 40 fF
+       that neither the budget nor the sign-off sees.
+     - low
+     - The testbenches carry each well on a signal net as a capacitor sized
+       from the drawn well, or the clamp's well moves off ``in``.
+     - Not built yet. It needs the drawn wells (``tia:spec:*``).
 
 Two smaller corrections came out of the review of the architecture as well. Rf
 is centred near 10.0 kOhm, because the slow corner left only 4% of margin to

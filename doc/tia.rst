@@ -113,11 +113,8 @@ core is off. Once the core runs, the wide lower device sits near its threshold
 and the narrow upper one takes the rest of the supply, so no device of the
 pull-up sees more than 2.7 V at 3.6 V (the model file names 3.3 V as the
 largest drain-source voltage). At rest the injector is off (``su`` about 4 mV
-at tt). A trial of the 1 us and 1 ms supply ramps at the seven corners and
-crossings on 2026-12-25, with decks of our own that are not in the repository
-and stand in until the ``startup`` testbench exists, settled within 1 mV in 21
-to 33 us after vdd passed 90% on the fast ramp, and before vdd reached 90% on
-the slow one.
+at tt). How the core starts on a supply ramp, and what happens without the
+injector, is shown under large-signal behaviour below.
 
 The PMOS copies of I_B that feed the core, the tail mirror's diode (five NMOS
 units, 91 uA) and the reference are cascoded, so that ``vdd`` barely changes
@@ -158,8 +155,9 @@ saturation margin \|Vds\| - \|Vdsat\| (the kit's ``vdss``) over the units of
 each device of the stack, their summed gm, Idd and the current of MB1. Every
 device of the stack must keep at least 0.1 V of margin at 95% of vdd, and
 ``out`` must move by less than 0.5 mV from 95% to 100% of vdd.
-``tests/test_oppoint.py`` holds both at tt, slow and fast. The crossings are
-printed and gate nothing, but every one of them meets both limits too. The
+``tests/test_oppoint.py`` holds both at the four corners of the specification
+(tt, slow, fast and ss_bcs). The other crossings are printed and gate nothing,
+but every one of them meets both limits too. The
 tables below come from that run on 2026-12-25 on the schematic.
 
 .. list-table:: Node voltages at 95% of vdd
@@ -641,6 +639,26 @@ through its probe) and feeds the block from ``{vdd}`` alone. The parameter
 ``cextra`` (0 unless a run sets it) adds the same capacitance at ``in`` and at
 ``out``, the allowance for extraction.
 
+The bias core has a zero-current state, and ``.op`` may land on it. Every
+testbench therefore starts from ``.op`` with a nodeset on the core (``nbg`` at
+1.0 V and ``pbg`` 1.4 V below vdd, the line ``oppoint.NODESET``) and prints
+Idd and ``v(rb)``, the drop on R_B, which at one corner stands for I_B. Each
+testbench's post (``python -m jamlay.tia.largesignal``) holds both within 20%
+of the corner's nominal in ``design/tia_nominal.toml`` and fails the run
+otherwise. That file is written by ``python -m jamlay.tia.nominal``, which
+refuses a corner where MB1 carries less than 10 uA or more than 40 uA, and
+``tests/test_benches.py`` checks it against a fresh .op at tt.
+
+The transient testbenches use Gear integration (``.option method=gear``).
+Under the default trapezoidal rule the power-up transient stopped with a
+timestep too small at ``in``. Each sets a maximum step (``tmax``,
+``tmax_fast`` and ``tmax_slow``, which ``--at`` can change) that suits what it
+measures. The large-signal figures are computed by the post from the points
+that the deck writes with ``wrdata``. A run that never settles reports its
+whole span after the mark (120 us, 220 us, 20 us and 400 ns), which fails
+every row, and a ramp whose Idd at the end is below half of the .op's counts
+as never settled, however flat ``out`` may be.
+
 .. list-table::
    :header-rows: 1
    :widths: 12 30 58
@@ -668,24 +686,51 @@ through its probe) and feeds the block from ``{vdd}`` alone. The parameter
    * - ``psrr``
      - psrr_1meg_db
      - 1 V of AC on ``vdd``, -20 log10 \|v(out)\| at 1 MHz
+   * - ``startup``
+     - settle_us, settle_slow_us, step_95_mv, idd_end_ma, idd_end_slow_ma
+     - vdd ramped from 0 V (``uic``) in 1 us (maximum step 50 ns) and in
+       1 ms (0.2 us). Time from vdd at 90% until ``out`` stays within 1 mV of
+       the live ``.op``, and the move of ``out`` from 95% to 100% of vdd
+       between two .op points.
+   * - ``overload``
+     - recover_ns, stress_v, in_max_v
+     - A 500 uA pulse of 1 us (1 ns edges) into ``in`` at 1 us, run to 22 us
+       with a 1 ns maximum step. Recovery counts from the 50% point of the
+       falling edge until ``out`` stays within 1 mV of rest. stress_v is the
+       largest \|Vgs\| or \|Vgd\| of M2 (``in`` against ``xdut.tail`` and
+       ``xdut.p2``) over the whole run.
+   * - ``pulse``
+     - settle_ns, step_mv
+     - A 0 to 10 uA step (100 ps edges) at 0.2 us, 50 ps maximum step. Time
+       from the step's 50% point until ``out`` stays within 1% of the step
+       between the .op points at 0 and 10 uA.
+   * - ``dc``
+     - swing_v, zt_dc_kohm, out_low_v
+     - DC sweep of the input current from -200 to 200 uA in 0.5 uA steps.
+       swing_v is how far ``out`` falls from its value at zero input, with
+       current into ``in``, before -dv(out)/dI leaves 10% of its value at
+       zero.
 
 Results on the schematic
 ------------------------
 
-``signoff run signoff/tia.toml`` on 2026-12-25 ran the five testbenches on the
-schematic at the three corners of the specification, 40 mismatch samples at
-tt and the three fault entries. It took 64 s on two cores and ended ``SIGNOFF
-OPEN``, with every schematic item passing and only the layout items, the
-large-signal rows and the missed fault entry open.
+``signoff run signoff/tia.toml`` on 2026-12-25 ran the nine testbenches on the
+schematic at the four corners of the specification, 40 mismatch samples at tt
+and the six fault entries. It took 7 min 5 s on two cores (``taskset -c 0,1``)
+and ended ``SIGNOFF OPEN``, with every schematic item passing and only the
+layout items and the missed fault entry open. The last column is the margin
+that the search will hold, where it differs from the row. The 1 ms ramp reads
+0 because ``out`` is inside its window before vdd reaches 90%.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 22 9 9 9 9 12 10 10
 
    * - Figure
      - tt
      - slow
      - fast
+     - ss_bcs
      - Row
      - Search margin
      - Unit
@@ -693,6 +738,7 @@ large-signal rows and the missed fault entry open.
      - 1.73
      - 1.76
      - 1.70
+     - 2.46
      - at most 3
      -
      - mA
@@ -700,6 +746,7 @@ large-signal rows and the missed fault entry open.
      - 9.97
      - 11.04
      - 8.94
+     - 9.08
      - 8 to 12
      -
      - kOhm
@@ -707,10 +754,12 @@ large-signal rows and the missed fault entry open.
      - 83.2
      - 65.6
      - 106.5
+     - 103.3
      - at least 50
      - 60
      - MHz
    * - Peaking
+     - 0.003
      - 0.003
      - 0.003
      - 0.003
@@ -721,6 +770,7 @@ large-signal rows and the missed fault entry open.
      - 56.7
      - 58.4
      - 54.6
+     - 55.2
      - at least 45
      - 50
      - deg
@@ -728,6 +778,7 @@ large-signal rows and the missed fault entry open.
      - 131
      - 123
      - 141
+     - 135
      -
      -
      - MHz
@@ -735,6 +786,7 @@ large-signal rows and the missed fault entry open.
      - 1307
      - 1092
      - 1543
+     - 888
      - positive
      -
      -
@@ -742,6 +794,7 @@ large-signal rows and the missed fault entry open.
      - 1.44
      - 1.47
      - 1.36
+     - 1.69
      - at most 3
      -
      - pA/rtHz
@@ -749,6 +802,7 @@ large-signal rows and the missed fault entry open.
      - 1.24
      - 1.21
      - 1.28
+     - 1.31
      - at most 1.4
      - 1.3
      -
@@ -756,6 +810,7 @@ large-signal rows and the missed fault entry open.
      - 11.8
      - 12.3
      - 11.0
+     - 13.7
      - at most 12
      -
      - nA
@@ -763,14 +818,201 @@ large-signal rows and the missed fault entry open.
      - 66.7
      - 65.9
      - 66.7
+     - 62.2
      - at least 30
      -
      - dB
+   * - Start-up, 1 us ramp
+     - 27.0
+     - 33.4
+     - 21.5
+     - 22.8
+     - at most 50
+     -
+     - us
+   * - Start-up, 1 ms ramp
+     - 0
+     - 0
+     - 0
+     - 0
+     - at most 50
+     -
+     - us
+   * - out from 95% to 100% of vdd
+     - 0.097
+     - 0.109
+     - 0.116
+     - 0.108
+     -
+     - 0.5
+     - mV
+   * - Input stress (M2)
+     - 0.94
+     - 1.08
+     - 0.89
+     - 1.04
+     - at most 3.3
+     -
+     - V
+   * - Overload recovery (stretch)
+     - 24
+     - 28
+     - 296
+     - 1268
+     - at most 100
+     -
+     - ns
+   * - Step settling (stretch)
+     - 7.8
+     - 11.1
+     - 8.5
+     - 9.0
+     - at most 15
+     -
+     - ns
+   * - Output swing (stretch)
+     - 0.80
+     - 0.82
+     - 0.78
+     - 0.86
+     - at least 0.5
+     -
+     - V
 
 The 40 mismatch samples at tt gave Zt from 9.96 to 10.07 kOhm and bandwidths
 from 82.1 to 83.6 MHz. The integrated noise misses its stretch row at slow
-(12.25 nA against 12 nA), mostly because of the bias core's noise described
-below.
+(12.25 nA) and at ss_bcs (13.70 nA), mostly because of the bias core's noise
+described below and the pair's input capacitance at the top of the band. The
+overload recovery misses its stretch row at fast and ss_bcs, as described
+under large-signal behaviour.
+
+Large-signal behaviour
+----------------------
+
+The figures in this section come from the same ``signoff run
+signoff/tia.toml`` on 2026-12-25 as the table above. The plots are drawn by
+``python doc/plots/largesignal.py --runs DIR`` from the points that the
+testbenches wrote in that run (``DIR`` was a copy of
+``build/signoff/tia/spec``), one line per corner.
+
+Start-up
+~~~~~~~~
+
+On the 1 us ramp every node starts at 0 V. Idd reaches 90% of its final value
+1.0 to 1.3 us after the ramp begins, so the core is running by the time vdd
+is up, but ``vref_f`` has to charge C_filt through R_filt, and ``out``
+follows the filter. With R_filt =
+198.6 kOhm and C_filt = 18.83 pF from the kit's typical sheet resistance and
+capacitance at 27 C, tau is 3.74 us, and ``out`` should enter its 1 mV window
+about tau ln(1.1715 V / 1 mV) = 26.4 us after the reference comes up. The
+testbench gives 27.0 us at tt. On the 1 ms ramp the filter keeps up with the
+supply, and ``out`` is inside its window from about 0.6 ms on, while vdd is
+near 2 V, which is why settle_slow_us is 0 at every corner. ``out`` moves by
+0.097 to 0.116 mV from 95% to 100% of vdd, against our budget of 0.5 mV. The
+operating-point runs of ``jamlay.tia.oppoint`` give the same 0.097 mV at tt.
+
+.. figure:: figures/startup_1us.png
+
+   vdd ramped in 1 us. The lower panel shows ``out`` against its ``.op``
+   value, with the 1 mV window shaded.
+
+.. figure:: figures/startup_1ms.png
+
+   vdd ramped in 1 ms.
+
+With the injector removed (the fault ``startup_removed``) the core stays off
+at all four corners. Idd at the end of the ramps is 0.4 to 8 nA, and both
+rows report the run's whole span after the 90% mark (120.1 and 220 us), so
+both fault entries are caught everywhere. ``.op`` with the nodeset still finds
+the live point in that netlist (1.727 mA at tt), so the target the testbench
+compares with stays the live point.
+
+Overload
+~~~~~~~~
+
+During the 500 uA pulse the loop is open, ``out`` sits at 0.04 to 0.05 V and
+the clamp holds ``in`` at 2.11 to 2.43 V. Rf then carries about 210 to 240 uA
+and the clamp the rest. M1 takes the whole tail, and M2's gate-drain
+voltage is its largest, 0.89 to 1.08 V against the 3.3 V of the
+``input_stress`` row. At tt the end of the pulse's top has ``in`` at 2.2443 V,
+``tail`` at 2.1893 V and ``p2`` at 1.3070 V, so \|Vgd\| is 0.937 V, the figure
+the testbench reports. With the clamp removed (the fault ``clamp_removed``)
+``in`` climbs to 4.66 to 5.77 V and the stress reaches 3.90, 4.46, 3.34 and
+3.36 V at tt, slow, fast and ss_bcs. The fault is caught at every corner, but
+with only 0.04 V to spare at fast.
+
+.. figure:: figures/overload.png
+
+   The 1 us, 500 uA pulse. The lower panel shows ``out`` against its rest
+   value after the pulse, with the 1 mV window shaded.
+
+``out`` comes back within about 25 ns, but it then sits 0.7 to 1.3 mV below
+its rest value. While M1 carries the whole tail, the tail node moves and
+pushes charge onto ``vref_f`` through M1's gate capacitance, and that charge
+leaves only with the filter's 3.7 us. At tt and slow the residue is just
+inside the 1 mV window, so the recovery reads 24 and 28 ns. At fast and
+ss_bcs it is not, and the recovery takes 296 and 1268 ns, which misses the
+100 ns stretch row. A buffered ``vref_f`` or a larger C_filt would cut the
+residue. We keep the filter as it is, because its time constant is set by the
+start-up rows and R_filt's noise, and the row is a stretch row. A second run
+of the overload at tt with a 0.5 ns step, whose recovery ngspice measured by
+itself, gave 24.4 ns against the testbench's 24.0 ns.
+
+Step response and swing
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A 10 uA step moves ``out`` by 89 to 110 mV and settles within 1% in 7.8 to
+11.1 ns, inside the 15 ns stretch row. A single pole at the closed-loop
+bandwidth would take ln(100)/(2 pi 83.2 MHz) = 8.8 ns at tt, against 7.8 ns
+simulated. With photocurrent into ``in``, ``out`` can fall by 0.78 to 0.86 V
+before the DC transimpedance leaves 10% of its value at zero input, against
+the 0.5 V stretch row. At tt M4c leaves saturation once ``out`` falls below
+about 0.8 V (its margin at rest is 0.37 V), and the loop gain then falls. At
+0.37 V the transimpedance has lost 10%, which means a loop gain of about 9.
+An AC run at 10 kHz with
+the input current held at the end of the swing gave a transimpedance 0.900 of
+its value at zero input, which is where the DC sweep put the edge.
+
+.. figure:: figures/pulse.png
+
+   ``out`` after a 0 to 10 uA step.
+
+.. figure:: figures/dc.png
+
+   DC transfer from the input current to ``out``.
+
+The hand and second-simulation checks above run in
+``tests/test_largesignal_hand.py`` at tt. The maximum steps were checked once,
+at tt, on 2026-12-25 with ``signoff sim signoff/tia.toml BENCH --corner tt
+--schematic --samples 0 --at NAME=VALUE``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 20 25
+
+   * - Figure
+     - Step in the testbench
+     - Finer step
+     - Coarser step
+   * - settle_us (1 us ramp)
+     - 27.022 (50 ns)
+     - 27.023 (10 ns)
+     -
+   * - settle_slow_us (1 ms ramp)
+     - 0 (0.2 us)
+     - 0 (0.05 us)
+     - aborted at fast (0.5 us)
+   * - recover_ns
+     - 23.95 (1 ns)
+     - 24.41 (0.5 ns)
+     - 28.85 (2 ns)
+   * - settle_ns
+     - 7.804 (50 ps)
+     - 7.808 (12.5 ps)
+     -
+
+The 1 ms ramp with a 0.5 us step stopped at 0.363 ms at fast, with a timestep
+too small at ``in``, so that testbench uses 0.2 us.
 
 Noise budget
 ------------
@@ -818,7 +1060,10 @@ through ``signoff sim signoff/crossings.toml`` at the four crossings that the
 operating range allows, once as drawn and once with 0.1 pF more at ``in`` and
 at ``out`` for the extraction still to come. Every crossing meets every row
 that these testbenches measure. With the allowance, the fast corner, not
-ss with bcs passives, sets the least phase margin (53.7 degrees).
+ss with bcs passives, sets the least phase margin (53.7 degrees). Since that
+run, ss with bcs passives (``ss_bcs``) has become a corner of the
+specification, so the sign-off holds every row there, and ``make crossings``
+runs the other three.
 
 .. list-table::
    :header-rows: 1
@@ -977,70 +1222,101 @@ inside the 3 mA row.
 Planted faults
 --------------
 
-Each fault is a patch of ``design/tia.toml`` in ``tests/faults/`` that the
-sign-off applies to a copy of the project, where it rebuilds the netlist and
-reruns the row named in its entry. Until the layout exists the entries name
-the schematic items (``spec:ROW/schematic``), and each must change to
-``spec:ROW`` once the layout is drawn. The figures below are from
-``signoff run signoff/tia.toml`` on 2026-12-25.
+Each fault is a patch in ``tests/faults/`` that the sign-off applies to a copy
+of the project, where it rebuilds the netlist and reruns the row named in its
+entry. The pair and Rf faults patch ``design/tia.toml``, and the start-up and
+clamp faults take the device's line out of the netlist generator
+(``jamlay/tia/netlist.py``), so that the netlist has no such device at all.
+Until the layout exists the entries name the schematic items
+(``spec:ROW/schematic``), and each must change to ``spec:ROW`` once the layout
+is drawn. ``tests/test_faults.py`` applies every patch to a copy, builds it and
+checks that the netlist shows the fault. The figures below are from ``signoff
+run signoff/tia.toml`` on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 22 12 12 12 12
+   :widths: 28 20 9 9 9 9 16
 
    * - Fault and row
      - Figure
      - tt
      - slow
      - fast
+     - ss_bcs
      - Result
    * - none
      - noise at 1 MHz (pA/rtHz)
      - 1.44
      - 1.47
      - 1.36
+     - 1.69
      -
    * - input pair quartered, ``noise_1meg``
      - noise at 1 MHz (pA/rtHz)
      - 1.58
      - 1.64
      - 1.48
+     - 1.91
      - missed (row: 3)
    * - none
      - noise factor
      - 1.24
      - 1.21
      - 1.28
+     - 1.31
      -
    * - input pair quartered, ``noise_factor``
      - noise factor
      - 1.480
      - 1.470
      - 1.501
+     - 1.639
      - caught (row: 1.4)
    * - Rf halved, ``zt_1meg``
      - Zt at 1 MHz (kOhm)
      - 5.02
      - 5.53
      - 4.52
+     - 4.57
      - caught (row: 8 to 12)
+   * - start-up injector removed, ``startup``
+     - settle_us (us)
+     - 120.1
+     - 120.1
+     - 120.1
+     - 120.1
+     - caught (row: 50), never settled
+   * - start-up injector removed, ``startup_slow``
+     - settle_slow_us (us)
+     - 220
+     - 220
+     - 220
+     - 220
+     - caught (row: 50), never settled
+   * - clamp removed, ``input_stress``
+     - stress_v (V)
+     - 3.90
+     - 4.46
+     - 3.34
+     - 3.36
+     - caught (row: 3.3)
 
 Rf's own noise dominates, so a quartered pair cannot reach 3 pA/rtHz. The
 entry on ``noise_1meg`` stays as the requirements word it and is listed in
 ``signoff/pending`` with its figures, and the pair was not shrunk to make it
 trip. The noise-factor entry catches it with 5% of room at slow, so a later
-sizing or the extraction may lose that catch. The patches carry context
-lines of the size file, so they must be made again whenever the search
-rewrites it. A stale patch fails the faults check rather than passing.
+sizing or the extraction may lose that catch. The clamp entry has 0.04 V of
+room at fast. The patches carry context lines of the files they change, so
+they must be made again whenever the search rewrites the size file or the
+generator changes there. A stale patch fails the faults check rather than
+passing, and ``tests/test_faults.py`` fails on it first.
 
 Not built yet
 -------------
 
 The layout, its extraction and the layout faults (the open in the feedback net
-and the deleted guard ring) come with the layout of the amplifier. The
-``startup``, ``overload``, ``pulse`` and ``dc`` testbenches, and the start-up
-and clamp faults, come with the large-signal testbenches. Until then the rows
-``startup``, ``startup_slow`` and ``input_stress`` stand in ``signoff/pending``,
-and the stretch rows for settling, swing, overload recovery and area are
-reported as not measured. The layout items of every other row are pending as
-well, each with its schematic item passing.
+and the deleted guard ring) come with the layout of the amplifier. Until then
+the layout item of every row stands in ``signoff/pending``, each with its
+schematic item passing, and the area stretch row is reported as not measured.
+The start-up and clamp faults will also have to leave the device out of the
+layout, and the probed nets ``tail`` and ``p2`` will need labels there.

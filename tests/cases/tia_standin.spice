@@ -8,4 +8,8 @@ r1 x vss 100k
 c1 x vss 3p
 ebuffer y vss x vss 1
 ro y out 500
+* the bias nets that every bench sets or reads, held by resistors so that they exist
+rnbg nbg vss 1meg
+rpbg pbg vss 1meg
+rrb rb vss 1meg
 .ends tia

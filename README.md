@@ -35,10 +35,12 @@ reference cell and sweep cell and the amplifier's netlist, and then runs
 `make test` runs pytest, our own layout rules (`make rules`, see
 `rules/README.md`), the kit's KLayout LVS deck on every cell (`make klvs`) and
 both sign-offs, and fails at the end if any of them failed. `make crossings`
-runs the amplifier's `ac` and `loop` testbenches at the four corner crossings,
-outside CI. The
-Makefile sets `KLAYOUT_PATH` to the kit's klayout folder and `PDK=ihp-sg13g2`
-for ngspice, because the machine's own `PDK` names another kit.
+runs the amplifier's `ac` and `loop` testbenches at the three corner crossings
+that the specification leaves out, outside CI, and `.venv/bin/python
+doc/plots/largesignal.py` draws the plots of `doc/tia.rst` from the
+large-signal testbenches' runs. The Makefile sets `KLAYOUT_PATH` to the kit's
+klayout folder and `PDK=ihp-sg13g2` for ngspice, because the machine's own
+`PDK` names another kit.
 
 ## Tools
 
@@ -48,10 +50,15 @@ repository. `signoff run signoff/primitives.toml` runs the kit's DRC and LVS,
 extracts parasitics and simulates our benches at the corners of the
 specification. `signoff run signoff/tia.toml` does the same for the amplifier,
 which has no layout yet, so it holds the schematic to every row and ends
-`SIGNOFF OPEN` with the layout items, the large-signal rows and one missed
-fault entry pending. On the schematic it took 64 s on two cores (`taskset -c
-2,3`) on 2026-12-25, with the five testbenches at three corners, 80 mismatch
-runs and the three fault entries. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` with the layout items and one missed fault entry pending. On
+the schematic it took 7 min 5 s on two cores (`taskset -c 0,1`) on
+2026-12-25, with the nine testbenches at the four corners (190 s), 80
+mismatch runs, and the six fault entries (222 s, most of it the clamp entry's
+four overload runs and the two start-up entries' eight power-up runs). Each
+testbench's post, `python -m jamlay.tia.largesignal`, holds its `.op` to the
+corner's nominal in `design/tia_nominal.toml`, which `python -m
+jamlay.tia.nominal` writes, and computes the large-signal figures. Only a run
+whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is a row of
 `signoff/pending`, the list of what is not met or not built yet, which CI
 prints. No release is cut while that list holds a row.
