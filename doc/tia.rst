@@ -932,7 +932,7 @@ Overload
 
 During the 500 uA pulse the loop is open, ``out`` sits at 0.04 to 0.05 V and
 the clamp holds ``in`` at 2.11 to 2.43 V. Rf then carries about 210 to 240 uA
-and the clamp the rest. M1 takes the whole tail, and M2's gate-drain
+(v(in) - v(out) over 10 kOhm in the same runs) and the clamp the rest. M1 takes the whole tail, and M2's gate-drain
 voltage is its largest, 0.89 to 1.08 V against the 3.3 V of the
 ``input_stress`` row. At tt the end of the pulse's top has ``in`` at 2.2443 V,
 ``tail`` at 2.1893 V and ``p2`` at 1.3070 V, so \|Vgd\| is 0.937 V, the figure
@@ -967,11 +967,12 @@ bandwidth would take ln(100)/(2 pi 83.2 MHz) = 8.8 ns at tt, against 7.8 ns
 simulated. With photocurrent into ``in``, ``out`` can fall by 0.78 to 0.86 V
 before the DC transimpedance leaves 10% of its value at zero input, against
 the 0.5 V stretch row. At tt M4c leaves saturation once ``out`` falls below
-about 0.8 V (its margin at rest is 0.37 V), and the loop gain then falls. At
-0.37 V the transimpedance has lost 10%, which means a loop gain of about 9.
-An AC run at 10 kHz with
-the input current held at the end of the swing gave a transimpedance 0.900 of
-its value at zero input, which is where the DC sweep put the edge.
+about 0.8 V (its margin at rest is 0.37 V in the operating-point run of
+``python -m jamlay.tia.oppoint --corner tt --fraction 1.0``), and the loop
+gain then falls. At 0.37 V the transimpedance has lost 10%, which means a
+loop gain of about 9. An AC run at 10 kHz with the input current held at the
+end of the swing gave a transimpedance 0.900 of its value at zero input,
+which is where the DC sweep put the edge.
 
 .. figure:: figures/pulse.png
 
