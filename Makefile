@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all install cells netlist signoff rules klvs crossings test pending clean
+.PHONY: all install cells netlist evaluate signoff rules klvs crossings test pending clean
 
 all: signoff
 
@@ -24,9 +24,13 @@ $(VENV)/installed: pyproject.toml
 cells: install netlist
 	$(KLAYOUT) -zz -r jamlay/build.py -rd root=.
 
-# the amplifier's netlist, from design/tia.toml
+# the amplifier's netlist and the search's view of it, from design/tia.toml
 netlist: install
 	$(PY) -m jamlay.tia.netlist
+
+# the search's score of design/tia.toml at the seven corners, its view held against the netlist
+evaluate: netlist
+	$(PY) -m jamlay.tia.evaluate --agree --jobs 2
 
 # Own layout rules and the kit's KLayout LVS deck on every cell of library.cells, or on
 # some of them with CELLS="a b". The deck's run folders are in build/klvs.

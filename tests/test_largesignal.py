@@ -268,8 +268,8 @@ def ramp(rise, tau, end, points, idd_end=IDD, flat=False):
 
 def startup_run(folder, idd=IDD, vrb=VRB, fast=None, slow=None):
     write_log(folder, out_op_v=TARGET, idd_op_ma=idd, vrb_op_v=vrb, out_95_v=TARGET - 0.097)
-    write_table(folder / "ramp_1us.txt", fast or ramp(1e-6, 1e-6, 20e-6, 2001))
-    write_table(folder / "ramp_1ms.txt", slow or ramp(1e-3, 10e-6, 1.2e-3, 12001))
+    write_table(folder / "ramp_1us.txt", fast or ramp(1e-6, 1e-6, 121e-6, 12101))
+    write_table(folder / "ramp_1ms.txt", slow or ramp(1e-3, 10e-6, 1.12e-3, 11201))
     return largesignal.Run(folder, "tt")
 
 
@@ -284,13 +284,39 @@ def test_startup_settles(corner, tmp_path):
 
 @pytest.mark.parametrize("share, settled", [(0.49, 0), (0.51, 1)])
 def test_startup_dead_core(corner, tmp_path, share, settled):
-    fast = ramp(1e-6, 1e-6, 20e-6, 2001, idd_end=share * IDD, flat=True)
+    fast = ramp(1e-6, 1e-6, 121e-6, 12101, idd_end=share * IDD, flat=True)
     figures = largesignal.startup(startup_run(tmp_path / "run", fast=fast))
     assert figures["settled_fast"] == settled
     # out sits on the target throughout, so only the dead core keeps it from reading 0
-    assert figures["settle_us"] == (pytest.approx(20 - 0.9) if not settled else 0.0)
+    assert figures["settle_us"] == (pytest.approx(121 - 0.9) if not settled else 0.0)
     assert figures["idd_end_ma"] == pytest.approx(share * IDD)
     assert figures["settled_slow"] == 1
+
+
+@pytest.mark.parametrize("file, end", [("ramp_1us.txt", 0.806e-6), ("ramp_1us.txt", 120.9e-6),
+                                       ("ramp_1ms.txt", 1.1e-3)])
+def test_startup_refuses_a_ramp_that_stopped_early(corner, tmp_path, file, end):
+    """A transient that ngspice gave up on, as on a core whose R_B is cut (0.806 us at tt)."""
+    cut = ramp(1e-6, 1e-6, end, 2001) if file == "ramp_1us.txt" else ramp(1e-3, 10e-6, end, 11001)
+    run = startup_run(tmp_path / "run", **({"fast": cut} if file == "ramp_1us.txt" else {"slow": cut}))
+    with pytest.raises(BenchError, match="stopped early"):
+        largesignal.startup(run)
+
+
+def test_startup_holds_the_end_of_a_ramp_to_the_nominal_not_the_op(corner, tmp_path):
+    """An .op as dead as the ramp's end must not make the end look started."""
+    fast = ramp(1e-6, 1e-6, 121e-6, 12101, idd_end=0.45 * IDD, flat=True)
+    run = startup_run(tmp_path / "run", fast=fast)
+    figures = largesignal.startup(run)
+    assert figures["settled_fast"] == 0
+
+
+def test_startup_refuses_an_op_from_the_transient_fallback(corner, tmp_path):
+    run = startup_run(tmp_path / "run")
+    log = run.folder / "run.log"
+    log.write_text("Warning: source stepping failed\nNote: Transient op started\n" + log.read_text())
+    with pytest.raises(BenchError, match="transient fallback"):
+        largesignal.startup(run)
 
 
 @pytest.mark.parametrize("idd, vrb, ok", [
@@ -439,11 +465,12 @@ def test_entries_take_live_core(core):
 
 def test_text_round_trip(tmp_path):
     found = nominal.entries({"tt": point(18.105e-6), "slow": point(18.587e-6, idd=1.764e-3, rb=0.18375)})
-    text = nominal.text(found)
+    text = nominal.text(found, 16)
     assert text.splitlines()[0] == nominal.HEADER
     assert text.startswith("# written by python -m jamlay.tia.nominal")
 
     loaded = tomllib.loads(text)
+    assert loaded.pop("tail_ratio") == 16
     assert list(loaded) == ["tt", "slow"]
     for name, entry in found.items():
         assert loaded[name] == {key: pytest.approx(value, rel=1e-4) for key, value in entry.items()}

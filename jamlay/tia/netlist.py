@@ -174,7 +174,8 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "spice" / "tia.spice"))
     arguments = parser.parse_args(argv)
     try:
-        text = netlist(read(arguments.design))
+        design = read(arguments.design)
+        text = netlist(design)
     except (DesignError, SizeError) as error:
         print(f"jamlay: {error}", file=sys.stderr)
         return 1
@@ -182,6 +183,18 @@ def main(argv=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(f"* tia: written by jamlay/tia/netlist.py from {arguments.design}\n" + text)
     print(f"wrote {out}")
+
+    # the search's view of the same sizes, beside it
+    from .view import ViewError, text as view_text
+
+    try:
+        written = view_text(design, arguments.design)
+    except (DesignError, SizeError, ViewError) as error:
+        print(f"jamlay: {error}", file=sys.stderr)
+        return 1
+    beside = out.with_name(out.stem + "_view.spice")
+    beside.write_text(written)
+    print(f"wrote {beside}")
     return 0
 
 

@@ -12,6 +12,7 @@ from pathlib import Path
 
 from .. import ngspice
 from . import oppoint
+from .netlist import DESIGN, DesignError, pick, read
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 OUT = ROOT / "design" / "tia_nominal.toml"
@@ -30,13 +31,15 @@ def entries(points):
         if not CORE[0] < here.core < CORE[1]:
             raise NominalError(f"MB1 carries {here.core * 1e6:.3g} uA at {name}, outside {CORE[0] * 1e6:g} to "
                                f"{CORE[1] * 1e6:g} uA, so .op did not land on the live state")
-        found[name] = {"idd_ma": here.idd * 1e3, "vrb_v": here.nodes["rb"], "ib_ua": here.core * 1e6}
+        found[name] = {"idd_ma": here.idd * 1e3, "vrb_v": here.nodes["rb"], "ib_ua": here.core * 1e6,
+                       "tail_ma": here.tail * 1e3}
     return found
 
 
-def text(found):
-    lines = [HEADER, "# Idd (mA) and v(rb) (V, I_B times R_B) are held within 20% by the large-signal benches;",
-             "# ib_ua, MB1's current, is for the record."]
+def text(found, ratio):
+    lines = [HEADER, "# Idd (mA) and v(rb) (V, I_B times R_B) are held within 20% by the large-signal benches.",
+             "# The search's evaluator holds ib_ua (MB1) and Idd there, the latter moved by tail_ma (M5) times",
+             "# the change of the tail mirror's ratio from tail_ratio.", "", f"tail_ratio = {ratio}"]
     for name, entry in found.items():
         lines += ["", f"[{name}]"] + [f"{key} = {value:.5g}" for key, value in entry.items()]
     return "\n".join(lines) + "\n"
@@ -45,6 +48,7 @@ def text(found):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jamlay.tia.nominal")
     parser.add_argument("--netlist", default=str(oppoint.NETLIST))
+    parser.add_argument("--design", default=str(DESIGN), help="the size file the netlist was written from")
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--runs", default=str(ROOT / "build" / "nominal"), help="run folders")
     arguments = parser.parse_args(argv)
@@ -52,10 +56,11 @@ def main(argv=None):
         every = oppoint.corners()
         runs = oppoint.run(list(every.values()), arguments.runs, (oppoint.HIGH,), arguments.netlist, jobs=2)
         found = entries({name: runs[name][oppoint.HIGH] for name in every})
-    except (NominalError, oppoint.OppointError, ngspice.NgspiceError) as error:
+        ratio = pick(read(arguments.design), "tail", "ratio")[0]
+    except (NominalError, oppoint.OppointError, ngspice.NgspiceError, DesignError) as error:
         print(f"jamlay: {error}", file=sys.stderr)
         return 1
-    Path(arguments.out).write_text(text(found))
+    Path(arguments.out).write_text(text(found, ratio))
     print(f"wrote {arguments.out}")
     return 0
 

@@ -96,6 +96,7 @@ def batch(netlist=NETLIST, fractions=(LOW, HIGH), unit_paths=None):
             scalars[key("gm", device, path)] = probe(device, path, "gm")
     scalars["idd"] = "-i(vsup)"
     scalars["core"] = CORE
+    scalars["tail"] = " + ".join(f"abs({probe('M5', path, 'ids')})" for path in (unit_paths or units(netlist))["M5"])
     return ngspice.Batch("tia operating point", CIRCUIT.format(netlist=Path(netlist).resolve()), "op", {"fraction": LOW},
                          [{"fraction": fraction} for fraction in fractions], scalars=scalars)
 
@@ -120,6 +121,7 @@ class Point:
     devices: dict
     idd: float
     core: float
+    tail: float = 0.0   # M5's current, A
 
 
 def number(value, what):
@@ -143,7 +145,8 @@ def point(corner, fraction, scalars, unit_paths):
     return Point(corner.name, fraction, corner.vdd * fraction,
                  {name: number(scalars.get(f"v_{name}"), f"v({name})") for name in NODES},
                  {name: device(name, paths, scalars) for name, paths in unit_paths.items()},
-                 number(scalars.get("idd"), "Idd"), number(scalars.get("core"), "the core's current"))
+                 number(scalars.get("idd"), "Idd"), number(scalars.get("core"), "the core's current"),
+                 number(scalars.get("tail", 0.0), "M5's current"))
 
 
 def worst(devices):
