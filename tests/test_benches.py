@@ -63,6 +63,10 @@ def test_both_ramps_run_past_the_start_up_limit():
     assert (slow - 0.9e-3) * 1e6 > 2 * limit("startup_slow")
 
 
+def test_the_post_expects_the_ramps_to_stop_where_the_deck_stops_them():
+    assert tran_stops("startup.sp") == [pytest.approx(stop, rel=1e-9) for _, _, stop in largesignal.RAMPS]
+
+
 def test_overload_runs_past_the_recovery_limit():
     (stop,) = tran_stops("overload.sp")
     assert (stop - 2e-6) * 1e9 > 2 * limit("overload_recovery")

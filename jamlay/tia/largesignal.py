@@ -24,12 +24,15 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 NOMINAL = ROOT / "design" / "tia_nominal.toml"
 
 LIVE = 0.2          # .op's Idd and v(rb) within this fraction of the corner's nominal
-DEAD = 0.5          # Idd at the end of a ramp below this fraction of .op's is a core that did not start
+DEAD = 0.5          # Idd at the end of a ramp below this fraction of nominal is a core that did not start
 WINDOW = 1e-3       # V, out within this of its target counts as settled (startup, overload)
 STEP_SHARE = 0.01   # pulse: within this share of the output step
 LINEAR = 0.1        # dc: the transimpedance within this share of its value at zero input
 VDD_MARK = 0.9      # startup: settling is counted from vdd at this share of its final value
+# startup: each ramp's file, figure and the stop time of its tran in benches/startup.sp
+RAMPS = (("ramp_1us.txt", "settle_us", 121e-6), ("ramp_1ms.txt", "settle_slow_us", 1.12e-3))
 
+OPTRAN = "Transient op started"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -189,6 +192,13 @@ class Run:
         return table(self.folder / name, columns)
 
     def check_live(self, idd_ma, vrb_v):
+        try:
+            text = (self.folder / "run.log").read_text()
+        except OSError as error:
+            raise BenchError(f"can't read {self.folder / 'run.log'}: {error}") from error
+        # ngspice's transient fallback for a failed .op runs 10 us, too short for the 4 us reference filter
+        if OPTRAN in text:
+            raise BenchError(f".op at {self.corner} came from ngspice's transient fallback, so it is not settled")
         expected = nominal(self.corner)
         misses = live(idd_ma, vrb_v, *expected)
         if misses:
@@ -198,15 +208,20 @@ class Run:
 def startup(run):
     op = run.log(("out_op_v", "idd_op_ma", "vrb_op_v", "out_95_v"))
     run.check_live(op["idd_op_ma"], op["vrb_op_v"])
+    idd_nominal = nominal(run.corner)[0]
     figures = {"step_95_mv": (op["out_op_v"] - op["out_95_v"]) * 1e3}
-    for file, name in (("ramp_1us.txt", "settle_us"), ("ramp_1ms.txt", "settle_slow_us")):
+    for file, name, stop in RAMPS:
         wave = run.wave(file, ("time", "v(vdd)", "v(out)", "i(vsup)"))
         t, vdd = wave["time"], wave["v(vdd)"]
+        # a transient that ngspice gave up on leaves a shorter file, which would read as settled
+        if t[-1] < stop * (1 - 1e-6):
+            raise BenchError(f"{file} ends at {t[-1] * 1e6:.6g} us, before the run's {stop * 1e6:g} us, "
+                             f"so the transient stopped early")
         final = float(vdd[-1])
         mark = crossing(t, vdd, VDD_MARK * final)
         idd_end = -float(wave["i(vsup)"][-1]) * 1e3
         time = settle(t, wave["v(out)"], op["out_op_v"], WINDOW, mark)
-        if idd_end < DEAD * op["idd_op_ma"]:
+        if idd_end < DEAD * idd_nominal:
             time = None     # a core that did not start can't count as settled, however flat out is
         figures[name] = reported(time, float(t[-1] - mark), 1e6)
         figures[name.replace("settle", "idd_end").replace("_us", "_ma")] = idd_end
