@@ -9,7 +9,9 @@ be fixed by sizing, so the amplifier became a PMOS-input telescopic cascode
 with no follower, and one fresh review of that plan, with the first-cut decks
 rerun, gave rows T1 to T3. A review of the schematic as built gave rows U1 to
 U7. Rows L1 to L6 come from a review of the plan for the search, the layout
-and the hand-over views.
+and the hand-over views. Rows E1 to E12 come from building the search's
+evaluator (see the note on the search's evaluator), its tests, and one fresh
+review of it as built, which changed the plan's view of the amplifier.
 
 The amplifier now exists as a schematic (see the note on the transimpedance
 amplifier). Its nine testbenches, five small-signal and four large-signal, run
@@ -395,8 +397,12 @@ them.
        refused) and ``tests/test_benches.py`` (the same nodeset in every
        testbench, the nominal file against a fresh .op at tt). The faults
        ``startup_removed`` and ``startup_removed_slow`` are caught at all four
-       corners. The search's evaluator and the mismatch target are not built
-       yet (``jamlay:search``, ``jamlay:mc_target``).
+       corners, and ``tests/test_faults.py`` plants ``core_cut`` (R_B off
+       ``vss``) in a copy, where the ``startup`` testbench's post refuses the
+       ``.op`` (Idd 0.130 mA against 1.727, ``v(rb)`` 0.560 V against 0.161).
+       The search's evaluator holds MB1's current and Idd the same way
+       (``tests/test_evaluate.py``). The mismatch target is not built yet
+       (``jamlay:mc_target``).
    * - L2
      - Drift at the crossing that sets the phase margin. The search minimises
        current until the worst crossing binds, and a later change can move it
@@ -408,8 +414,11 @@ them.
        ``in`` and ``out`` come with the search and the extraction.
      - ``signoff run signoff/tia.toml`` at four corners: every row met at
        ss_bcs on the schematic (55.2 degrees, 9.08 kOhm, noise factor 1.31).
-       The committed-point test and the parasitics check are not built yet
-       (``jamlay:search``, ``tia:spec:*``).
+       ``tests/test_view.py`` holds the committed point with the view and the
+       primitives' netlist at all seven corners, and fails on any margin of
+       the score lost at tt or ss_bcs but the listed one
+       (``jamlay:misses:score_noise_factor``, 1.313 against 1.3 at ss_bcs).
+       The parasitics check comes with the extraction (``tia:spec:*``).
    * - L3
      - Verilog-A check order. pytest runs before ``signoff run``, so a test
        that compares the model with the extracted level finds nothing on a
@@ -436,8 +445,9 @@ them.
      - Widths are searched on 10 nm (40 nm for the pair) and lengths on 5 nm,
        and each fault's test checks that the faulted copy builds.
      - ``tests/test_faults.py``: every fault patch applies to a copy, the
-       copy builds, and its netlist shows the fault. The search's grids are
-       not built yet (``jamlay:search``).
+       copy builds, and its netlist shows the fault. The bias rules snap
+       every size they give to the grids (``tests/test_view.py``). The
+       search's own grids are not built yet (``jamlay:search``).
    * - L6
      - Wells that extraction cannot see. Magic's rules give no NWell to
        substrate capacitance, so the clamp's well on ``in`` adds 16 to 40 fF
@@ -446,6 +456,108 @@ them.
      - The testbenches carry each well on a signal net as a capacitor sized
        from the drawn well, or the clamp's well moves off ``in``.
      - Not built yet. It needs the drawn wells (``tia:spec:*``).
+   * - E1
+     - View of summed width. One kit device of the summed width and fingers
+       per unit kind gave the input pair 2.4 times the gate resistance noise
+       of its 16 units, and 12.39 against 11.85 nA of integrated noise at tt
+       (4.5%, past the 2% agreement).
+     - medium
+     - A unit kind is one kit device of the unit's width and fingers with
+       ``m`` set to the unit count, on the kit's subcircuit, never on ours.
+     - ``tests/test_view.py``: the view agrees with the primitives' netlist at
+       all seven corners, to four digits.
+   * - E2
+     - Errors on the wrong point. ngspice writes its errors to stderr and
+       buffers stdout, so every error landed in the last point's section. A
+       skipped ``alterparam`` left a point scored at the sizes of the point
+       before it, feasible.
+     - high
+     - Both streams go unbuffered into one pipe (``stdbuf -o0 -e0``), and the
+       whole error line is kept.
+     - ``tests/test_evaluate.py``, with a fake ngspice that writes an error to
+       stderr during the second of three points.
+   * - E3
+     - A ramp cut short. With R_B cut, ngspice gave up on the 1 us ramp at
+       0.806 us, and the post read the shorter file as a whole run (0.081 us,
+       a pass). The end of a ramp was held to the ``.op``'s Idd, which a dead
+       ``.op`` sets low as well.
+     - high
+     - The post refuses a ramp that ends before the deck's stop time, and
+       holds the end's Idd to the nominal.
+     - ``tests/test_largesignal.py`` (ramps stopped at 0.806 us, 120.9 us and
+       1.1 ms), ``tests/test_benches.py`` (the stop times), and the
+       ``core_cut`` test of ``tests/test_faults.py``.
+   * - E4
+     - An unmeasured point ranked above a measured miss. A missing figure
+       added 10 to the shortfall, which a measured miss of 10 mV on the
+       supply step (19) outweighed.
+     - medium
+     - The score ranks by the count of missing figures before the shortfall.
+     - ``tests/test_score.py``.
+   * - E5
+     - Square-law bias rules. The drop across ``r_vcp`` scaled with the square
+       root of M1's current density, which left M1 and M2 at -0.005 to
+       -0.047 V of margin for the pair at IC 1 and below, where a fixed
+       ``r_vcp`` gave 0.22 V. ``r_vcn`` did the same to M3 at tail ratio 10.
+     - high
+     - Each drop is the EKV saturation voltage from the device table plus a
+       margin fitted at the hand-set point.
+     - ``tests/test_view.py`` (both drops by hand), and
+       ``doc/runs/rule_sweep.py``: M1 keeps 0.089 to 0.106 V from IC 10.5 to
+       0.41. Below 0.1 V at low inversion the score marks the point.
+   * - E6
+     - Wide replicas. A rule kept the finger count, so at low inversion the
+       follower became one finger of 215 to 523 um, outside the model file.
+     - low
+     - A replica is split into fingers of at most 10 um.
+     - ``tests/test_view.py``.
+   * - E7
+     - One bad point stopped a batch. A point that the rules or the
+       primitives refuse raised out of the whole batch, and a size error
+       ended the command in a traceback.
+     - medium
+     - Such a point carries its error at every corner and the rest run.
+     - ``tests/test_evaluate.py`` (a batch of a good point, a point off the
+       finger grid and a good point).
+   * - E8
+     - Partial scores. A run at tt alone printed "feasible" for a point that
+       misses at ss_bcs.
+     - low
+     - A score at fewer than the seven corners says so and fails.
+     - ``tests/test_evaluate.py``.
+   * - E9
+     - Sizes lost in the view. A primitive that wrote ``m``, ``as`` or ``b``
+       would have been merged without them.
+     - low
+     - The view refuses any size it does not carry over.
+     - ``tests/test_view.py``.
+   * - E10
+     - Transient fallback. When gmin and source stepping both fail, ngspice
+       runs a 10 us transient for the ``.op``, which leaves the 4 us
+       reference filter unsettled (at fast, ``vref_f`` 43 mV low and ``out``
+       2.66 mV off over the supply step) while Idd passes the live check.
+     - medium
+     - The evaluator and the testbenches' post refuse such an ``.op``.
+     - ``tests/test_evaluate.py``, ``tests/test_largesignal.py``.
+   * - E11
+     - Transient rows and the tail's range. The score does not run the
+       start-up, overload, step and swing rows, and the plan's tail current
+       of 0.8 to 2.4 mA needs more than the tail mirror's 1:16 (1.45 mA at
+       tt).
+     - low
+     - None here. The search must hold its written point to ``signoff run``,
+       and its bounds must fit the mirror.
+     - ``jamlay:search``.
+   * - E12
+     - Batch cost. ngspice's ``reset`` costs 0.075 s a point against 0.13 s
+       for a fresh process with its models, so the batch is 1.07 times
+       cheaper than a process a candidate, against the goal of 1.5.
+     - low
+     - Three attempts did not reach it, and both goals together need the
+       reset to cost at most 0.04 s. The view gives a factor of 3.2 over the
+       primitives' netlist instead.
+     - ``jamlay:misses:batch_cost``; the cost table in the note on the
+       search's evaluator.
 
 Two smaller corrections came out of the review of the architecture as well. Rf
 is centred near 10.0 kOhm, because the slow corner left only 4% of margin to

@@ -14,8 +14,13 @@ its own bias core, reference and input clamp, exists as a schematic
 subcircuits, and its testbenches are in `benches/`. Its layout is not drawn
 yet.
 
-The amplifier will be sized from a hand model of the two devices, which is
-held against the kit's models in ngspice (see `doc/noise_model.rst`).
+The amplifier will be sized by a search on a hand model of the two devices,
+which is held against the kit's models in ngspice (see `doc/noise_model.rst`).
+The search's evaluator exists, the search itself not yet (see
+`doc/search.rst`). `python -m jamlay.tia.netlist` also writes the search's view
+of the amplifier, `build/spice/tia_view.spice`, in which every unit kind is one
+kit device, and `make evaluate` scores `design/tia.toml` at the seven corners
+in batch ngspice and holds the view against the primitives' netlist.
 `jamlay.devices` extracts n, I0, VT and IC_CRIT per device, corner and
 length into `data/devices.csv`, `jamlay.noise` holds the gate-referred thermal
 noise model, `jamlay.flicker` fits the flicker noise into `data/flicker.csv`,
