@@ -388,7 +388,7 @@ them.
      - The target is the live operating point: ``.op`` with a nodeset on the
        bias core, accepted only when Idd and ``v(rb)`` (I_B times R_B) are
        within 20% of the corner's nominal in ``design/tia_nominal.toml``. A
-       ramp whose Idd at its end is below half of the .op's counts as never
+       ramp whose Idd at its end is below half of that nominal counts as never
        settled, and a run that never settles reports its whole span after the
        90% mark, never 0. Every testbench that starts from ``.op`` uses the
        same nodeset and check, the crossings' too.

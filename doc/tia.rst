@@ -656,8 +656,10 @@ timestep too small at ``in``. Each sets a maximum step (``tmax``,
 measures. The large-signal figures are computed by the post from the points
 that the deck writes with ``wrdata``. A run that never settles reports its
 whole span after the mark (120 us, 220 us, 20 us and 400 ns), which fails
-every row, and a ramp whose Idd at the end is below half of the .op's counts
-as never settled, however flat ``out`` may be.
+every row, and a ramp whose Idd at the end is below half of the corner's
+nominal counts as never settled, however flat ``out`` may be. A ramp file that
+ends before the deck's stop time, as when ngspice gives up on a transient, is
+refused, and so is an ``.op`` that ngspice reached by its transient fallback.
 
 .. list-table::
    :header-rows: 1
