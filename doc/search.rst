@@ -407,7 +407,9 @@ figures of ``signoff run signoff/tia.toml`` on the schematic. At tt it read
 9.971 kOhm, 83.19 MHz, 56.73 degrees, 1.436 pA/rtHz, a noise factor of 1.2406,
 11.85 nA, 66.69 dB and 1.727 mA, and at ss_bcs 9.078 kOhm, 103.27 MHz,
 55.22 degrees, 1.691 pA/rtHz, 1.3128, 13.70 nA, 62.20 dB and 2.459 mA, the
-sign-off's figures to the digits it prints. A test runs the specification's
+sign-off's figures to the digits it prints. The same holds at slow (11.043
+kOhm, 65.55 MHz, 58.45 degrees, noise factor 1.2123) and at fast (8.938 kOhm,
+106.53 MHz, 54.55 degrees, 1.2828). A test runs the specification's
 ``op``, ``ac``, ``noise``, ``loop`` and ``psrr`` testbenches through
 ``signoff sim`` at tt and holds the evaluator's deck to them within 0.2%
 (0.05 degree for the phase margin).
