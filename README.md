@@ -88,6 +88,5 @@ with 1386 passed and 1 expected failure, the listed miss
 passed on all 12 cells, `signoff run signoff/primitives.toml` ended `SIGNOFF
 PASS`, and `signoff run signoff/tia.toml` ended `SIGNOFF OPEN` after 198 s of
 testbenches and 230 s of fault entries, with only rows of `signoff/pending`
-open. The lock check reads
-N/A in such a clone, because the clone has no locked files beside it. In the
-checkout, `signoff lock` passes.
+open. The lock check reads N/A in such a clone, because the clone has no
+locked files beside it. In the checkout, `signoff lock` passes.
