@@ -40,8 +40,8 @@ sizes from the rules below before its view is written.
      - ``rw``, ``rl`` of one segment
 
 A MOS unit kind is one kit device with ``m`` set to the unit count, not one
-device of the summed width and finger count. We tried the summed form first.
-PSP does not scale its gate, bulk and well resistances with the fingers the way
+device of the summed width and finger count. We tried the summed form first,
+in scratch runs at tt that are not kept. PSP does not scale its gate, bulk and well resistances with the fingers the way
 it scales them with ``m``, and on the input pair the gate resistance's noise
 came out 2.4 times that of the 16 units (at 20 MHz, tt). The integrated noise
 then read 12.39 nA against 11.85 nA for the primitives' netlist, 4.5% apart,
@@ -205,17 +205,17 @@ current is within 20% of the corner's nominal in ``design/tia_nominal.toml``
 and Idd is within 20% of the nominal moved by M5's share for the point's tail
 ratio (``tail_ma`` times ratio/16 minus one). The score holds both.
 
-Every analysis starts with its own ``.op``, and eight of them make most of a
-point's time, so the deck sets ``.option noopiter``. ngspice's first Newton
+Every analysis starts with its own ``.op``, and the seven of a point make most
+of its time, so the deck sets ``.option noopiter``. ngspice's first Newton
 attempt from the nodeset fails on this circuit at every corner and falls to
 gmin stepping anyway, and skipping it cut a point at tt from about 0.55 s to
-0.4 s in a run of three points, with every figure unchanged. When gmin and
-source stepping both fail, ngspice falls back to a 10 us transient, which
-leaves the 4 us reference filter short of its operating point. We saw it at
-fast with gmin stepping switched off: ``vref_f`` sat 43 mV low and ``out``
-moved 2.66 mV over the supply step, against 0.12 mV. A point whose log shows
-that fallback is therefore refused, and the benches' post refuses such an
-``.op`` too.
+0.4 s, with every figure unchanged, in a scratch run of three points that is
+not kept. When gmin and source stepping both fail, ngspice falls back to a
+10 us transient, which leaves the 4 us reference filter short of its operating
+point. A scratch run at fast with gmin stepping switched off, not kept, showed
+it: ``vref_f`` sat 43 mV low and ``out`` moved 2.66 mV over the supply step,
+against 0.12 mV. A point whose log shows that fallback is therefore refused,
+and the benches' post refuses such an ``.op`` too.
 
 A point whose rules or primitives can't build it carries its error at every
 corner, and the rest of the batch runs. A point whose analyses print an ngspice

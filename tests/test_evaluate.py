@@ -376,6 +376,8 @@ def stop(how):
 
 
 print("Circuit: * tia evaluator at tt")
+if step.get("preamble"):
+    print(step["preamble"])
 if step.get("before"):
     print("Error: unknown subckt: xdut in out fb vdd 0 tia", file=sys.stderr)
     stop(step["before"])
@@ -456,6 +458,16 @@ def test_a_point_that_stops_ngspice_is_marked_and_the_rest_run_again(fake, tmp_p
     assert [points for points, _ in result.processes] == [3, 1]
     assert decked_points(tmp_path / "runs" / "tt_0") == [0, 1, 2]
     assert decked_points(tmp_path / "runs" / "tt_1") == [2]
+
+
+# ngspice goes on after some errors while it loads the deck, and every point then runs on a circuit
+# that is not the one written
+def test_an_error_before_the_first_point_fails_every_point_even_when_ngspice_finishes(fake):
+    result, launches = fake({"preamble": "Error: unknown parameter (wx)"})
+    assert launches == 1
+    assert sorted(result.figures) == [0, 1, 2]
+    check_scores(result, failed={0, 1, 2})
+    assert "unknown parameter" in result.figures[0]["error"]
 
 
 @pytest.mark.parametrize("how", ["exit", "kill"])

@@ -24,13 +24,10 @@ from pathlib import Path
 from .. import ngspice
 from ..sizes import SizeError
 from . import netlist, oppoint, rules, score, view
-from .largesignal import NOMINAL
+from .largesignal import NOMINAL, OPTRAN
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 MARK = "jamlay point"
-# ngspice falls back to a short transient when gmin and source stepping both fail; 10 us of it leaves
-# the 4 us reference filter short of its operating point
-OPTRAN = "Transient op started"
 STAMP = "jamlay stamp"
 BOLTZMANN = 1.380649e-23
 
@@ -268,6 +265,13 @@ def run_corner(circuit, corner, folder, models, allowance, stamps=False, timeout
         marks = [int(mark) for mark in parts[1::2]]
         if marks != remaining[:len(marks)]:
             raise EvaluateError(f"{where / 'run.log'} reached points {marks}, not {remaining}")
+        # an error while the deck loads, or a stop before the first point, fails every point the same way
+        before = first_error(parts[0])
+        if before or (not marks and not finished):
+            why = before or "no point was reached"
+            for index in remaining:
+                result.figures[index] = {"error": f"ngspice: {why} (see {where / 'run.log'})"}
+            break
         for position, (index, text) in enumerate(zip(marks, parts[2::2])):
             last = position == len(marks) - 1
             if last and not finished:
@@ -276,12 +280,6 @@ def run_corner(circuit, corner, folder, models, allowance, stamps=False, timeout
                 result.figures[index] = section_figures(text, circuit)
             if stamps:
                 result.stamps[index] = stamps_of(text)
-        if not marks and not finished:
-            # the deck failed before its first point: every point of it fails the same way
-            why = first_error(log) or "no point was reached"
-            for index in remaining:
-                result.figures[index] = {"error": f"ngspice: {why} (see {where / 'run.log'})"}
-            break
         if finished and len(marks) != len(remaining):
             for index in remaining[len(marks):]:
                 result.figures[index] = {"error": f"ngspice finished without reaching this point ({where / 'run.log'})"}

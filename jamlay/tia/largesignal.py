@@ -32,6 +32,8 @@ VDD_MARK = 0.9      # startup: settling is counted from vdd at this share of its
 # startup: each ramp's file, figure and the stop time of its tran in benches/startup.sp
 RAMPS = (("ramp_1us.txt", "settle_us", 121e-6), ("ramp_1ms.txt", "settle_slow_us", 1.12e-3))
 
+# ngspice falls back to a short transient when gmin and source stepping both fail; 10 us of it leaves
+# the 4 us reference filter short of its operating point
 OPTRAN = "Transient op started"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -196,7 +198,6 @@ class Run:
             text = (self.folder / "run.log").read_text()
         except OSError as error:
             raise BenchError(f"can't read {self.folder / 'run.log'}: {error}") from error
-        # ngspice's transient fallback for a failed .op runs 10 us, too short for the 4 us reference filter
         if OPTRAN in text:
             raise BenchError(f".op at {self.corner} came from ngspice's transient fallback, so it is not settled")
         expected = nominal(self.corner)

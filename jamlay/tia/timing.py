@@ -108,9 +108,9 @@ def measure(circuit, corner, models, allowance, points, folder):
     marks = [int(mark) for mark in parts[1::2]]
     if marks != list(points):
         raise TimingError(f"{where} reached points {marks}, not {list(points)}")
-    found = ngspice.ERRORS.search(parts[0])
+    found = evaluate.first_error(parts[0])
     if found:
-        raise TimingError(f"{where}: {found.group(0).strip()} before the first point")
+        raise TimingError(f"{where}: {found} before the first point")
     process = Process(wall)
     for index, section in zip(marks, parts[2::2]):
         process.figures[index] = evaluate.section_figures(section, circuit)
