@@ -15,6 +15,23 @@ def layer(layout, name):
     return layout.layer(number, datatype)
 
 
+def span(centre, size):
+    """Low and high edge, on the grid, of a shape `size` um long centred as near `centre` as the grid allows.
+
+    Snapping both edges of a shape whose centre lies between grid points can round them in the
+    same direction or apart, which draws it 5 nm narrower or wider; this keeps the size.
+    """
+    low = tech.snap(centre - size / 2)
+    return low, tech.snap(low + size)
+
+
+def centred(cell, name, x, y, width, height):
+    """A rectangle of exactly width x height um centred as near (x, y) as the grid allows."""
+    left, right = span(x, width)
+    bottom, top = span(y, height)
+    return box(cell, name, left, bottom, right, top)
+
+
 def box(cell, name, left, bottom, right, top):
     """A rectangle in um, snapped to the grid."""
     left, right = sorted((tech.snap(left), tech.snap(right)))
@@ -27,9 +44,11 @@ def wire(cell, name, x0, y0, x1, y1, width):
     """A straight horizontal or vertical wire between two centre points."""
     half = width / 2
     if abs(y0 - y1) < 1e-9:
-        return box(cell, name, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+        bottom, top = span(y0, width)
+        return box(cell, name, min(x0, x1) - half, bottom, max(x0, x1) + half, top)
     if abs(x0 - x1) < 1e-9:
-        return box(cell, name, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
+        left, right = span(x0, width)
+        return box(cell, name, left, min(y0, y1) - half, right, max(y0, y1) + half)
     raise ValueError("wire: only horizontal or vertical wires are drawn")
 
 
@@ -38,18 +57,19 @@ def via(cell, lower, upper, x, y):
     name = VIA_BETWEEN[(lower, upper)]
     if name == "TopVia1":
         size = tech.RULES["TV1.a"]
-        box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-        low = size / 2 + tech.RULES["TV1.c"]
-        high = max(size / 2 + tech.RULES["TV1.d"], tech.RULES["TM1.a"] / 2)
-        box(cell, lower, x - low, y - low, x + low, y + low)
-        box(cell, upper, x - high, y - high, x + high, y + high)
+        left, bottom, _, _ = centred(cell, name, x, y, size, size)
+        x, y = left + size / 2, bottom + size / 2
+        low = size + 2 * tech.RULES["TV1.c"]
+        high = max(size + 2 * tech.RULES["TV1.d"], tech.RULES["TM1.a"])
+        centred(cell, lower, x, y, low, low)
+        centred(cell, upper, x, y, high, high)
         return
     size = tech.RULES["V1.a"]
-    half = size / 2
-    box(cell, name, x - half, y - half, x + half, y + half)
-    pad = half + tech.RULES["V1.c1"]
+    left, bottom, _, _ = centred(cell, name, x, y, size, size)
+    x, y = left + size / 2, bottom + size / 2
+    pad = size + 2 * tech.RULES["V1.c1"]
     for metal in (lower, upper):
-        box(cell, metal, x - pad, y - pad, x + pad, y + pad)
+        centred(cell, metal, x, y, pad, pad)
 
 
 def stack(cell, lower, upper, x, y):
@@ -60,9 +80,9 @@ def stack(cell, lower, upper, x, y):
         via(cell, names[index], names[index + 1], x, y)
 
     # the metals in between carry nothing but the via pads, which are under Mn.d on their own
-    half = tech.snap(math.sqrt(tech.RULES["Mn.d"]) / 2 + tech.GRID)
+    side = 2 * tech.snap(math.sqrt(tech.RULES["Mn.d"]) / 2 + tech.GRID)
     for name in names[first + 1:last]:
-        box(cell, name, x - half, y - half, x + half, y + half)
+        centred(cell, name, x, y, side, side)
 
 
 def pin(prefix, net):

@@ -94,7 +94,8 @@ class UnitArray:
                 if kind == "D":
                     dummy_gates.append((pad, index == 0))
                 else:
-                    route.box(cell, "Metal1", centre - 0.08, pad[3] - 0.05, centre + 0.08, offset + gate_buses[-1])
+                    left, right = route.span(centre, 0.16)
+                    route.box(cell, "Metal1", left, pad[3] - 0.05, right, offset + gate_buses[-1])
                     for level in bus_of[self.nets[kind][1]]:
                         route.via(cell, "Metal1", "Metal2", centre, offset + level)
 
@@ -102,7 +103,8 @@ class UnitArray:
                 for number, column in enumerate(columns):
                     column_x = column.center().x + x
                     net = "s" if kind == "D" or number % 2 == 0 else self.nets[kind][0]
-                    route.box(cell, "Metal1", column_x - 0.08, offset + drain_buses[-1], column_x + 0.08, offset)
+                    left, right = route.span(column_x, 0.16)
+                    route.box(cell, "Metal1", left, offset + drain_buses[-1], right, offset)
                     for level in bus_of[net]:
                         route.via(cell, "Metal1", "Metal2", column_x, offset + level)
 
