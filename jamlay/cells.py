@@ -66,6 +66,19 @@ MIRROR_SWEEP = tuple(
         ("sg13_hv_pmos", 1.0, 1.5, 2, 16),
     ]))
 
+# Units whose gate centre lies between grid points: one or three fingers at an odd multiple of 5 nm
+ODD_LENGTH_SWEEP = (
+    Mirror("odd_mirror_0", "sg13_hv_nmos", w=5.64, l=1.235, fingers=1, ratio=8),
+    Mirror("odd_mirror_1", "sg13_hv_pmos", w=5.64, l=1.235, fingers=1, ratio=8),
+    Mirror("odd_mirror_2", "sg13_hv_nmos", w=5.64, l=1.235, fingers=1, ratio=2),
+    Mirror("odd_mirror_3", "sg13_hv_nmos", w=1.0, l=0.455, fingers=3, ratio=3),
+    Mirror("odd_mirror_4", "sg13_hv_pmos", w=0.3, l=0.405, fingers=1, ratio=4),
+    DiffPair("odd_pair_0", "sg13_hv_nmos", w=2.0, l=0.455, fingers=2, units=2, style="cc"),
+    DiffPair("odd_pair_1", "sg13_hv_pmos", w=1.0, l=1.235, fingers=4, units=1, style="id"),
+    RingedTransistor("odd_ring_0", "ptap", w=1.0, l=0.455),
+    RingedTransistor("odd_ring_1", "ntap", w=5.64, l=1.235),
+)
+
 # width, segments, length and taps of the rppd arrays in the size sweep
 RPPD_SIZES = [
     (0.5, 1, 0.5, ()),
@@ -108,6 +121,7 @@ CELLS = {
     "mirror_n_1to4": lambda: Mirror("mirror_n_1to4", "sg13_hv_nmos", w=4.0, l=2.0, fingers=2, ratio=4),
     "mirror_sweep": lambda: Sweep("mirror_sweep", MIRROR_SWEEP),
     "rppd_sweep": lambda: Sweep("rppd_sweep", rppd_sweep()),
+    "odd_length_sweep": lambda: Sweep("odd_length_sweep", ODD_LENGTH_SWEEP),
 }
 
 PRIMITIVES = {"DiffPair": DiffPair, "GuardRing": GuardRing, "RingedTransistor": RingedTransistor,
