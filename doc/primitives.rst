@@ -619,6 +619,19 @@ contact columns were too short on their own. ``RingedTransistor`` now
 lengthens such a column downwards, away from the gate strap, to the rule's
 area.
 
+A unit of one or three fingers at a length that is an odd multiple of 5 nm has
+its gate centre between two grid points. Its gate riser and the Via1 on it
+were drawn about that centre with each edge snapped on its own, and the edges
+rounded apart or together: ``Mirror("...", "sg13_hv_nmos", w=5.64, l=1.235,
+fingers=1, ratio=8)`` gave 0.155 um of Metal1 (M1.a) and 0.185 um vias (V1.a)
+in the kit's deck. ``jamlay.route`` now places a centred shape by snapping its
+low edge and adding its exact size (``route.span``), in every via, via stack,
+wire and riser. ``odd_length_sweep`` holds such units for every primitive that
+draws transistor units: five mirrors of one and three fingers at 0.405, 0.455
+and 1.235 um, two pairs and two ringed transistors
+(``ODD_LENGTH_SWEEP``). ``tests/test_route.py`` holds the sizes of vias and
+wires centred between grid points.
+
 
 Reference instances
 -------------------
