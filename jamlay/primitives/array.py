@@ -1,4 +1,4 @@
-"""Rows of transistor units and dummies on Metal2 buses, strapped on Metal3 and ringed, for the pair and the mirror."""
+"""Rows of transistor units and dummies on Metal2 buses, strapped on Metal3 and ringed, for the pair, the mirror and the group."""
 
 from dataclasses import dataclass
 
@@ -31,14 +31,34 @@ def subcircuit(name, device, w, l, fingers, rows, nets, ports):
     return f".subckt {name} {' '.join(ports)} {bulk}\n{body}.ends {name}\n"
 
 
+def source_of(terminals):
+    """A unit kind's source net: its third net, or the shared source s."""
+    return terminals[2] if len(terminals) > 2 else "s"
+
+
+def per_row(buses, rows):
+    """One bus list for each row, from a list for all rows or a list of lists."""
+    if buses and isinstance(buses[0], (list, tuple)):
+        if len(buses) != len(rows):
+            raise ValueError(f"buses: {len(buses)} lists for {len(rows)} rows")
+        return [list(row) for row in buses]
+    return [list(buses)] * len(rows)
+
+
 @dataclass(frozen=True)
 class UnitArray:
     """Units of `fingers` gates each, finger width `w` and length `l` in um, placed as `rows` gives them.
 
-    `nets` gives the drain and gate net of every unit kind but the dummy D. `below` lists the
-    buses under a row from the top down and `above` the gate buses over it from the bottom up.
-    `straps` places each net's Metal3 straps as (side, track), track 0 lying 0.6 um outside the
-    ring and each further track one bus pitch out.
+    `nets` gives the drain and gate net of every unit kind but the dummy D, and a source net as
+    a third entry where it is not the shared source s. Shorter rows are centred under the longest.
+    `below` lists the buses under a row from the top down and `above` the gate buses over it
+    from the bottom up, either once for all rows or as one list per row. `straps` places each
+    net's Metal3 straps as (side, track), track 0 lying 0.6 um outside the ring and each further
+    track one bus pitch out. A bus on the bulk gets no strap and ends on the ring instead.
+
+    A dummy's drain and source sit on `dummy`. When that is the bulk, its gate joins its first
+    column, so a dummy may stand anywhere in a row; otherwise the gate runs to the ring from the
+    end of the row, where the dummy must then stand.
     """
 
     name: str
@@ -51,6 +71,7 @@ class UnitArray:
     below: list
     above: list
     straps: dict
+    dummy: str = "s"
 
     def build(self, layout, prefix=""):
         import klayout.db as db
@@ -64,24 +85,34 @@ class UnitArray:
         pitch = width + UNIT_GAP
         bulk = tech.DEVICES[self.device]["bulk"]
 
-        # vertical stack of one row, from the Activ bottom
+        # vertical stack of each row, from the Activ bottom
         strap_top = height + tech.RULES["Gat.c"] + unit.STRAP_HEIGHT
-        gate_buses = [strap_top + 0.30 + 0.145 + index * BUS_PITCH for index in range(len(self.above))]
-        drain_buses = [-(0.55 + index * BUS_PITCH) for index in range(len(self.below))]
-        row_top = gate_buses[-1] + BUS_WIDTH / 2
-        row_bottom = drain_buses[-1] - BUS_WIDTH / 2
-        bus_of = {net: [] for net in self.straps}
-        for net, level in zip(self.below + self.above, drain_buses + gate_buses):
-            bus_of[net].append(level)
+        stacks = []
+        for below, above in zip(per_row(self.below, self.rows), per_row(self.above, self.rows)):
+            gate_buses = [strap_top + 0.30 + 0.145 + index * BUS_PITCH for index in range(len(above))]
+            drain_buses = [-(0.55 + index * BUS_PITCH) for index in range(len(below))]
+            row_top = gate_buses[-1] + BUS_WIDTH / 2 if gate_buses else strap_top
+            row_bottom = drain_buses[-1] - BUS_WIDTH / 2 if drain_buses else 0.0
+            # a net may have buses on both sides of a row (a diode), and each side has its own vias
+            bus_of, gate_bus_of = {}, {}
+            for net, level in zip(below, drain_buses):
+                bus_of.setdefault(net, []).append(level)
+            for net, level in zip(above, gate_buses):
+                gate_bus_of.setdefault(net, []).append(level)
+            stacks.append((gate_buses, drain_buses, row_top, row_bottom, bus_of, gate_bus_of))
 
-        length = len(self.rows[0]) * pitch - UNIT_GAP
+        longest = max(len(row) for row in self.rows)
+        length = longest * pitch - UNIT_GAP
         buses = {net: [] for net in self.straps}
         dummy_gates = []
+        dummy_ties = []
         device_box = db.DBox()
         offset = 0.0
-        for row in self.rows:
+        for number_of_row, row in enumerate(self.rows):
+            gate_buses, drain_buses, row_top, row_bottom, bus_of, gate_bus_of = stacks[number_of_row]
+            shift = tech.snap((longest - len(row)) * pitch / 2)
             for index, kind in enumerate(row):
-                x = index * pitch
+                x = shift + index * pitch
                 pcells.place(cell, device, x, offset)
                 device_box += db.DBox(x, offset, x + width, offset + height)
 
@@ -91,26 +122,34 @@ class UnitArray:
 
                 # gate riser to the top bus, via on its own bus
                 centre = x + width / 2
-                if kind == "D":
+                if kind == "D" and self.dummy == bulk:
+                    dummy_ties.append((pad, columns[0].moved(db.DVector(x, offset))))
+                elif kind == "D":
                     dummy_gates.append((pad, index == 0))
                 else:
                     left, right = route.span(centre, 0.16)
                     route.box(cell, "Metal1", left, pad[3] - 0.05, right, offset + gate_buses[-1])
-                    for level in bus_of[self.nets[kind][1]]:
+                    for level in gate_bus_of.get(self.nets[kind][1], []):
                         route.via(cell, "Metal1", "Metal2", centre, offset + level)
 
                 # source and drain columns down to the bottom bus, via on their own bus
                 for number, column in enumerate(columns):
                     column_x = column.center().x + x
-                    net = "s" if kind == "D" or number % 2 == 0 else self.nets[kind][0]
+                    if kind == "D":
+                        net = self.dummy
+                    else:
+                        net = self.nets[kind][0] if number % 2 else source_of(self.nets[kind])
                     left, right = route.span(column_x, 0.16)
                     route.box(cell, "Metal1", left, offset + drain_buses[-1], right, offset)
-                    for level in bus_of[net]:
+                    for level in bus_of.get(net, []):
                         route.via(cell, "Metal1", "Metal2", column_x, offset + level)
 
+            for net in [*bus_of, *gate_bus_of]:
+                buses.setdefault(net, [])
             for net in buses:
-                buses[net] += [offset + level for level in bus_of[net]]
-            offset -= row_top - row_bottom + ROW_GAP
+                buses[net] += [offset + level for level in bus_of.get(net, []) + gate_bus_of.get(net, [])]
+            if number_of_row + 1 < len(self.rows):
+                offset -= stacks[number_of_row + 1][2] - row_bottom + ROW_GAP
 
         # thick oxide and implants over the whole array
         grow = tech.RULES["TGO.c"] + 0.06
@@ -137,7 +176,22 @@ class UnitArray:
             else:
                 route.box(cell, "Metal1", pad[0], pad[1], hole.right + ring.width / 2, pad[3])
 
+        # dummies on the bulk: the gate pad down to the first column
+        for pad, column in dummy_ties:
+            route.box(cell, "Metal1", column.left, column.center().y, column.right, pad[3])
+            route.box(cell, "Metal1", column.left, pad[1], pad[2], pad[3])
+
+        # buses on the bulk end on both sides of the ring, through a via onto its Metal1
+        ends = (hole.left - ring.width / 2, hole.right + ring.width / 2)
+        for level in buses.get(bulk, []):
+            route.box(cell, "Metal2", ends[0] - BUS_WIDTH / 2, level - BUS_WIDTH / 2, ends[1] + BUS_WIDTH / 2, level + BUS_WIDTH / 2)
+            for end in ends:
+                route.via(cell, "Metal1", "Metal2", end, level)
+
         # Metal2 buses out to the straps, Metal3 straps across the rows
+        loose = [net for net in buses if net not in self.straps and net != bulk]
+        if loose:
+            raise ValueError(f"straps: buses of {', '.join(loose)} have no strap and are not on the bulk")
         sides = {"left": (outer[0] - 0.6, -BUS_PITCH), "right": (outer[2] + 0.6, BUS_PITCH)}
         for net, places in self.straps.items():
             places = [sides[side][0] + track * sides[side][1] for side, track in places]

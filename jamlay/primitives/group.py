@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 
 from .. import sizes, tech
 from ..sizes import SizeError
+from . import array
 from .guardring import GuardRing
 
 KIND = re.compile(r"[A-Z]")
@@ -82,3 +83,48 @@ class Group:
         ring = GuardRing(self.name + "_ring", "ptap" if bulk == "vss" else "ntap", (0, 0, 10, 10))
         body = "\n".join(lines) + "\n" + ring.netlist()
         return f".subckt {self.name} {' '.join(self.ports)}\n{body}.ends {self.name}\n"
+
+    # Layout
+    def buses(self, row):
+        """Buses under a row from the top down, and gate buses over it from the bottom up.
+
+        Sources come first and drains after them, each in the order of the kinds. The bulk, when
+        a dummy or a unit uses it, is the lowest bus, so it lies next to the gate buses of the
+        row below.
+        """
+        kinds = [kind for kind in self.nets if kind in row]
+        below = [self.nets[kind][2] for kind in kinds] + [self.nets[kind][0] for kind in kinds]
+        above = [self.nets[kind][1] for kind in kinds]
+        below = [net for net in dict.fromkeys(below) if net != self.bulk]
+        if "D" in row or any(self.bulk in self.nets[kind][0::2] for kind in kinds):
+            below.append(self.bulk)
+        return below, list(dict.fromkeys(above))
+
+    def straps(self):
+        """Metal3 straps of every port but the bulk, as (side, track).
+
+        A net of one kind leaves on the left for the first, third and so on kind and on the right
+        for the others, and a net that kinds share leaves on both sides, inside the others.
+        """
+        order = list(self.nets)
+        users = {}
+        for kind, terminals in self.nets.items():
+            for net in terminals:
+                users.setdefault(net, set()).add(order.index(kind))
+        nets = [net for net in self.ports if net != self.bulk]
+        shared = [net for net in nets if len(users[net]) > 1]
+        tracks = {"left": [], "right": []}
+        for net in shared:
+            tracks["left"].append(net)
+            tracks["right"].append(net)
+        for net in nets:
+            if net not in shared:
+                tracks["left" if min(users[net]) % 2 == 0 else "right"].append(net)
+        return {net: [(side, tracks[side].index(net)) for side in ("left", "right") if net in tracks[side]]
+                for net in nets}
+
+    def build(self, layout, prefix=""):
+        below, above = zip(*(self.buses(row) for row in self.rows))
+        units = array.UnitArray(self.name, self.device, self.w, self.l, self.fingers, list(self.rows), self.nets,
+                                list(below), list(above), self.straps(), dummy=self.bulk)
+        return units.build(layout, prefix)
