@@ -4,6 +4,7 @@ import tomllib
 
 from .primitives.capacitor import CmimArray
 from .primitives.diffpair import DiffPair
+from .primitives.group import Group
 from .primitives.guardring import GuardRing, RingedTransistor
 from .primitives.mirror import Mirror
 from .primitives.resistor import Serpentine
@@ -66,6 +67,36 @@ MIRROR_SWEEP = tuple(
         ("sg13_hv_pmos", 1.0, 1.5, 2, 16),
     ]))
 
+# The bias core's NMOS: a diode (A), a 1:4 copy with its source on rb (B), single copies (P, S)
+# and a second row of four more (T)
+CORE_NETS = {"A": ("nbg", "nbg", "vss"), "B": ("b2", "nbg", "rb"), "P": ("pcas", "nbg", "vss"),
+             "S": ("vcp", "nbg", "vss"), "T": ("bt", "nbg", "vss")}
+
+# device, finger width, length, fingers, rows and nets of the groups in the size sweep
+GROUP_SWEEP = tuple(
+    Group(f"group_sweep_{index}", device, w, l, fingers, rows, nets)
+    for index, (device, w, l, fingers, rows, nets) in enumerate([
+        ("sg13_hv_nmos", 0.3, 0.45, 1, ("S",), {"S": ("d", "g", "s")}),
+        ("sg13_hv_nmos", 1.0, 1.235, 1, ("DABABD",), {"A": ("d1", "g", "s1"), "B": ("d2", "g", "s2")}),
+        ("sg13_hv_nmos", 2.0, 1.0, 2, ("DBBABBD", "DCCD"),
+         {"A": ("g", "g", "vss"), "B": ("b", "g", "vss"), "C": ("c", "g", "vss")}),
+        ("sg13_hv_nmos", 0.5, 5.0, 3, ("DAD", "DBD", "DAD"), {"A": ("x", "g1", "vss"), "B": ("y", "g2", "x")}),
+        ("sg13_hv_nmos", 4.0, 0.5, 4, ("N",), {"N": ("n", "n", "vss")}),
+        ("sg13_hv_nmos", 1.0, 2.0, 8, ("DADBD",), {"A": ("a", "ga", "vss"), "B": ("b", "vss", "s")}),
+        ("sg13_hv_nmos", 0.6, 0.455, 1, ("DBBBABBBBPSD", "DTTTTD"),
+         {"A": ("b1", "nbg", "vss"), "B": ("b2", "nbg", "rb"), "P": ("pcas", "nbg", "vss"),
+          "S": ("vcp", "nbg", "vss"), "T": ("bt", "nbg", "vss")}),
+        ("sg13_hv_pmos", 0.3, 0.4, 1, ("P",), {"P": ("d", "g", "s")}),
+        ("sg13_hv_pmos", 1.0, 0.405, 1, ("DABBAD",), {"A": ("d1", "g", "vdd"), "B": ("d2", "g", "vdd")}),
+        ("sg13_hv_pmos", 2.0, 1.235, 1, ("DABABD",), {"A": ("d1", "vc", "p1"), "B": ("d2", "vc", "p2")}),
+        ("sg13_hv_pmos", 5.0, 2.0, 2, ("DAVBND", "DRRRD"),
+         {"A": ("a1", "pbg", "vdd"), "B": ("a2", "pbg", "vdd"), "R": ("ar", "pbg", "vdd"),
+          "V": ("vcn", "pbg", "vdd"), "N": ("ncas", "pbg", "vdd")}),
+        ("sg13_hv_pmos", 0.8, 5.0, 5, ("C",), {"C": ("c", "c", "vdd")}),
+        ("sg13_hv_pmos", 1.5, 1.0, 7, ("DTBD", "DBTD"), {"T": ("sm", "vcl", "vdd"), "B": ("su", "vcl", "sm")}),
+        ("sg13_hv_pmos", 3.0, 0.5, 6, ("DFDCD",), {"F": ("f", "g", "q"), "C": ("q", "q", "vdd")}),
+    ]))
+
 # Units whose gate centre lies between grid points: one or three fingers at an odd multiple of 5 nm
 ODD_LENGTH_SWEEP = (
     Mirror("odd_mirror_0", "sg13_hv_nmos", w=5.64, l=1.235, fingers=1, ratio=8),
@@ -77,6 +108,10 @@ ODD_LENGTH_SWEEP = (
     DiffPair("odd_pair_1", "sg13_hv_pmos", w=1.0, l=1.235, fingers=4, units=1, style="id"),
     RingedTransistor("odd_ring_0", "ptap", w=1.0, l=0.455),
     RingedTransistor("odd_ring_1", "ntap", w=5.64, l=1.235),
+    Group("odd_group_0", "sg13_hv_nmos", 5.64, 1.235, 1, ("DBBABBD", "DTTD"),
+          {"A": ("a", "a", "vss"), "B": ("b", "a", "rb"), "T": ("t", "a", "vss")}),
+    Group("odd_group_1", "sg13_hv_pmos", 0.3, 0.405, 1, ("DABABD",), {"A": ("d1", "vc", "p1"), "B": ("d2", "vc", "p2")}),
+    Group("odd_group_2", "sg13_hv_nmos", 1.0, 0.455, 1, ("S",), {"S": ("d", "g", "s")}),
 )
 
 # width, segments, length and taps of the rppd arrays in the size sweep
@@ -122,10 +157,14 @@ CELLS = {
     "mirror_sweep": lambda: Sweep("mirror_sweep", MIRROR_SWEEP),
     "rppd_sweep": lambda: Sweep("rppd_sweep", rppd_sweep()),
     "odd_length_sweep": lambda: Sweep("odd_length_sweep", ODD_LENGTH_SWEEP),
+    "group_core_n": lambda: Group("group_core_n", "sg13_hv_nmos", 5.0, 4.0, 2, ("DBBABBPSD", "DTTTTD"), CORE_NETS),
+    "group_cascode_p": lambda: Group("group_cascode_p", "sg13_hv_pmos", 5.0, 0.5, 2, ("DABABABABD",),
+                                     {"A": ("d1", "vcp", "p1"), "B": ("out", "vcp", "p2")}),
+    "group_sweep": lambda: Sweep("group_sweep", GROUP_SWEEP),
 }
 
 PRIMITIVES = {"DiffPair": DiffPair, "GuardRing": GuardRing, "RingedTransistor": RingedTransistor,
-              "CmimArray": CmimArray, "Mirror": Mirror, "Serpentine": Serpentine}
+              "CmimArray": CmimArray, "Mirror": Mirror, "Serpentine": Serpentine, "Group": Group}
 
 
 class CaseError(ValueError):
