@@ -1,4 +1,4 @@
-"""Input offset of a differential pair and ratio error of a current mirror from the kit's own mismatch parameters (Pelgrom)."""
+"""Input offset of a differential pair, ratio error of a current mirror and matching of a group's kinds from the kit's own mismatch parameters (Pelgrom)."""
 
 import math
 import re
@@ -313,6 +313,38 @@ def mirror_reference(name, folder, split=False):
     return error, gm_over_id, slope
 
 
+# Reference groups at their testbench bias. A group with a current compares its two kinds as a
+# mirror, the first a diode taking the current at its drain. A group with a side current, gate,
+# drain and bulk compares them as a pair, the current forced into each kind's source.
+GROUP_BIAS = {
+    "group_core_n": {"kinds": ("A", "B"), "current": 18e-6},
+    "group_cascode_p": {"kinds": ("A", "B"), "side": 0.1e-3, "gate": 1.2, "drain": 1.0, "bulk": 3.3},
+}
+
+
+def group_reference(name, folder, split=False):
+    """Hand matching of a reference group's two kinds at its testbench bias: a RatioError for a
+    mirror, an Offset for a pair. With split, one instance a finger as Magic extracts them."""
+    from . import cells
+
+    group = cells.CELLS[name]()
+    bias = GROUP_BIAS[name]
+    first, second = (group.units(kind) for kind in bias["kinds"])
+    fingers, width = group.fingers, group.w * group.fingers
+    if split:
+        first, second, fingers, width = first * fingers, second * fingers, 1, group.w
+    mismatch = read_mismatch(group.device)
+    if "side" in bias:
+        if first != second:
+            raise ValueError(f"{name}: kinds {' and '.join(bias['kinds'])} have {first} and {second} instances, "
+                             "and a pair needs as many on each side")
+        gm_over_id, slope = unit_point(group.device, width, group.l, fingers, bias["side"] / first,
+                                       bias["gate"], bias["drain"], bias["bulk"], folder)
+        return pair_offset(mismatch, width, group.l, first, gm_over_id, slope), gm_over_id, slope
+    gm_over_id, slope = diode_point(group.device, width, group.l, fingers, bias["current"] / first, folder)
+    return mirror_error(mismatch, width, group.l, first, second, gm_over_id, slope), gm_over_id, slope
+
+
 def ratio_limits(errors, samples=40, coverage=0.99):
     """Limits in percent of the mismatch row (k sigma) and of the nominal row ((k - 3) sigma), from the largest hand figure."""
     k = allowance(samples, coverage)
@@ -343,6 +375,20 @@ def main():
                       f"dVGS/dL {slope * 1e-6:.4f} mV/nm; sigma {error.sigma * 100:.3f} % ({terms} %)")
             spread, nominal = ratio_limits(errors)
             print(f"{name}: mismatch limit {spread:.2f} %, nominal limit {nominal:.2f} %")
+        for name in GROUP_BIAS:
+            figures = []
+            for split in (False, True):
+                figure, gm_over_id, slope = group_reference(name, Path(scratch) / f"{name}_{split}", split)
+                figures.append(figure)
+                scale, unit = (1e3, "mV") if isinstance(figure, Offset) else (100, "%")
+                terms = ", ".join(f"{part} {getattr(figure, part) * scale:.3f}" for part in ("threshold", "mobility", "width", "length"))
+                print(f"{name} {'extracted' if split else 'schematic'}: gm/ID {gm_over_id:.3f} /V, "
+                      f"dVGS/dL {slope * 1e-6:.4f} mV/nm; sigma {figure.sigma * scale:.3f} {unit} ({terms} {unit})")
+            if isinstance(figures[0], Offset):
+                print(f"{name}: limit {offset_limit(figures) * 1e3:.2f} mV")
+            else:
+                spread, nominal = ratio_limits(figures)
+                print(f"{name}: mismatch limit {spread:.2f} %, nominal limit {nominal:.2f} %")
 
 
 if __name__ == "__main__":
