@@ -3,6 +3,7 @@
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -28,6 +29,11 @@ def klayout():
         command = [program, "-zz", "-r", str(ROOT / "jamlay" / "build.py"), "-rd", f"root={ROOT}", "-rd", f"out={out}"]
         for key, value in values.items():
             command += ["-rd", f"{key}={value}"]
-        return subprocess.run(command, env=environment, capture_output=True, text=True, timeout=300)
+
+        # Each run gets its own TMPDIR, because the kit's PCell library writes, loads and removes a
+        # file of a fixed name there while it starts, and two runs started together break each other.
+        with tempfile.TemporaryDirectory() as scratch:
+            return subprocess.run(command, env=dict(environment, TMPDIR=scratch), capture_output=True, text=True,
+                                  timeout=300)
 
     return run
