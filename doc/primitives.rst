@@ -353,6 +353,218 @@ of sizes below.
      - 16
 
 
+Group of matched transistors
+----------------------------
+
+``Group`` is a set of transistors of one size in one array that share
+nothing but their bulk. Each unit kind, a capital letter other than D, has
+its own drain, gate and source net, and the rows give the order of the units,
+D standing for a dummy. The amplifier draws its cascode pairs, the bias
+core's multi-output mirrors, its diodes and its single devices as groups
+(``blocks`` in ``jamlay/tia/netlist.py``).
+
+.. code-block:: python
+
+   from jamlay.primitives.group import Group
+
+   core = Group("bias_n", "sg13_hv_nmos", w=5.0, l=4.0, fingers=2, rows=("DBBABBPSD", "DTTTTD"),
+                nets={"A": ("nbg", "nbg", "vss"), "B": ("b2", "nbg", "rb"), "P": ("pcas", "nbg", "vss"),
+                      "S": ("vcp", "nbg", "vss"), "T": ("bt", "nbg", "vss")})
+   cell = core.build(layout)          # under klayout -zz, layout.technology_name = "sg13g2"
+   netlist = core.subcircuit()
+
+A group is drawn by the same unit array as the pair and the mirror
+(``jamlay/primitives/array.py``). Each unit's gates are strapped above its
+Activ and rise on Metal1 to the gate buses over the row, and its source and
+drain columns run down on Metal1 past the Metal2 buses under it, each column
+dropping through one Via1 onto the bus of its own net. Where the pair has one
+source ``s``, every kind of a group brings its own source, so each row gets a
+bus for every net that its units use: the sources first, then the drains, both
+in the order of the kinds, and the bulk last, next to the gate buses of the
+row below. A net that is the drain of one kind and the source of another has
+one bus. The gate and the drain of a diode are on separate buses above and
+below the row, joined by their straps.
+
+Rows may differ in length. A shorter row is centred under the longest to the
+5 nm grid, so ``DTTTTD`` under ``DBBABBPSD`` sits one and a half unit pitches
+in. A dummy has all four terminals on the bulk. Its gate pad is joined on
+Metal1 to its first column and its columns drop to the bulk bus, so a dummy
+may stand anywhere in a row. We put one at each end of a row, which gives the
+end units the same neighbours as those in the middle. A single unit such as
+``("S",)`` needs none. The bulk buses run across the array onto the left and
+right sides of the ring, where one Via1 at each end ties them to the ring's
+Metal1. A row with no dummy and no terminal on the bulk has no bulk bus.
+
+The group sits in its own ring, ptap for NMOS and ntap in its NWell for PMOS.
+The ring's net is the bulk (``vss`` or ``vdd``), labelled on the ring's
+Metal1. Every other port leaves on Metal3 straps outside the ring, as in the
+pair. A net of one kind leaves on the left for the first, third and fifth
+kind and on the right for the others, and a net that several kinds share
+leaves on both sides, on the innermost track. In ``group_cascode_p`` this
+puts ``d1`` and ``p1`` on the left and ``out`` and ``p2`` on the right at the
+same tracks, with the shared gate ``vcp`` inside them on both sides. Note that
+the well of a PMOS group is on its bulk port, so the level above may wire it
+to any net. The amplifier puts the pair's cascodes in a well on ``tail`` and
+the clamp in one on ``in``.
+
+.. list-table:: Group parameters
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Parameter
+     - Meaning and limit
+   * - ``device``
+     - ``sg13_hv_nmos`` or ``sg13_hv_pmos``, nothing else
+   * - ``w``
+     - Finger width in um, at least 0.3 um and a multiple of 10 nm
+   * - ``l``
+     - Gate length in um, at least 0.45 um (NMOS) or 0.4 um (PMOS), on the 5 nm grid
+   * - ``fingers``
+     - Fingers per unit, a whole number of at least 1
+   * - ``rows``
+     - One or more strings of unit kinds, D for a dummy, every kind placed at least once
+   * - ``nets``
+     - Drain, gate and source net of every kind, lower-case names
+
+.. list-table:: Group pins
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Pin
+     - Function
+   * - every net of ``nets``
+     - In the order of first use (drain, gate and source of each kind in turn), labelled on Metal3
+   * - ``vss`` or ``vdd``
+     - Bulk and ring (``vss`` for NMOS, ``vdd`` for PMOS). A drain, gate or source on this net is tied to the ring.
+
+The subcircuit has one instance per unit in row order (``XA1``, ``XB1`` to
+``XB4``, ``XD1`` and so on, with ``w`` the unit's total width and ``ng`` its
+fingers), the dummies with all four terminals on the bulk, the ring's tie,
+and never an ``m=``. A kind named D or not a capital letter, a kind without
+three net names, a kind in a row without nets and a kind with nets in no row
+are refused, each with a message that starts with ``nets:`` or ``rows:``.
+The sizes are checked as for the mirror.
+
+The reference cells are ``group_core_n``, shaped like the bias core's NMOS,
+and ``group_cascode_p``, shaped like the pair's cascodes (see their
+characterisation below). The sweep cell ``group_sweep`` holds the 14 groups
+below (``GROUP_SWEEP`` in ``jamlay/cells.py``). ``odd_length_sweep`` also
+holds three groups of one-finger units at odd multiples of 5 nm: an NMOS
+group of 5.64/1.235 um in two unequal rows with a diode, a PMOS cascode pair
+of 0.3/0.405 um and a single NMOS of 1/0.455 um.
+
+.. list-table:: Members of ``group_sweep``
+   :header-rows: 1
+   :widths: 8 10 9 9 9 22 33
+
+   * - Member
+     - Device
+     - ``w`` (um)
+     - ``l`` (um)
+     - ``fingers``
+     - Rows
+     - Shape
+   * - 0
+     - NMOS
+     - 0.3
+     - 0.45
+     - 1
+     - ``S``
+     - single unit, no dummy
+   * - 1
+     - NMOS
+     - 1.0
+     - 1.235
+     - 1
+     - ``DABABD``
+     - a source net for each kind
+   * - 2
+     - NMOS
+     - 2.0
+     - 1.0
+     - 2
+     - ``DBBABBD``, ``DCCD``
+     - diode A with two mirror outputs, unequal rows
+   * - 3
+     - NMOS
+     - 0.5
+     - 5.0
+     - 3
+     - ``DAD``, ``DBD``, ``DAD``
+     - B stacked on A (A's drain is B's source)
+   * - 4
+     - NMOS
+     - 4.0
+     - 0.5
+     - 4
+     - ``N``
+     - single diode, source on the bulk
+   * - 5
+     - NMOS
+     - 1.0
+     - 2.0
+     - 8
+     - ``DADBD``
+     - a dummy in the middle, B's gate on the bulk
+   * - 6
+     - NMOS
+     - 0.6
+     - 0.455
+     - 1
+     - ``DBBBABBBBPSD``, ``DTTTTD``
+     - the bias core's shape, B's source on ``rb``
+   * - 7
+     - PMOS
+     - 0.3
+     - 0.4
+     - 1
+     - ``P``
+     - single unit, no dummy
+   * - 8
+     - PMOS
+     - 1.0
+     - 0.405
+     - 1
+     - ``DABBAD``
+     - sources on the bulk
+   * - 9
+     - PMOS
+     - 2.0
+     - 1.235
+     - 1
+     - ``DABABD``
+     - cascode pair
+   * - 10
+     - PMOS
+     - 5.0
+     - 2.0
+     - 2
+     - ``DAVBND``, ``DRRRD``
+     - the core's PMOS copies, unequal rows
+   * - 11
+     - PMOS
+     - 0.8
+     - 5.0
+     - 5
+     - ``C``
+     - single diode
+   * - 12
+     - PMOS
+     - 1.5
+     - 1.0
+     - 7
+     - ``DTBD``, ``DBTD``
+     - the start-up pull-up, B stacked on T
+   * - 13
+     - PMOS
+     - 3.0
+     - 0.5
+     - 6
+     - ``DFDCD``
+     - F's source on the diode C
+
+
+
 Serpentine rppd array
 ---------------------
 
@@ -688,8 +900,22 @@ below.
      - 13 MIM arrays, units of 1.145 to 75 um
      - 122781.1
      - 990.2
+   * - ``group_core_n``
+     - NMOS group of 10/4 um units (2 fingers), DBBABBPSD over DTTTTD, in a ptap ring
+     - 1907.9
+     - 187.6
+   * - ``group_cascode_p``
+     - PMOS group of 10/0.5 um units (2 fingers), DABABABABD, in an ntap ring
+     - 403.9
+     - 50.6
+   * - ``group_sweep``
+     - 14 groups, NMOS and PMOS (see Group of matched transistors)
+     - 11545.2
+     - 487.1
 
-The wiring figure is the sum of every extracted coupling capacitor of the
+The rows of the groups come from ``taskset -c 2-4 signoff run
+signoff/primitives.toml`` on 2026-12-25, which also ended ``SIGNOFF PASS``. The
+wiring figure is the sum of every extracted coupling capacitor of the
 cell. The drains of both sides carry nearly the same wiring, as the table
 below shows. It sums the extracted capacitors on each drain from the same run.
 The earlier layout of commit 184ce83, with a single source bus between ``d1``
@@ -1464,6 +1690,284 @@ capacitance only, so an IR drop in the source wiring, which would add a
 systematic error, is in neither netlist. Only the NMOS reference instance has
 a bench. The PMOS mirrors and the other sizes of ``mirror_sweep`` are checked
 by DRC and LVS alone.
+
+
+Characterisation of the groups
+------------------------------
+
+Each reference group has one matching row for two of its kinds in
+``signoff/primitives.toml``, taken over 40 mismatch samples at tt with the
+``3sigma`` statistic. ``group_core_n`` compares its kinds as a mirror and
+also has a nominal row at tt, slow and fast, as the mirror does.
+``group_cascode_p`` compares its kinds as a pair.
+
+``group_core_n`` is the bias core's NMOS with the amplifier's unit of 10/4 um
+(two fingers of 5 um). Its first row ``DBBABBPSD`` holds the diode A on
+``nbg``, four B units with their sources on ``rb`` and the single copies P and
+S, and its second row ``DTTTTD`` four more copies. ``group_cascode_p`` is four
+A and four B units of 10/0.5 um (two fingers of 5 um), interleaved
+``DABABABABD``, with the sources on ``p1`` and ``p2`` and the gate ``vcp``
+shared. That is the amplifier's pair cascode at half its finger width and
+with fewer units.
+
+.. list-table:: Reference groups, from ``signoff run signoff/primitives.toml`` (2026-12-25)
+   :header-rows: 1
+   :widths: 22 18 20 20 20
+
+   * - Cell
+     - LVS
+     - Area (um²)
+     - Wiring (fF)
+     - The kit's LVS deck
+   * - ``group_core_n``
+     - 15 devices, 7 ports
+     - 1907.9
+     - 187.6
+     - match
+   * - ``group_cascode_p``
+     - 10 devices, 6 ports
+     - 403.9
+     - 50.6
+     - match
+
+Testbenches and bias
+~~~~~~~~~~~~~~~~~~~~
+
+``benches/group_core_n.sp`` follows the mirror's bench. It forces 18 uA, the
+amplifier's I_B at tt, into ``nbg``, the drain and gate of A, and holds ``rb``
+at ground. A controlled source holds the drains of the B units at ``v(nbg)``,
+and a 0 V source in series reads their current. The drains of P, S and T sit
+at 1.0 V and carry nothing that the figure reads.
+
+``ratio_err_pct``
+   (I_B/(4 I_A) - 1) x 100, in percent. It is positive when the four B units
+   carry more than four times the diode's current. As in the mirror's bench, a
+   parameter ``lift`` raises the B drains, 0 in sign-off.
+
+``benches/group_cascode_p.sp`` forces 0.1 mA from vdd into each source,
+``p1`` for A and ``p2`` for B, holds the gates at 1.2 V and both drains at
+1.0 V, with the bulk at vdd. At 2.5 uA/um this is about the current density
+of the amplifier's pair cascodes, which carry 727 uA a side in 15 units of
+20 um.
+
+``offset_mv``
+   ``v(p2) - v(p1)`` in mV at equal currents. A PMOS with more gate drive
+   needs a higher source, so the offset is positive when B needs more drive
+   than A.
+
+.. list-table:: Operating points on the schematic, from ``pytest tests/test_group.py -k "equal or saturated" -s`` (2026-12-25)
+   :header-rows: 1
+   :widths: 24 26 25 25
+
+   * - Corner
+     - ``group_core_n``, diode A: VGS, VTH, VDSAT (V), gm/ID (1/V)
+     - ``group_cascode_p``, unit A1: source, abs VDS (V)
+     - ``group_cascode_p``, unit A1: abs VDSAT (V)
+   * - tt, 3.3 V, 27 C
+     - 0.981, 0.571, 0.320, 5.05
+     - 2.423, 1.423
+     - 0.233
+   * - slow, ss, 3.0 V, 85 C
+     - 1.022, 0.568, 0.357, 4.38
+     - 2.374, 1.374
+     - 0.256
+   * - fast, ff, 3.6 V, -40 C
+     - 0.942, 0.568, 0.287, 5.85
+     - 2.458, 1.458
+     - 0.209
+
+Every cascode keeps more than 1.1 V over VDSAT, and B's units sit at the same
+point as A's.
+
+Hand figures and limits
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``jamlay.pelgrom.group_reference`` reads the two kinds' instance counts from
+the cell and applies the forms given for the pair and the mirror. For
+``group_core_n`` it is the mirror's ``mirror_error`` with one reference and
+four outputs, gm/ID and dVGS/dL coming from ``diode_point`` at 18 uA. For
+``group_cascode_p`` it is the pair's ``pair_offset`` with four instances a
+side, gm/ID and dVGS/dL coming from ``unit_point`` with 25 uA forced into one
+unit's source, its gate at 1.2 V, drain at 1.0 V and bulk at 3.3 V. Note that
+a pair needs as many instances of each kind, and two kinds of unequal counts
+are refused. As for the pair and the mirror, the extracted netlist has one
+instance a finger, which leaves the area terms alone and moves the width and
+length terms.
+
+.. list-table:: Hand matching, 1 sigma, from ``python -m jamlay.pelgrom`` (2026-12-25)
+   :header-rows: 1
+   :widths: 28 10 12 10 10 10 10 10
+
+   * - Cell and instances
+     - gm/ID (1/V)
+     - dVGS/dL (mV/nm)
+     - sigma
+     - VT
+     - mobility
+     - W
+     - L
+   * - ``group_core_n``, 1 + 4 of 10/4 um (%)
+     - 5.046
+     - 0.0485
+     - 0.637
+     - 0.624
+     - 0.088
+     - 0.034
+     - 0.082
+   * - ``group_core_n``, 2 + 8 of 5/4 um (%)
+     - 5.046
+     - 0.0485
+     - 0.635
+     - 0.624
+     - 0.088
+     - 0.047
+     - 0.058
+   * - ``group_cascode_p``, 4 x 10/0.5 um a side (mV)
+     - 6.667
+     - 0.613
+     - 1.938
+     - 1.423
+     - 0.190
+     - 0.032
+     - 1.301
+   * - ``group_cascode_p``, 8 x 5/0.5 um a side (mV)
+     - 6.667
+     - 0.613
+     - 1.706
+     - 1.423
+     - 0.190
+     - 0.045
+     - 0.920
+
+The limits are set as for the pair and the mirror, from the larger hand
+figure of each cell and k = 3.955 from ``jamlay.pelgrom.allowance``, and
+rounded to the nearest 0.1. The mismatch rows have min = -L and max = +L with
+L = k sigma, so a group whose true sigma is the hand figure passes 99 runs in
+100. The nominal row of ``group_core_n`` has the hand value 0 and gets the
+part of the band that 3 sigma leaves free, (k - 3) sigma. A missing B unit
+(-25%) or one B finger of eight (-12.5%) lies far outside it.
+
+.. list-table:: Matching limits
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Row
+     - Hand sigma
+     - Multiple
+     - Limit
+   * - ``group_core_n_ratio_mc``
+     - 0.637%
+     - k = 3.955
+     - ±2.5%
+   * - ``group_core_n_ratio``
+     - 0.637%
+     - k - 3 = 0.955
+     - ±0.6%
+   * - ``group_cascode_p_offset``
+     - 1.938 mV
+     - k = 3.955
+     - ±7.7 mV
+
+Results
+~~~~~~~
+
+Every run was made with ``export PDK=ihp-sg13g2`` set. The sample mean and
+sigma of each mismatch run follow from the two ends of its band.
+
+.. list-table:: ``group_core_n_ratio``, ratio error without mismatch, in %
+   :header-rows: 1
+   :widths: 12 12 12 12 12 40
+
+   * - Netlist
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Run
+   * - schematic
+     - -2.1e-10
+     - -1.6e-10
+     - -1.2e-10
+     - ±0.6
+     - ``signoff sim signoff/primitives.toml group_core_n --schematic``, 2026-12-25
+   * - extracted
+     - -5.1e-10
+     - -4.5e-10
+     - -5.4e-10
+     - ±0.6
+     - ``signoff run signoff/primitives.toml``, 2026-12-25
+
+.. list-table:: Matching with mismatch, 40 samples at tt
+   :header-rows: 1
+   :widths: 24 11 11 10 11 9 24
+
+   * - Row
+     - Netlist
+     - Row figure
+     - Mean
+     - Sample sigma
+     - Limit
+     - Run
+   * - ``group_core_n_ratio_mc`` (%)
+     - schematic
+     - 2.151
+     - 0.045
+     - 0.702
+     - ±2.5
+     - ``signoff sim signoff/primitives.toml group_core_n --schematic``, 2026-12-25
+   * - ``group_core_n_ratio_mc`` (%)
+     - extracted
+     - 1.962
+     - 0.067
+     - 0.632
+     - ±2.5
+     - ``signoff run signoff/primitives.toml``, 2026-12-25
+   * - ``group_cascode_p_offset`` (mV)
+     - schematic
+     - 4.985
+     - 0.004
+     - 1.660
+     - ±7.7
+     - ``signoff sim signoff/primitives.toml group_cascode_p --schematic``, 2026-12-25
+   * - ``group_cascode_p_offset`` (mV)
+     - extracted
+     - -4.526
+     - -0.366
+     - 1.387
+     - ±7.7
+     - ``signoff run signoff/primitives.toml``, 2026-12-25
+
+Every row is met on both netlists. The sample sigmas are 1.10 and 0.99 times
+the hand figures of the matching instances for ``group_core_n``, and 0.86
+and 0.81 times for ``group_cascode_p``, inside the spread expected of 40
+samples.
+
+``pytest tests/test_group.py`` holds the hand figure of each cell to a
+separate draw of 40 samples (seeds 3001 to 3040, schematic, tt) within ±35%,
+as for the pair and the mirror. In its run on 2026-12-25 the 3 sigma of the
+samples was 1.596% against 1.911% by hand for ``group_core_n`` (mean
+-0.178%), and 5.683 mV against 5.814 mV for ``group_cascode_p`` (mean
+-0.082 mV). The same file checks the nominal ratio against its hand value of
+0 at the three corners (within 0.001%) and the cascodes' nominal offset
+(within 0.01 mV). With the B drains 0.1 V above ``nbg``, the bench gave
+0.1684% against 0.1686% from the output conductance gds/ID, which holds its
+sign and its division by the four units. It also runs the kit's LVS deck on
+both cells and on a copy of each netlist with one fault, which must not
+match: the B sources moved from ``rb`` to ``vss``, one A unit's source moved
+to ``p2``, and a dummy's drain moved to ``bt``.
+
+What was not run
+~~~~~~~~~~~~~~~~
+
+Mismatch was simulated at tt only, and the groups were not run at the corner
+crossings. The kit draws an independent shift for every instance, so
+gradients across the array are not simulated and the placement has no effect
+on these figures. In the bench the cascodes' bulk is at vdd, where the
+amplifier ties their well to ``tail``, which changes the body effect and so
+gm/ID a little. Of the core's kinds only A and B are compared. The other
+groups of ``group_sweep`` and ``odd_length_sweep`` are checked by DRC and LVS
+alone.
+
 
 
 Characterisation of the rppd array
