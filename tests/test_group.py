@@ -97,6 +97,15 @@ def test_per_row_buses():
         array.per_row([["s"], ["d"]], ["DAD", "DBD", "DAD"])
 
 
+def test_bus_without_a_strap_is_refused():
+    import klayout.db as db
+
+    units = array.UnitArray("a", "sg13_hv_nmos", 1.0, 1.0, 1, ["DAD"], {"A": ("d", "g", "x")},
+                            ["x", "d", "vss"], ["g"], {"d": [("left", 0)], "g": [("right", 0)]}, dummy="vss")
+    with pytest.raises(ValueError, match="buses of x have no strap"):
+        units.build(db.Layout())
+
+
 def test_source_of():
     assert array.source_of(("d", "g")) == "s"
     assert array.source_of(("d", "g", "x")) == "x"

@@ -78,12 +78,17 @@ class UnitArray:
 
         from .. import pcells, route
 
+        bulk = tech.DEVICES[self.device]["bulk"]
+        every = [net for buses in per_row(self.below, self.rows) + per_row(self.above, self.rows) for net in buses]
+        loose = [net for net in dict.fromkeys(every) if net not in self.straps and net != bulk]
+        if loose:
+            raise ValueError(f"straps: buses of {', '.join(loose)} have no strap and are not on the bulk")
+
         cell = layout.create_cell(self.name)
         device = pcells.transistor(layout, self.device, round(self.w * self.fingers, 4), self.l, self.fingers)
         columns, gates, width = unit.geometry(layout, device)
         height = self.w
         pitch = width + UNIT_GAP
-        bulk = tech.DEVICES[self.device]["bulk"]
 
         # vertical stack of each row, from the Activ bottom
         strap_top = height + tech.RULES["Gat.c"] + unit.STRAP_HEIGHT
@@ -108,8 +113,8 @@ class UnitArray:
         dummy_ties = []
         device_box = db.DBox()
         offset = 0.0
-        for number_of_row, row in enumerate(self.rows):
-            gate_buses, drain_buses, row_top, row_bottom, bus_of, gate_bus_of = stacks[number_of_row]
+        for row_number, row in enumerate(self.rows):
+            gate_buses, drain_buses, _, row_bottom, bus_of, gate_bus_of = stacks[row_number]
             shift = tech.snap((longest - len(row)) * pitch / 2)
             for index, kind in enumerate(row):
                 x = shift + index * pitch
@@ -148,8 +153,8 @@ class UnitArray:
                 buses.setdefault(net, [])
             for net in buses:
                 buses[net] += [offset + level for level in bus_of.get(net, []) + gate_bus_of.get(net, [])]
-            if number_of_row + 1 < len(self.rows):
-                offset -= stacks[number_of_row + 1][2] - row_bottom + ROW_GAP
+            if row_number + 1 < len(self.rows):
+                offset -= stacks[row_number + 1][2] - row_bottom + ROW_GAP
 
         # thick oxide and implants over the whole array
         grow = tech.RULES["TGO.c"] + 0.06
@@ -189,9 +194,6 @@ class UnitArray:
                 route.via(cell, "Metal1", "Metal2", end, level)
 
         # Metal2 buses out to the straps, Metal3 straps across the rows
-        loose = [net for net in buses if net not in self.straps and net != bulk]
-        if loose:
-            raise ValueError(f"straps: buses of {', '.join(loose)} have no strap and are not on the bulk")
         sides = {"left": (outer[0] - 0.6, -BUS_PITCH), "right": (outer[2] + 0.6, BUS_PITCH)}
         for net, places in self.straps.items():
             places = [sides[side][0] + track * sides[side][1] for side, track in places]
