@@ -393,7 +393,8 @@ may stand anywhere in a row. We put one at each end of a row, which gives the
 end units the same neighbours as those in the middle. A single unit such as
 ``("S",)`` needs none. The bulk buses run across the array onto the left and
 right sides of the ring, where one Via1 at each end ties them to the ring's
-Metal1. A row with no dummy and no terminal on the bulk has no bulk bus.
+Metal1, and so does a gate bus on the bulk. A row without a dummy and without
+a drain or source on the bulk has no bulk bus under it.
 
 The group sits in its own ring, ptap for NMOS and ntap in its NWell for PMOS.
 The ring's net is the bulk (``vss`` or ``vdd``), labelled on the ring's
