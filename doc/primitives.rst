@@ -915,7 +915,8 @@ below.
      - 487.1
 
 The rows of the groups come from ``taskset -c 2-4 signoff run
-signoff/primitives.toml`` on 2026-12-25, which also ended ``SIGNOFF PASS``. The
+signoff/primitives.toml`` at commit 67c8541 on 2026-12-25, which also ended
+``SIGNOFF PASS``. The
 wiring figure is the sum of every extracted coupling capacitor of the
 cell. The drains of both sides carry nearly the same wiring, as the table
 below shows. It sums the extracted capacitors on each drain from the same run.
