@@ -353,3 +353,17 @@ def test_hand_figure_matches_mismatch_runs(name, tmp_path):
     print(f"{name}: 3 sigma of {SAMPLES} samples {measured:.3f} {unit}, hand {hand:.3f} {unit}, "
           f"mean {statistics.fmean(values):.3f} {unit}")
     assert abs(measured / hand - 1) <= TOLERANCE, f"{name}: {measured:.3f} {unit} measured against {hand:.3f} {unit} by hand"
+
+
+# case files
+
+def test_group_from_a_case_file(tmp_path):
+    case = tmp_path / "group.toml"
+    case.write_text('[[case]]\nname = "g"\nprimitive = "Group"\n'
+                    'parameters = {device = "sg13_hv_pmos", w = 1.0, l = 0.5, fingers = 2, rows = ["DABD"], '
+                    'nets = {A = ["d1", "g", "vdd"], B = ["d2", "g", "s"]}}\n')
+    group = cells.from_case(case, "g")
+    assert group.rows == ("DABD",) and group.ports == ["d1", "g", "d2", "s", "vdd"]
+    case.write_text(case.read_text().replace('B = ["d2", "g", "s"]', 'B = ["d2", "g"]'))
+    with pytest.raises(cells.SizeError, match="kind B needs drain, gate and source"):
+        cells.from_case(case, "g")
