@@ -1,4 +1,4 @@
-"""Array of square cap_cmim units in a ring of shorted dummies, top plates on TopMetal1 and bottom plates on Metal5."""
+"""Array of square cap_cmim units, in a ring of shorted dummies or without one, top plates on TopMetal1 and bottom plates on Metal5."""
 
 import math
 from dataclasses import dataclass
@@ -24,12 +24,14 @@ MARGIN = TIE_GAP + tech.RULES["TV1.a"] + tech.RULES["TV1.d"]
 
 @dataclass(frozen=True)
 class CmimArray:
-    """rows x columns units of side `side` (um), each a cap_cmim between top and bot."""
+    """rows x columns units of side `side` (um), each a cap_cmim between top and bot, in a ring of
+    dummies unless `dummies` is False."""
 
     name: str
     side: float = 6.4
     rows: int = 4
     columns: int = 4
+    dummies: bool = True
 
     def __post_init__(self):
         if not isinstance(self.side, (int, float)) or isinstance(self.side, bool):
@@ -44,6 +46,8 @@ class CmimArray:
             raise SizeError(f"side: {self.side} um is not on the {tech.GRID * 1000:.0f} nm grid")
         sizes.count("rows", self.rows, 1)
         sizes.count("columns", self.columns, 1)
+        if not isinstance(self.dummies, bool):
+            raise SizeError(f"dummies: {self.dummies!r} must be true or false")
 
     @property
     def units(self):
@@ -57,7 +61,10 @@ class CmimArray:
 
     @property
     def gap(self):
-        """MIM to MIM, the same everywhere, so that the top sheet and the dummy ring lie TM1.b apart."""
+        """MIM to MIM, the same everywhere. With dummies it lets the top sheet and the ring lie TM1.b
+        apart, and without them it is MIM.b, since one sheet covers every gap."""
+        if not self.dummies:
+            return tech.RULES["MIM.b"]
         return tech.snap(tech.RULES["TM1.b"] + 2 * self.overhang)
 
     @property
@@ -66,6 +73,8 @@ class CmimArray:
 
     def grid(self):
         """(row, column, active) of every unit, the dummy ring included, from the lower left."""
+        if not self.dummies:
+            return [(row, column, True) for row in range(self.rows) for column in range(self.columns)]
         return [(row, column, 0 < row <= self.rows and 0 < column <= self.columns)
                 for row in range(self.rows + 2) for column in range(self.columns + 2)]
 
@@ -95,9 +104,36 @@ class CmimArray:
         if spill > self.overhang + 1e-9:
             raise RuntimeError(f"the cmim PCell's TopMetal1 reaches {spill:.3f} um past its MIM, more than {self.overhang} um")
 
-        pitch, side, edge = self.pitch, self.side, self.overhang
         for row, column, _ in self.grid():
-            pcells.place(cell, unit, column * pitch, row * pitch)
+            pcells.place(cell, unit, column * self.pitch, row * self.pitch)
+        if self.dummies:
+            self._ring(cell, prefix)
+        else:
+            self._sheets(cell, prefix)
+        return cell
+
+    def _sheets(self, cell, prefix):
+        from .. import route
+
+        width = (self.columns - 1) * self.pitch + self.side
+        height = (self.rows - 1) * self.pitch + self.side
+        edge = self.overhang
+
+        # bottom plates: one Metal5 sheet, MIM.c past the outer units
+        border = tech.RULES["MIM.c"]
+        route.box(cell, "Metal5", -border, -border, width + border, height + border)
+
+        # top plates: one TopMetal1 sheet
+        route.box(cell, "TopMetal1", -edge, -edge, width + edge, height + edge)
+
+        # bot in the border, clear of every MIM and of the top sheet, as in the ringed form
+        route.label(cell, "TopMetal1", route.pin(prefix, "top"), width / 2, height / 2)
+        route.label(cell, "Metal5", route.pin(prefix, "bot"), -border / 2, -border / 2)
+
+    def _ring(self, cell, prefix):
+        from .. import route
+
+        pitch, side, edge = self.pitch, self.side, self.overhang
         width = (self.columns + 1) * pitch + side
         height = (self.rows + 1) * pitch + side
 
@@ -131,4 +167,3 @@ class CmimArray:
 
         route.label(cell, "TopMetal1", route.pin(prefix, "top"), (sheet[0] + sheet[2]) / 2, (sheet[1] + sheet[3]) / 2)
         route.label(cell, "Metal5", route.pin(prefix, "bot"), -MARGIN / 2, -MARGIN / 2)
-        return cell
