@@ -46,6 +46,14 @@ CMIM_SWEEP = tuple(
         (5.0, 1, 1), (7.5, 2, 2), (10.0, 1, 3), (15.0, 2, 1), (25.0, 1, 1), (40.0, 1, 2), (75.0, 1, 1),
     ]))
 
+# unit side, rows and columns of the MIM arrays without dummies; member 10 is C_filt's form
+CMIM_PLAIN_SWEEP = tuple(
+    CmimArray(f"cmim_plain_sweep_{index}", side=side, rows=rows, columns=columns, dummies=False)
+    for index, (side, rows, columns) in enumerate([
+        (1.145, 1, 1), (1.145, 2, 3), (1.5, 1, 5), (2.0, 3, 1), (3.0, 3, 3), (4.0, 2, 4),
+        (5.0, 1, 1), (7.5, 2, 2), (10.0, 1, 3), (15.0, 2, 1), (25.0, 4, 5), (40.0, 1, 2), (75.0, 1, 1),
+    ]))
+
 # device, finger width, length, fingers and ratio of the mirrors in the size sweep
 MIRROR_SWEEP = tuple(
     Mirror(f"mirror_sweep_{index}", device, w=w, l=l, fingers=fingers, ratio=ratio)
@@ -118,6 +126,8 @@ CELLS = {
     "ring_sweep": lambda: Sweep("ring_sweep", RING_SWEEP),
     "cmim_array_1p": lambda: CmimArray("cmim_array_1p", side=6.4, rows=4, columns=4),
     "cmim_sweep": lambda: Sweep("cmim_sweep", CMIM_SWEEP),
+    "cmim_plain_1p": lambda: CmimArray("cmim_plain_1p", side=6.4, rows=4, columns=4, dummies=False),
+    "cmim_plain_sweep": lambda: Sweep("cmim_plain_sweep", CMIM_PLAIN_SWEEP),
     "mirror_n_1to4": lambda: Mirror("mirror_n_1to4", "sg13_hv_nmos", w=4.0, l=2.0, fingers=2, ratio=4),
     "mirror_sweep": lambda: Sweep("mirror_sweep", MIRROR_SWEEP),
     "rppd_sweep": lambda: Sweep("rppd_sweep", rppd_sweep()),
