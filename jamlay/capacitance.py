@@ -11,6 +11,9 @@ MODELS_FILE = "capacitors_mod.lib"
 CORNERS_FILE = "cornerCAP.lib"
 CORNERS = ("typ", "wcs", "bcs")
 
+# the reference arrays, one in each form
+REFERENCE = ("cmim_array_1p", "cmim_plain_1p")
+
 # Share of the typical figure that the limit leaves for the extracted wiring from top to bot
 WIRING = 0.05
 
@@ -136,7 +139,8 @@ def unit(model, corner, width, length, temp):
 
 
 def array(model, cell, corner, temp):
-    """Top to bot of a CmimArray, its dummies being shorted, in F."""
+    """Top to bot of a CmimArray in either form, in F. Only the active units count, since a dummy
+    has both plates on bot."""
     return cell.units * unit(model, corner, cell.side, cell.side, temp)
 
 
@@ -152,27 +156,57 @@ def limits(figures, typical):
     return math.floor(round(least * 100, 6)) / 100, math.ceil(round(greatest * 100, 6)) / 100
 
 
-def main():
+def form(cell):
+    dummies = len(cell.grid()) - cell.units
+    return f"in a ring of {dummies} dummies" if dummies else "without dummies"
+
+
+def main(argv=None):
+    import argparse
+    import sys
     import tomllib
 
     from . import cells
+    from .primitives.capacitor import CmimArray
 
-    root = Path(__file__).resolve().parent.parent
-    with open(root / "signoff" / "primitives.limits.toml", "rb") as handle:
-        corners = tomllib.load(handle)["corner"]
-    model = read_model()
-    cell = cells.CELLS["cmim_array_1p"]()
+    parser = argparse.ArgumentParser(prog="python -m jamlay.capacitance")
+    parser.add_argument("cells", nargs="*", default=list(REFERENCE))
+    arguments = parser.parse_args(argv)
+    chosen = []
+    for name in arguments.cells:
+        cell = cells.CELLS[name]() if name in cells.CELLS else None
+        if not isinstance(cell, CmimArray):
+            print(f"jamlay: {name!r} is not a reference MIM array ({', '.join(REFERENCE)})", file=sys.stderr)
+            return 1
+        chosen.append(cell)
+
+    path = Path(__file__).resolve().parent.parent / "signoff" / "primitives.limits.toml"
+    try:
+        with open(path, "rb") as handle:
+            corners = tomllib.load(handle)["corner"]
+        model = read_model()
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"jamlay: can't read the corners of {path}: {error}", file=sys.stderr)
+        return 1
+    except CapacitanceError as error:
+        print(f"jamlay: {error}", file=sys.stderr)
+        return 1
+
     print(f"cmim_core: CJ {', '.join(f'{corner} {value * 1e15:.4g}' for corner, value in model.area.items())} fF/um2, "
           f"CJSW {model.perimeter * 1e15:.4g} fF/um, TC1 {model.tc1:g}, TC2 {model.tc2:g}, TNOM {model.tnom:g}")
-    unit_tt = unit(model, "typ", cell.side, cell.side, 27)
-    print(f"{cell.name}: {cell.units} units of {cell.side:g} x {cell.side:g} um, {unit_tt * 1e15:.3f} fF each at typ, 27 C")
-    figures = corner_figures(model, cell, corners)
-    for corner in corners:
-        print(f"{corner['name']} (cap {corner.get('cap', 'typ')}, {corner['temp']} C): {figures[corner['name']] * 1e12:.4f} pF")
-    typical = figures["tt"]
-    low, high = limits(figures, typical)
-    print(f"limits: {low:.2f} to {high:.2f} pF (wiring allowance {WIRING * typical * 1e15:.1f} fF)")
+    for cell in chosen:
+        unit_tt = unit(model, "typ", cell.side, cell.side, 27)
+        print(f"{cell.name}: {cell.units} units of {cell.side:g} x {cell.side:g} um {form(cell)}, "
+              f"{unit_tt * 1e15:.3f} fF each at typ, 27 C")
+        figures = corner_figures(model, cell, corners)
+        for corner in corners:
+            print(f"  {corner['name']} (cap {corner.get('cap', 'typ')}, {corner['temp']} C): "
+                  f"{figures[corner['name']] * 1e12:.4f} pF")
+        typical = figures["tt"]
+        low, high = limits(figures, typical)
+        print(f"  limits: {low:.2f} to {high:.2f} pF (wiring allowance {WIRING * typical * 1e15:.1f} fF)")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    raise SystemExit(main())
