@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from jamlay import capacitance, cells, ngspice
+from jamlay.primitives.capacitor import CmimArray
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -38,13 +39,14 @@ def deck(name, corner):
 
 # hand figure against ngspice
 
+@pytest.mark.parametrize("name", capacitance.REFERENCE)
 @pytest.mark.parametrize("corner", corners(), ids=lambda corner: corner["name"])
-def test_hand_matches_simulation(corner, tmp_path):
-    cell = cells.CELLS["cmim_array_1p"]()
+def test_hand_matches_simulation(corner, name, tmp_path):
+    cell = cells.CELLS[name]()
     hand = capacitance.array(capacitance.read_model(), cell, corner.get("cap", "typ"), corner["temp"]) * 1e12
-    log = ngspice.run(deck("cmim_array_1p", corner), tmp_path)
+    log = ngspice.run(deck(name, corner), tmp_path)
     simulated = ngspice.printed(log, "cap_pf")
-    print(f"cmim_array_1p {corner['name']}: {simulated:.5f} pF simulated, {hand:.5f} pF by hand")
+    print(f"{name} {corner['name']}: {simulated:.5f} pF simulated, {hand:.5f} pF by hand")
     assert abs(simulated / hand - 1) <= TOLERANCE, f"{simulated:.5f} pF simulated against {hand:.5f} pF by hand"
 
 
@@ -55,12 +57,66 @@ def test_reference_is_about_one_picofarad():
     assert 0.95e-12 < figure < 1.05e-12
 
 
-def test_row_limits_follow_the_kit():
+def test_plain_reference_by_area_and_perimeter():
+    # 16 units of 6.4 um: 655.36 um2 at 1.5 fF/um2 and 409.6 um of edge at 0.04 fF/um, 999.424 fF
+    cell = cells.CELLS["cmim_plain_1p"]()
+    area, perimeter = 16 * 6.4 * 6.4, 16 * 4 * 6.4
+    assert (area, perimeter) == pytest.approx((655.36, 409.6))
+    figure = capacitance.array(capacitance.read_model(), cell, "typ", 27)
+    assert figure == pytest.approx(area * 1.5e-15 + perimeter * 0.04e-15, rel=1e-9)
+    assert figure == pytest.approx(999.424e-15, rel=1e-9)
+
+
+def test_plain_form_counts_only_its_units():
+    model = capacitance.read_model()
+    plain = CmimArray("plain", side=25.0, rows=4, columns=5, dummies=False)
+    ringed = CmimArray("ringed", side=25.0, rows=4, columns=5)
+    figure = capacitance.array(model, plain, "typ", 27)
+    assert figure == capacitance.array(model, ringed, "typ", 27)
+    assert figure == pytest.approx(20 * (625 * 1.5e-15 + 100 * 0.04e-15), rel=1e-9)
+    assert (capacitance.form(plain), capacitance.form(ringed)) == ("without dummies", "in a ring of 22 dummies")
+
+
+@pytest.mark.parametrize("name", capacitance.REFERENCE)
+def test_row_limits_follow_the_kit(name):
     with open(ROOT / "signoff" / "primitives.toml", "rb") as handle:
         rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
-    row = rows["cmim_array_1p_cap"]
-    figures = capacitance.corner_figures(capacitance.read_model(), cells.CELLS["cmim_array_1p"](), corners())
+    row = rows[f"{name}_cap"]
+    assert (row["figure"], row["cell"]) == (f"{name}.cap_pf", name)
+    figures = capacitance.corner_figures(capacitance.read_model(), cells.CELLS[name](), corners())
     assert (row["min"], row["max"]) == capacitance.limits(figures, figures["tt"])
+    assert row["reason"] == rows["cmim_array_1p_cap"]["reason"]
+
+
+def test_benches_differ_only_in_the_cell():
+    ringed = (ROOT / "benches" / "cmim_array_1p.sp").read_text()
+    plain = (ROOT / "benches" / "cmim_plain_1p.sp").read_text()
+    assert plain == ringed.replace("cmim_array_1p", "cmim_plain_1p")
+
+
+# the command line
+
+def test_main_prints_both_references(capsys):
+    assert capacitance.main([]) == 0
+    out = capsys.readouterr().out
+    assert "cmim_array_1p: 16 units of 6.4 x 6.4 um in a ring of 20 dummies" in out
+    assert "cmim_plain_1p: 16 units of 6.4 x 6.4 um without dummies" in out
+    assert out.count("limits: 0.90 to 1.15 pF") == 2
+
+
+@pytest.mark.parametrize("name", ["ring_ptap", "nosuch", ""])
+def test_main_refuses_a_cell_that_is_no_mim_array(name, capsys):
+    assert capacitance.main([name]) == 1
+    assert "is not a reference MIM array" in capsys.readouterr().err
+
+
+def test_main_fails_without_the_kit(monkeypatch, capsys):
+    def missing():
+        raise capacitance.CapacitanceError("the kit's models folder does not exist")
+
+    monkeypatch.setattr(capacitance, "read_model", missing)
+    assert capacitance.main(["cmim_plain_1p"]) == 1
+    assert "does not exist" in capsys.readouterr().err
 
 
 def test_kit_values():

@@ -136,7 +136,7 @@ def test_tie_file_refused(tmp_path, text, message):
 @pytest.fixture(scope="module")
 def built(klayout, tmp_path_factory):
     out = tmp_path_factory.mktemp("built")
-    result = klayout(out, cells="ring_ptap,diffpair_cc_n")
+    result = klayout(out, cells="ring_ptap,diffpair_cc_n,cmim_plain_1p")
     assert result.returncode == 0, result.stderr
     return out
 
@@ -165,6 +165,23 @@ def test_swapped_drains_fail(built, tmp_path):
     verdict = klvs.check("diffpair_cc_n", layout, copy, ties, tmp_path / "run")
     assert not verdict.passed
     assert verdict.reason == "netlists don't match"
+
+
+def test_mim_array_without_dummies(built, tmp_path):
+    layout, netlist, ties = paths(built, "cmim_plain_1p")
+    assert klvs.check("cmim_plain_1p", layout, netlist, ties, tmp_path / "match").passed
+
+    # one unit short, and one unit of another size
+    original = netlist.read_text()
+    for index, changed in enumerate([original.replace("XC16 top bot cap_cmim w=6.4u l=6.4u\n", ""),
+                                     original.replace("XC16 top bot cap_cmim w=6.4u l=6.4u", "XC16 top bot cap_cmim w=6.3u l=6.4u")]):
+        assert changed != original
+        copy = tmp_path / f"{index}" / "cmim_plain_1p.spice"
+        copy.parent.mkdir()
+        copy.write_text(changed)
+        verdict = klvs.check("cmim_plain_1p", layout, copy, ties, tmp_path / f"run{index}")
+        assert not verdict.passed
+        assert verdict.reason == "netlists don't match"
 
 
 def test_wrong_tie_size_fails(built, tmp_path):

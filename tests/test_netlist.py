@@ -12,6 +12,7 @@ PORTS = {
     "ring_ptap": "d g s vss",
     "ring_ntap": "d g s vdd",
     "cmim_array_1p": "top bot",
+    "cmim_plain_1p": "top bot",
     "mirror_n_1to4": "dref dout g s vss",
     "rppd_serp_10k": "a b m vss",
 }
@@ -57,6 +58,19 @@ def test_cmim_units():
     assert sum(row[1:3] == ["top", "bot"] for row in rows) == 16
     assert sum(row[1:3] == ["bot", "bot"] for row in rows) == 20
     assert len(rows) == 36
+
+
+def test_cmim_plain_units():
+    rows = instances(cells.CELLS["cmim_plain_1p"]().subcircuit())
+    # the same 16 units as cmim_array_1p, and no dummy
+    assert rows == [[f"XC{index}", "top", "bot", "cap_cmim", "w=6.4u", "l=6.4u"] for index in range(1, 17)]
+
+
+def test_cmim_plain_sweep_has_no_dummy():
+    netlist = cells.CELLS["cmim_plain_sweep"]().subcircuit()
+    units = [row for row in instances(netlist) if row[-3:-2] == ["cap_cmim"]]
+    assert len(units) == sum(member.units for member in cells.CMIM_PLAIN_SWEEP) == 65
+    assert all(row[1:3] == ["top", "bot"] for row in units), units
 
 
 def test_mirror_units():

@@ -310,3 +310,32 @@ def test_the_view_refuses_a_size_it_would_lose(monkeypatch, line, ok):
     else:
         with pytest.raises(view.ViewError, match="tia_fake"):
             view.parts(DESIGN)
+
+
+@pytest.mark.parametrize("dummies", [True, False])
+def test_the_view_counts_only_the_active_mim_units(monkeypatch, dummies):
+    from jamlay.primitives.capacitor import CmimArray
+
+    array = CmimArray("tia_c_filt", side=25.0, rows=4, columns=5, dummies=dummies)
+    monkeypatch.setattr(netlist, "blocks", lambda design: [(array, ["vref_f", "vss"])])
+    (part,) = view.parts(DESIGN)
+    assert isinstance(part, view.Capacitor)
+    assert (part.key, part.nets, part.count) == ("c_filt_c", ("vref_f", "vss"), 20)
+    assert part.side == pytest.approx(25e-6)
+
+    # one device of the 20 units' area and perimeter, 12500 um2 and 2000 um
+    values = part.parameters()
+    w, l = values["cw_c_filt_c"], values["cl_c_filt_c"]
+    assert w * l == pytest.approx(20 * 25e-6 ** 2, rel=1e-9)
+    assert 2 * (w + l) == pytest.approx(20 * 4 * 25e-6, rel=1e-9)
+
+
+def test_both_mim_forms_give_one_view(monkeypatch):
+    from jamlay.primitives.capacitor import CmimArray
+
+    texts = []
+    for dummies in (True, False):
+        array = CmimArray("tia_c_filt", side=25.0, rows=4, columns=5, dummies=dummies)
+        monkeypatch.setattr(netlist, "blocks", lambda design, array=array: [(array, ["vref_f", "vss"])])
+        texts.append(view.text(DESIGN))
+    assert texts[0] == texts[1]

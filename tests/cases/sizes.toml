@@ -414,3 +414,39 @@ name = "rppd_segments_one"
 primitive = "Serpentine"
 parameters = { w = 1.0, segments = 1, l = 2.0 }
 expect = "accepted"
+
+[[case]]
+name = "cmim_dummies_number"
+primitive = "CmimArray"
+parameters = { side = 6.4, rows = 2, columns = 2, dummies = 0 }
+expect = { refused = "dummies", limit = "true or false" }
+
+[[case]]
+name = "cmim_dummies_text"
+primitive = "CmimArray"
+parameters = { side = 6.4, rows = 2, columns = 2, dummies = "no" }
+expect = { refused = "dummies", limit = "true or false" }
+
+[[case]]
+name = "cmim_dummies_false"
+primitive = "CmimArray"
+parameters = { side = 6.4, rows = 2, columns = 2, dummies = false }
+expect = "accepted"
+
+[[case]]
+name = "cmim_plain_side_below"
+primitive = "CmimArray"
+parameters = { side = 1.14, rows = 1, columns = 1, dummies = false }
+expect = { refused = "side", limit = "1.145 um" }
+
+[[case]]
+name = "cmim_plain_side_min"
+primitive = "CmimArray"
+parameters = { side = 1.145, rows = 1, columns = 1, dummies = false }
+expect = "accepted"
+
+[[case]]
+name = "cmim_dummies_true"
+primitive = "CmimArray"
+parameters = { side = 6.4, rows = 2, columns = 2, dummies = true }
+expect = "accepted"
