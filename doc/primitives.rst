@@ -515,6 +515,10 @@ runs beside it on Metal5 for more than 10 um must keep 0.6 um from it (M5.f).
    * - ``columns``
      - 4
      - Columns of active units, at least 1
+   * - ``dummies``
+     - true
+     - The ring of dummy units, its TopMetal1 and its ties. ``False`` draws the
+       array without them (see below). Any value that is not a boolean is refused.
 
 A square of 1.14 um meets MIM.a but has 1.2996 um² of MIM, under the
 1.3 um² of MIM.f, and the kit's deck flags it. 1.145 um is the least side on
@@ -530,17 +534,46 @@ allows.
    * - ``top``
      - Top plates of the active units, on TopMetal1 (the PLUS terminal of cap_cmim)
    * - ``bot``
-     - Bottom plates, on Metal5, and both plates of every dummy. The TopMetal1 ring is on ``bot`` too.
+     - Bottom plates, on Metal5. In the ringed form, both plates of every dummy and the TopMetal1 ring are on ``bot`` too.
 
 The subcircuit has one cap_cmim instance per unit, ``XC1`` to ``XCn`` from
 ``top`` to ``bot`` and ``XD1`` onwards from ``bot`` to ``bot`` for the
 dummies, each with the unit's ``w`` and ``l`` and never an ``m=``.
 
+Array without dummies
+~~~~~~~~~~~~~~~~~~~~~
+
+A capacitor with no matching duty, such as the amplifier's C_filt, needs only
+its value, and the ring more than triples the area of a small array.
+``CmimArray(..., dummies=False)`` leaves out the dummy units, the TopMetal1
+ring and the TopVia1 ties. The units then lie MIM.b (0.6 um) apart, because
+no TopMetal1 has to pass between them. One TopMetal1 sheet covers the units
+and the gaps with the same overhang as before (0.1 um, more on units under
+1.44 um), and one Metal5 sheet ends MIM.c (0.6 um) past the outer units,
+where the PCell's own Metal5 ends. The cell is therefore no larger than the
+Metal5 enclosure of its MIMs. The ``bot`` label sits in that 0.6 um border,
+clear of every MIM and of the top sheet, as it does in the ringed form. The cell has no TopVia1, so neither ``TIE_GAP`` nor Magic's 1.17 um
+from Vmim to TopVia1 applies. The subcircuit holds only ``XC1`` to ``XCn``.
+
+.. code-block:: python
+
+   c_filt = CmimArray("c_filt", side=25.0, rows=4, columns=5, dummies=False)
+
+The ringed form stays the default and is drawn exactly as before, so Cf keeps
+it. C_filt moves to the plain form when the amplifier's layout is drawn. The
+search's view (``jamlay/tia/view.py``) counts only units between two nets, so
+both forms give it the same device.
+
+Reference cells
+~~~~~~~~~~~~~~~
+
 The reference cell ``cmim_array_1p`` is 4 x 4 units of 6.4 um in a ring of 20
 dummies, 50.88 um square (2588.8 um²). The sweep cell ``cmim_sweep`` holds the
 13 arrays below side by side, with the pins of member i named ``mi_top`` and
 ``mi_bot``. Both passed DRC, LVS and extraction in ``signoff run
-signoff/primitives.toml`` on 2026-12-25.
+signoff/primitives.toml`` on 2026-12-25. The reference cell ``cmim_plain_1p``
+holds the same 4 x 4 units without dummies and is 28.6 um square
+(817.96 um²).
 
 .. list-table:: Arrays in ``cmim_sweep``
    :header-rows: 1
@@ -574,6 +607,38 @@ signoff/primitives.toml`` on 2026-12-25.
      - 25, 40, 75
      - 1 x 1, 1 x 2, 1 x 1
      - 1.84
+
+The sweep cell ``cmim_plain_sweep`` holds the same sides without dummies
+(``CMIM_PLAIN_SWEEP``), every gap 0.6 um, with member 10 in the form of
+C_filt (4 x 5 units of 25 um). It passed DRC, LVS and extraction in the run of
+``cmim_plain_1p`` given under Reference instances, and the kit's LVS deck and
+our own rules in ``make klvs`` and ``make rules`` on 2026-12-25.
+
+.. list-table:: Arrays in ``cmim_plain_sweep``
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Member
+     - Side (um)
+     - Rows x columns
+   * - 0, 1
+     - 1.145
+     - 1 x 1, 2 x 3
+   * - 2, 3
+     - 1.5, 2.0
+     - 1 x 5, 3 x 1
+   * - 4, 5
+     - 3.0, 4.0
+     - 3 x 3, 2 x 4
+   * - 6, 7
+     - 5.0, 7.5
+     - 1 x 1, 2 x 2
+   * - 8, 9
+     - 10, 15
+     - 1 x 3, 2 x 1
+   * - 10, 11, 12
+     - 25, 40, 75
+     - 4 x 5, 1 x 2, 1 x 1
 
 
 Refused sizes
@@ -629,8 +694,10 @@ an extraction of its wiring capacitance. The figures below come from the
 ``signoff run signoff/primitives.toml`` inside ``HOME=$(mktemp -d) taskset -c
 0,1 bash .ci/run`` on a clean clone of commit 6ab887e on 2026-12-25
 (``build/signoff/primitives/report.json``), which ended ``SIGNOFF PASS``. The
-figures of each characterisation row are in the primitive's own section
-below.
+rows of ``cmim_plain_1p`` and ``cmim_plain_sweep`` come from ``taskset -c 5-6
+signoff run signoff/primitives.toml`` on 2026-12-25, which ended ``SIGNOFF
+PASS`` and gave every other cell the figures in the table. The figures of
+each characterisation row are in the primitive's own section below.
 
 .. list-table:: Reference instances and sweep cells
    :header-rows: 1
@@ -668,6 +735,10 @@ below.
      - 4 x 4 cap_cmim units of 6.4 um in a ring of 20 dummies
      - 2588.8
      - 61.1
+   * - ``cmim_plain_1p``
+     - the same 16 units without dummies
+     - 818.0
+     - 19.4
    * - ``pair_sweep``
      - 12 pairs (see Size sweeps)
      - 14965.8
@@ -688,6 +759,10 @@ below.
      - 13 MIM arrays, units of 1.145 to 75 um
      - 122781.1
      - 990.2
+   * - ``cmim_plain_sweep``
+     - 13 MIM arrays without dummies, units of 1.145 to 75 um
+     - 39882.7
+     - 308.9
 
 The wiring figure is the sum of every extracted coupling capacitor of the
 cell. The drains of both sides carry nearly the same wiring, as the table
@@ -1841,10 +1916,66 @@ Every run was made with ``export PDK=ihp-sg13g2`` set.
 The row is met at every corner on both netlists. The extracted figures lie
 29.2 fF above the schematic ones at every corner, which is the wiring above.
 
+The array without dummies
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``cmim_plain_1p`` has the row ``cmim_plain_1p_cap``, measured by
+``benches/cmim_plain_1p.sp``, which is the testbench of ``cmim_array_1p``
+with the cell's name changed. Its 16 active units are those of
+``cmim_array_1p``, so the hand figures and limits are the same, and
+``python -m jamlay.capacitance`` prints them for both cells. By area and
+perimeter at typ and 27 C, the 16 units have 655.36 um² of MIM and 409.6 um
+of edge, which give 655.36 x 1.5 + 409.6 x 0.04 = 983.04 + 16.38 = 999.42 fF.
+``tests/test_capacitance.py`` holds the hand figure of the cell to this sum,
+runs its testbench in ngspice against it, and derives the row's limits again.
+
+The extraction adds only 6.4 fF from ``top`` to ``bot``, against 29.2 fF in
+the ringed array, because the gaps are 0.6 um instead of 1.84 um and no ring
+lies beside the sheet. The top sheet, 27.6 um square, has 106.4 um² outside
+the MIMs, which at 42.7 aF/um² is 4.5 fF, and the rest is fringe. The
+extraction also gives 9.0 fF from ``bot`` to the substrate (31.9 fF in the
+ringed array) and 4.0 fF from ``top`` to the substrate, where the ringed
+array has none. The testbench sees neither. In
+``cmim_plain_sweep``, the C_filt member (20 units of 25 um, 18.83 pF by hand
+at typ) has 29.8 fF from ``top`` to ``bot``, 14.2 fF from ``top`` to the
+substrate and 105.6 fF from ``bot`` to the substrate.
+
+.. list-table:: ``cmim_plain_1p_cap``, capacitance from top to bot in pF
+   :header-rows: 1
+   :widths: 14 10 10 10 14 42
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limits
+     - Run
+   * - hand
+     - 0.9994
+     - 1.0980
+     - 0.9009
+     - 0.90 to 1.15
+     - ``python -m jamlay.capacitance``, 2026-12-25
+   * - schematic
+     - 0.99942
+     - 1.0980
+     - 0.90091
+     - 0.90 to 1.15
+     - ``signoff sim signoff/primitives.toml cmim_plain_1p --schematic --corner tt`` (and ``slow``, ``fast``), 2026-12-25
+   * - extracted
+     - 1.0058
+     - 1.1044
+     - 0.9073
+     - 0.90 to 1.15
+     - ``taskset -c 5-6 signoff run signoff/primitives.toml``, 2026-12-25
+
+The row is met at every corner on both netlists. The extracted figure at fast
+lies 7.3 fF above the minimum, so an array that loses a unit (56.3 fF at fast) fails.
+
 What was not run
 ~~~~~~~~~~~~~~~~
 
-The kit's mismatch model of cap_cmim was not run, because the row has no
+The kit's mismatch model of cap_cmim was not run, because neither row has
 samples. The kit's model has no voltage coefficient, so the capacitance was
 measured at one bias only. The extraction holds capacitance only, so the
 resistance of the sheets and vias is in neither netlist.
