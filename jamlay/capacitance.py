@@ -11,8 +11,9 @@ MODELS_FILE = "capacitors_mod.lib"
 CORNERS_FILE = "cornerCAP.lib"
 CORNERS = ("typ", "wcs", "bcs")
 
-# the reference arrays, one in each form
+# the reference arrays, one in each form, and the corners they are signed off at
 REFERENCE = ("cmim_array_1p", "cmim_plain_1p")
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "primitives.limits.toml"
 
 # Share of the typical figure that the limit leaves for the extracted wiring from top to bot
 WIRING = 0.05
@@ -180,13 +181,12 @@ def main(argv=None):
             return 1
         chosen.append(cell)
 
-    path = Path(__file__).resolve().parent.parent / "signoff" / "primitives.limits.toml"
     try:
-        with open(path, "rb") as handle:
+        with open(LIMITS, "rb") as handle:
             corners = tomllib.load(handle)["corner"]
         model = read_model()
     except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        print(f"jamlay: can't read the corners of {path}: {error}", file=sys.stderr)
+        print(f"jamlay: can't read the corners of {LIMITS}: {error}", file=sys.stderr)
         return 1
     except CapacitanceError as error:
         print(f"jamlay: {error}", file=sys.stderr)

@@ -110,6 +110,16 @@ def test_main_refuses_a_cell_that_is_no_mim_array(name, capsys):
     assert "is not a reference MIM array" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("text", [None, "[[corner]\nname = ", "kind = \"analog\"\n"])
+def test_main_fails_on_a_bad_limits_file(text, tmp_path, monkeypatch, capsys):
+    path = tmp_path / "primitives.limits.toml"
+    if text is not None:
+        path.write_text(text)
+    monkeypatch.setattr(capacitance, "LIMITS", path)
+    assert capacitance.main(["cmim_plain_1p"]) == 1
+    assert "can't read the corners" in capsys.readouterr().err
+
+
 def test_main_fails_without_the_kit(monkeypatch, capsys):
     def missing():
         raise capacitance.CapacitanceError("the kit's models folder does not exist")
