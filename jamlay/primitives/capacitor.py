@@ -32,8 +32,7 @@ class CmimArray:
     columns: int = 4
 
     def __post_init__(self):
-        if not isinstance(self.side, (int, float)) or isinstance(self.side, bool):
-            raise SizeError(f"side: {self.side!r} is not a length in um")
+        sizes.number("side", self.side)
         if self.side < MIN_SIDE - 1e-9:
             raise SizeError(f"side: {self.side} um is below the minimum of {MIN_SIDE} um for a square unit "
                             f"(MIM.a {tech.RULES['MIM.a']} um, MIM.f {tech.RULES['MIM.f']} um2)")

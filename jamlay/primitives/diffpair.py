@@ -27,7 +27,7 @@ class DiffPair:
         sizes.count("fingers", self.fingers, 2)
         if self.fingers % 2:
             raise SizeError(f"fingers: {self.fingers} is odd; a unit needs an even count so that its source is outermost")
-        sizes.transistor(self.device, self.w * self.fingers, self.l, self.fingers)
+        sizes.transistor(self.device, self.w, self.l, self.fingers)
         sizes.count("units", self.units, 1)
         if self.style not in ("cc", "id"):
             raise SizeError(f"style: {self.style!r} is not cc (common centroid) or id (interdigitated)")

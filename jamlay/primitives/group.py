@@ -32,7 +32,7 @@ class Group:
     def __post_init__(self):
         sizes.device(self.device)
         sizes.count("fingers", self.fingers, 1)
-        sizes.transistor(self.device, self.w * self.fingers, self.l, self.fingers)
+        sizes.transistor(self.device, self.w, self.l, self.fingers)
         if not isinstance(self.nets, dict) or not self.nets:
             raise SizeError("nets: give the drain, gate and source of at least one unit kind")
         for kind, terminals in self.nets.items():

@@ -26,13 +26,19 @@ class GuardRing:
     contents: tuple = None
 
     def __post_init__(self):
+        from .. import sizes
+
         if self.kind not in KINDS:
             raise SizeError(f"kind: {self.kind!r} is not one of ptap, ntap")
+        sizes.number("width", self.width)
         if not self.width:
             object.__setattr__(self, "width", WIDTH[self.kind])
         least = WIDTH[self.kind]
         if self.width < least - 1e-9:
             raise SizeError(f"width: {self.width} um is below the {least} um that {KINDS[self.kind][0]} needs")
+        sizes.box("hole", self.hole)
+        if self.contents:
+            sizes.box("contents", self.contents)
         left, bottom, right, top = self.hole
         least = tech.TAP_MIN + 2 * CORNER_GAP
         if right - left < least - 1e-9 or top - bottom < least - 1e-9:
@@ -151,7 +157,8 @@ class RingedTransistor:
 
         if self.kind not in KINDS:
             raise SizeError(f"kind: {self.kind!r} is not one of ptap, ntap")
-        sizes.transistor(self.model, self.w, self.l or tech.DEVICES[self.model]["min_l"], 1)
+        sizes.number("l", self.l)
+        sizes.transistor(self.model, self.w, self.length, 1)
 
     @property
     def model(self):

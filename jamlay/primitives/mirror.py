@@ -25,7 +25,7 @@ class Mirror:
     def __post_init__(self):
         sizes.device(self.device)
         sizes.count("fingers", self.fingers, 1)
-        sizes.transistor(self.device, self.w * self.fingers, self.l, self.fingers)
+        sizes.transistor(self.device, self.w, self.l, self.fingers)
         sizes.count("ratio", self.ratio, 1)
         if self.ratio > LARGEST_RATIO:
             raise SizeError(f"ratio: 1:{self.ratio} is above the largest of 1:{LARGEST_RATIO}")

@@ -41,6 +41,7 @@ class Serpentine:
 
     def __post_init__(self):
         sizes.rppd_width(self.w)
+        sizes.number("longest", self.longest)
         if self.segments is not None:
             sizes.count("segments", self.segments, 1)
         if self.r is None:
@@ -58,7 +59,8 @@ class Serpentine:
 
         if self.l is not None:
             raise SizeError("l: give r or l, not both")
-        if isinstance(self.r, bool) or not isinstance(self.r, (int, float)) or not self.r > 0:
+        sizes.number("r", self.r)
+        if not self.r > 0:
             raise SizeError(f"r: {self.r!r} must be a resistance in Ohm above zero")
         shortest = tech.RULES["Rppd.e"]
         if self.longest < shortest:

@@ -136,7 +136,7 @@ def derive(design):
         fingers = max(1, math.ceil(target / LONGEST_FINGER - 1e-9))
         finger = round(round(target / fingers / tech.FINGER_GRID) * tech.FINGER_GRID, 3)
         try:
-            sizes.transistor(DEVICES[name], finger * fingers, lengths[name], fingers)
+            sizes.transistor(DEVICES[name], finger, lengths[name], fingers)
         except SizeError as error:
             raise RuleError(f"{name}: the rule gives {target:.4f} um, which the kit can't draw ({error})") from error
         result[name].update(w=finger, l=lengths[name], fingers=fingers)

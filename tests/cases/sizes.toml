@@ -414,3 +414,312 @@ name = "rppd_segments_one"
 primitive = "Serpentine"
 parameters = { w = 1.0, segments = 1, l = 2.0 }
 expect = "accepted"
+
+# Sizes of the wrong kind: a string, a truth value, nan or inf is refused before any arithmetic,
+# and a whole number where a length is expected is still a length.
+
+[[case]]
+name = "pair_w_string"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_nmos", w = "2", l = 1.0, fingers = 2, units = 2, style = "cc" }
+expect = { refused = "w", limit = "not a number" }
+
+[[case]]
+name = "pair_w_bool"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_nmos", w = true, l = 1.0, fingers = 2, units = 2, style = "cc" }
+expect = { refused = "w", limit = "not a number" }
+
+[[case]]
+name = "pair_l_nan"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_nmos", w = 4.0, l = nan, fingers = 2, units = 2, style = "cc" }
+expect = { refused = "l", limit = "not a finite number" }
+
+[[case]]
+name = "pair_l_inf"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_nmos", w = 4.0, l = inf, fingers = 2, units = 2, style = "cc" }
+expect = { refused = "l", limit = "not a finite number" }
+
+[[case]]
+name = "pair_fingers_float"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_nmos", w = 4.0, l = 1.0, fingers = 2.0, units = 2, style = "cc" }
+expect = { refused = "fingers", limit = "whole number" }
+
+[[case]]
+name = "pair_units_string"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_nmos", w = 4.0, l = 1.0, fingers = 2, units = "2", style = "cc" }
+expect = { refused = "units", limit = "whole number" }
+
+[[case]]
+name = "pair_w_l_whole"
+primitive = "DiffPair"
+parameters = { device = "sg13_hv_nmos", w = 4, l = 1, fingers = 2, units = 2, style = "cc" }
+expect = "accepted"
+
+[[case]]
+name = "mirror_l_string"
+primitive = "Mirror"
+parameters = { device = "sg13_hv_nmos", w = 2.0, l = "2", fingers = 2, ratio = 4 }
+expect = { refused = "l", limit = "not a number" }
+
+[[case]]
+name = "mirror_w_bool"
+primitive = "Mirror"
+parameters = { device = "sg13_hv_nmos", w = true, l = 2.0, fingers = 1, ratio = 4 }
+expect = { refused = "w", limit = "not a number" }
+
+[[case]]
+name = "mirror_l_nan"
+primitive = "Mirror"
+parameters = { device = "sg13_hv_nmos", w = 2.0, l = nan, fingers = 2, ratio = 4 }
+expect = { refused = "l", limit = "not a finite number" }
+
+[[case]]
+name = "mirror_w_inf"
+primitive = "Mirror"
+parameters = { device = "sg13_hv_pmos", w = inf, l = 2.0, fingers = 2, ratio = 4 }
+expect = { refused = "w", limit = "not a finite number" }
+
+[[case]]
+name = "mirror_ratio_bool"
+primitive = "Mirror"
+parameters = { device = "sg13_hv_nmos", w = 2.0, l = 2.0, fingers = 2, ratio = true }
+expect = { refused = "ratio", limit = "whole number" }
+
+[[case]]
+name = "mirror_w_l_whole"
+primitive = "Mirror"
+parameters = { device = "sg13_hv_pmos", w = 2, l = 2, fingers = 2, ratio = 4 }
+expect = "accepted"
+
+[[case]]
+name = "ring_width_string"
+primitive = "GuardRing"
+parameters = { kind = "ptap", hole = [0, 0, 5, 5], width = "1.0" }
+expect = { refused = "width", limit = "not a number" }
+
+[[case]]
+name = "ring_width_bool"
+primitive = "GuardRing"
+parameters = { kind = "ptap", hole = [0, 0, 5, 5], width = true }
+expect = { refused = "width", limit = "not a number" }
+
+[[case]]
+name = "ring_width_nan"
+primitive = "GuardRing"
+parameters = { kind = "ntap", hole = [0, 0, 5, 5], width = nan }
+expect = { refused = "width", limit = "not a finite number" }
+
+[[case]]
+name = "ring_width_inf"
+primitive = "GuardRing"
+parameters = { kind = "ptap", hole = [0, 0, 5, 5], width = inf }
+expect = { refused = "width", limit = "not a finite number" }
+
+[[case]]
+name = "ring_hole_string"
+primitive = "GuardRing"
+parameters = { kind = "ptap", hole = [0, 0, "5", 5] }
+expect = { refused = "hole", limit = "not a number" }
+
+[[case]]
+name = "ring_hole_bool"
+primitive = "GuardRing"
+parameters = { kind = "ptap", hole = [0, 0, 5, true] }
+expect = { refused = "hole", limit = "not a number" }
+
+[[case]]
+name = "ring_hole_nan"
+primitive = "GuardRing"
+parameters = { kind = "ptap", hole = [nan, 0, 5, 5] }
+expect = { refused = "hole", limit = "not a finite number" }
+
+[[case]]
+name = "ring_hole_inf"
+primitive = "GuardRing"
+parameters = { kind = "ptap", hole = [0, 0, inf, 5] }
+expect = { refused = "hole", limit = "not a finite number" }
+
+[[case]]
+name = "ring_hole_three_sides"
+primitive = "GuardRing"
+parameters = { kind = "ptap", hole = [0, 0, 5] }
+expect = { refused = "hole", limit = "four numbers" }
+
+[[case]]
+name = "ring_hole_string_whole"
+primitive = "GuardRing"
+parameters = { kind = "ptap", hole = "0055" }
+expect = { refused = "hole", limit = "four numbers" }
+
+[[case]]
+name = "ring_contents_nan"
+primitive = "GuardRing"
+parameters = { kind = "ptap", hole = [0, 0, 5, 5], contents = [0, 0, nan, 5] }
+expect = { refused = "contents", limit = "not a finite number" }
+
+[[case]]
+name = "ring_width_whole"
+primitive = "GuardRing"
+parameters = { kind = "ntap", hole = [0, 0, 5, 5], width = 1 }
+expect = "accepted"
+
+[[case]]
+name = "ringed_w_string"
+primitive = "RingedTransistor"
+parameters = { kind = "ptap", w = "1.0" }
+expect = { refused = "w", limit = "not a number" }
+
+[[case]]
+name = "ringed_l_bool"
+primitive = "RingedTransistor"
+parameters = { kind = "ptap", w = 1.0, l = false }
+expect = { refused = "l", limit = "not a number" }
+
+[[case]]
+name = "ringed_w_nan"
+primitive = "RingedTransistor"
+parameters = { kind = "ntap", w = nan }
+expect = { refused = "w", limit = "not a finite number" }
+
+[[case]]
+name = "ringed_l_inf"
+primitive = "RingedTransistor"
+parameters = { kind = "ptap", w = 1.0, l = inf }
+expect = { refused = "l", limit = "not a finite number" }
+
+[[case]]
+name = "ringed_w_l_whole"
+primitive = "RingedTransistor"
+parameters = { kind = "ptap", w = 1, l = 1 }
+expect = "accepted"
+
+[[case]]
+name = "cmim_side_string"
+primitive = "CmimArray"
+parameters = { side = "6.4", rows = 1, columns = 1 }
+expect = { refused = "side", limit = "not a number" }
+
+[[case]]
+name = "cmim_side_bool"
+primitive = "CmimArray"
+parameters = { side = true, rows = 1, columns = 1 }
+expect = { refused = "side", limit = "not a number" }
+
+[[case]]
+name = "cmim_side_nan"
+primitive = "CmimArray"
+parameters = { side = nan, rows = 1, columns = 1 }
+expect = { refused = "side", limit = "not a finite number" }
+
+[[case]]
+name = "cmim_side_inf"
+primitive = "CmimArray"
+parameters = { side = inf, rows = 1, columns = 1 }
+expect = { refused = "side", limit = "not a finite number" }
+
+[[case]]
+name = "cmim_rows_float"
+primitive = "CmimArray"
+parameters = { side = 6.4, rows = 2.0, columns = 1 }
+expect = { refused = "rows", limit = "whole number" }
+
+[[case]]
+name = "cmim_side_whole"
+primitive = "CmimArray"
+parameters = { side = 7, rows = 1, columns = 1 }
+expect = "accepted"
+
+[[case]]
+name = "rppd_w_string"
+primitive = "Serpentine"
+parameters = { w = "1.0", segments = 2, l = 2.0 }
+expect = { refused = "w", limit = "not a number" }
+
+[[case]]
+name = "rppd_l_bool"
+primitive = "Serpentine"
+parameters = { w = 1.0, segments = 2, l = true }
+expect = { refused = "l", limit = "not a number" }
+
+[[case]]
+name = "rppd_l_nan"
+primitive = "Serpentine"
+parameters = { w = 1.0, segments = 2, l = nan }
+expect = { refused = "l", limit = "not a finite number" }
+
+[[case]]
+name = "rppd_l_inf"
+primitive = "Serpentine"
+parameters = { w = 1.0, segments = 2, l = inf }
+expect = { refused = "l", limit = "not a finite number" }
+
+[[case]]
+name = "rppd_r_string"
+primitive = "Serpentine"
+parameters = { w = 1.0, r = "10000" }
+expect = { refused = "r", limit = "not a number" }
+
+[[case]]
+name = "rppd_r_bool"
+primitive = "Serpentine"
+parameters = { w = 1.0, r = true }
+expect = { refused = "r", limit = "not a number" }
+
+[[case]]
+name = "rppd_r_nan"
+primitive = "Serpentine"
+parameters = { w = 1.0, r = nan }
+expect = { refused = "r", limit = "not a finite number" }
+
+[[case]]
+name = "rppd_r_inf"
+primitive = "Serpentine"
+parameters = { w = 1.0, r = inf }
+expect = { refused = "r", limit = "not a finite number" }
+
+[[case]]
+name = "rppd_w_inf"
+primitive = "Serpentine"
+parameters = { w = inf, r = 10000.0 }
+expect = { refused = "w", limit = "not a finite number" }
+
+[[case]]
+name = "rppd_longest_string"
+primitive = "Serpentine"
+parameters = { w = 1.0, r = 10000.0, longest = "10" }
+expect = { refused = "longest", limit = "not a number" }
+
+[[case]]
+name = "rppd_longest_nan"
+primitive = "Serpentine"
+parameters = { w = 1.0, r = 10000.0, longest = nan }
+expect = { refused = "longest", limit = "not a finite number" }
+
+[[case]]
+name = "rppd_longest_inf"
+primitive = "Serpentine"
+parameters = { w = 1.0, r = 10000.0, longest = inf }
+expect = { refused = "longest", limit = "not a finite number" }
+
+[[case]]
+name = "rppd_segments_float"
+primitive = "Serpentine"
+parameters = { w = 1.0, segments = 2.0, l = 2.0 }
+expect = { refused = "segments", limit = "whole number" }
+
+[[case]]
+name = "rppd_w_l_whole"
+primitive = "Serpentine"
+parameters = { w = 1, segments = 2, l = 2 }
+expect = "accepted"
+
+[[case]]
+name = "rppd_r_longest_whole"
+primitive = "Serpentine"
+parameters = { w = 1.0, r = 10000, longest = 10 }
+expect = "accepted"
