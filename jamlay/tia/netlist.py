@@ -5,6 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from .. import sizes
 from ..primitives.capacitor import CmimArray
 from ..primitives.diffpair import DiffPair
 from ..primitives.group import Group
@@ -16,6 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 DESIGN = ROOT / "design" / "tia.toml"
 PORTS = ["in", "out", "fb", "vdd", "vss"]
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
+
+# Counts go into string repeats and unit rows before any primitive sees them, so a float is refused here.
+COUNTS = ("fingers", "units", "ratio", "segments", "rows", "columns", "tail_units", "reference_units")
 
 
 class DesignError(ValueError):
@@ -31,12 +35,21 @@ def read(path=DESIGN):
 
 
 def pick(design, block, *keys):
+    """The sizes of one block, each a whole number if it is a count and a finite number otherwise."""
     table = design.get(block)
     if not isinstance(table, dict):
         raise DesignError(f"design: [{block}] is missing")
     missing = [key for key in keys if key not in table]
     if missing:
         raise DesignError(f"design: [{block}] lacks {', '.join(missing)}")
+    for key in keys:
+        try:
+            if key in COUNTS:
+                sizes.whole(key, table[key])
+            else:
+                sizes.number(key, table[key])
+        except SizeError as error:
+            raise DesignError(f"design: [{block}] {error}") from error
     return [table[key] for key in keys]
 
 

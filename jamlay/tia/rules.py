@@ -28,7 +28,7 @@ class RuleError(DesignError):
 def width(design, block):
     """Total width of one unit kind: finger width times fingers times units."""
     w, fingers = pick(design, block, "w", "fingers")
-    units = design[block].get("units", 1)
+    units = pick(design, block, "units")[0] if "units" in design[block] else 1
     return w * fingers * units
 
 
@@ -113,6 +113,11 @@ def anchor(design, drop_vcp, drop_vcn, reference_ua):
 
 def derive(design):
     """A copy of the design whose bias sizes follow its signal path by the rules of [rules]."""
+    # The sizes that the rules replace are read all the same, so that a garbled file fails here as in the netlist.
+    for name in DROPS:
+        pick(design, name, "w", "segments", "l")
+    for name in REPLICAS:
+        pick(design, name, "w", "l", "fingers")
     values = {name: coefficient(design, name) for name in COEFFICIENTS}
     found, lengths = raw(design)
     _, follower = currents(design)
