@@ -1507,11 +1507,14 @@ at temperature T,
 
 with w and l in um, and the array is n such segments in series. The bias
 dependence of the model is left out, because the testbench keeps the drop
-small. ``jamlay.resistance`` reads every value from the kit's files and checks
-that the subcircuit and the card use them in exactly these forms. It raises an
-error on a missing file, a value that is not a number, a changed form, and a
-card that sets any of the r3_cmc parameters that the formula leaves out (tnom,
-the geometry and temperature terms in 1/w and 1/l, and the global variation).
+small. ``jamlay.rppd`` reads the values at typ (the sheet resistance, both
+width offsets and r_z) from the kit's files and checks that the subcircuit and
+the card use them in exactly these forms. The serpentine sizes a segment from
+these values alone. ``jamlay.resistance`` reads the other two sections, the
+temperature terms and the mismatch on top of them. Either raises an error on a
+missing file, a value that is not a number, a changed form, and a card that
+sets any of the r3_cmc parameters that the formula leaves out (tnom, the
+geometry and temperature terms in 1/w and 1/l, and the global variation).
 
 .. list-table:: Kit parameters of rppd (``cornerRES.lib``, ``resistors_mod.lib``)
    :header-rows: 1

@@ -1,36 +1,17 @@
-"""Resistance and matching of straight rppd segments from the kit's own model files."""
+"""Resistance and matching of straight rppd segments at the corners, from the kit's own model files."""
 
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ngspice
+from . import rppd
+from .rppd import CORNERS_FILE, MODELS_FILE, KitError  # noqa: F401
 
-CORNERS_FILE = "cornerRES.lib"
-MODELS_FILE = "resistors_mod.lib"
 MISMATCH_FILE = "resistors_mod_mismatch.lib"
 SECTIONS = ("typ", "bcs", "wcs")
 NOMINAL = 27.0  # r3_cmc's default tnom, which the kit's card leaves alone
 
-NUMBER = ngspice.NUMBER
-
-# The hand model rests on exactly these forms in the kit's rppd subcircuit: a straight segment
-# (b = 0) is l long, the instance is drawn w plus a fixed gain wide, and each end adds rzspec/w.
-FORMS = {
-    "leff": r"\(b\+1\)\*l\+\(2/kappa\*weff\+ps\)\*b",
-    "rz": r"rzspec/w-\(postsim>0\)\*rqrc/w",
-}
-DEVICE = r"(?im)^NR1\s+1\s+bn\s+2\s+dt\s+res_rppd\s+L\s*=\s*leff\s+W\s*=\s*weff\s+m\s*=\s*m\b"
 MISMATCH_DRAW = "gauss(1,1,(mm_ok!=1?0:1))"
-
-# r3_cmc parameters that would change the hand model if the card set them
-UNREAD = ("tnom", "xl", "xlw", "nwxw", "wexw", "fdxwinf", "rcw", "tc2rc", "tc1l", "tc2l", "tc1w", "tc2w",
-          "tc1wl", "tc2wl", "sw_mmgeo", "sig_rsh", "sig_w", "sig_l", "nsig_rsh", "nsig_w", "nsig_l")
-
-
-class KitError(ValueError):
-    """The kit's resistor files are missing, or say something that the hand model can't read."""
 
 
 @dataclass(frozen=True)
@@ -48,9 +29,14 @@ class Rppd:
     mismatch_width: float   # um^1.5, absolute, over sqrt(l)
     mismatch_length: float  # um^1.5, absolute, over sqrt(w)
 
+    @property
+    def typical(self):
+        """The figures at tt and 27 C that a serpentine is sized with."""
+        return rppd.Typical(self.sheet["typ"], self.instance_gain, self.model_gain, self.contact)
+
     def width(self, w):
         """Effective width of a segment drawn w um wide."""
-        return w + self.instance_gain + self.model_gain
+        return self.typical.width(w)
 
     def body(self, w, l, section="typ", temp=NOMINAL):
         """Resistance of the poly between the contacts, in Ohm."""
@@ -68,7 +54,7 @@ class Rppd:
 
     def length(self, w, ohms):
         """Length in um of one segment of `ohms` at the typical corner and 27 C."""
-        return (ohms - self.contacts(w)) * self.width(w) / self.sheet["typ"]
+        return self.typical.length(w, ohms)
 
     def spread(self, w, l):
         """Relative 1-sigma of one segment's body from the kit's local variation.
@@ -83,112 +69,26 @@ class Rppd:
         return math.sqrt(sheet**2 + width**2 + length**2)
 
 
-def kit_models(kit="ihp-sg13g2"):
-    try:
-        return ngspice.kit_models(kit)
-    except ngspice.NgspiceError as error:
-        raise KitError(str(error)) from error
-
-
-def _text(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise KitError(f"can't read {path}: {error}") from error
-
-
-def _number(path, key, text):
-    if not re.fullmatch(NUMBER, text or ""):
-        raise KitError(f"{path}: {key} = {text!r} is not a number")
-    return float(text)
-
-
-def _statements(body):
-    """The subcircuit's lines with continuations joined and ; comments dropped."""
-    lines = []
-    for line in body.splitlines():
-        line = line.split(";")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-    return lines
-
-
-def _assignments(statement):
-    """name=value pairs of one statement, with the spaces inside quoted values removed."""
-    found = {}
-    for name, quoted, plain in re.findall(r"(\w+)\s*=\s*(?:'([^']*)'|(\S+))", statement):
-        found[name.lower()] = re.sub(r"\s+", "", quoted or plain)
-    return found
-
-
-def _subcircuit(path):
-    match = re.search(r"(?ims)^\.subckt\s+rppd\s+1\s+2\s+bn\s*$(.*?)^\.ends\s+rppd\b", _text(path))
-    if not match:
-        raise KitError(f"{path}: no subcircuit rppd with the ports 1 2 bn")
-    statements = _statements(match[1])
-    parameters = [line for line in statements if line.lower().startswith(".param")]
-    cards = [line for line in statements if line.lower().startswith(".model res_rppd ")]
-    if len(parameters) != 1 or len(cards) != 1:
-        raise KitError(f"{path}: rppd holds {len(parameters)} .param and {len(cards)} res_rppd cards, not one each")
-    devices = [line for line in statements if re.match(DEVICE, line)]
-    if len(devices) != 1:
-        raise KitError(f"{path}: rppd does not place res_rppd once as NR1 1 bn 2 dt with L=leff W=weff m=m")
-    return _assignments(parameters[0]), _assignments(cards[0].split(None, 3)[-1]), _assignments(devices[0])
-
-
-def _geometry(path, parameters, card):
-    for key, form in FORMS.items():
-        if not re.fullmatch(form, parameters.get(key, "")):
-            raise KitError(f"{path}: {key} = {parameters.get(key)!r} is not in the form that the hand model reads")
-    gain = re.fullmatch(rf"w\+({NUMBER})", parameters.get("weff", ""))
-    if not gain:
-        raise KitError(f"{path}: weff = {parameters.get('weff')!r} is not w plus a number")
-    if card.get("rc") != "rz" or card.get("rsh") != "rsh_rppd":
-        raise KitError(f"{path}: the res_rppd card does not take rsh = rsh_rppd and rc = rz")
-    unread = sorted(set(card) & set(UNREAD))
-    if unread:
-        raise KitError(f"{path}: the res_rppd card sets {', '.join(unread)}, which the hand model leaves out")
-    return float(gain[1]) * 1e6
-
-
-def _sheets(folder):
-    path = folder / CORNERS_FILE
-    text = _text(path)
-    sheets = {}
-    for section in SECTIONS:
-        match = re.search(rf"(?ims)^\.lib\s+res_{section}\s*$(.*?)^\.endl\s+res_{section}\b", text)
-        if not match:
-            raise KitError(f"{path}: no section res_{section}")
-        found = re.findall(r"(?im)^\s*\.param\s+rsh_rppd\s*=\s*(\S+)\s*$", match[1])
-        if len(found) != 1:
-            raise KitError(f"{path}: rsh_rppd is set {len(found)} times in res_{section}, not once")
-        value = _number(path, f"rsh_rppd in res_{section}", found[0])
-        if not math.isfinite(value) or value <= 0:
-            raise KitError(f"{path}: rsh_rppd = {found[0]} in res_{section} is not a positive sheet resistance")
-        sheets[section] = value
-    return sheets
+def kit_models(kit=rppd.KIT):
+    return rppd.models_folder(kit)
 
 
 def read_rppd(folder=None):
     """rppd's sheet, contact and temperature terms and its local variation, after checking their forms."""
     folder = Path(folder) if folder else kit_models()
-    sheets = _sheets(folder)
+    typical = rppd.read(folder)
+    sheets = {section: typical.sheet if section == "typ" else rppd.sheet(folder, section) for section in SECTIONS}
 
-    # nominal model
+    # temperature terms of the nominal card
     path = folder / MODELS_FILE
-    parameters, card, _ = _subcircuit(path)
-    gain = _geometry(path, parameters, card)
-    values = {key: _number(path, key, card.get(key)) for key in ("xw", "tc1", "tc2", "tc1rc")}
-    contact = _number(path, "rzspec", parameters.get("rzspec"))
-    if contact <= 0:
-        raise KitError(f"{path}: rzspec = {contact} is not a positive contact resistance")
+    _, card, _ = rppd.subcircuit(path)
+    values = {key: rppd.number(path, key, card.get(key)) for key in ("tc1", "tc2", "tc1rc")}
 
     # mismatch model, which must describe the same device
     path = folder / MISMATCH_FILE
-    mismatch_parameters, mismatch_card, device = _subcircuit(path)
-    if _geometry(path, mismatch_parameters, mismatch_card) != gain or mismatch_parameters.get("rzspec") != parameters.get("rzspec"):
+    mismatch_parameters, mismatch_card, device = rppd.subcircuit(path)
+    if (rppd.geometry(path, mismatch_parameters, mismatch_card) != typical.instance_gain
+            or rppd.contact(path, mismatch_parameters) != typical.contact):
         raise KitError(f"{path}: rppd's geometry differs from {MODELS_FILE}")
     if device.get("sw_mman") != "1":
         raise KitError(f"{path}: rppd does not switch on its local variation (sw_mman = 1)")
@@ -197,12 +97,12 @@ def read_rppd(folder=None):
             raise KitError(f"{path}: {key} = {device.get(key)!r} is not the draw that the hand model reads")
     spreads = {}
     for key in ("smm_rsh", "smm_w", "smm_l"):
-        spreads[key] = _number(path, key, mismatch_card.get(key))
+        spreads[key] = rppd.number(path, key, mismatch_card.get(key))
         if spreads[key] <= 0:
             raise KitError(f"{path}: {key} = {spreads[key]} is not a positive sigma")
 
-    return Rppd(sheet=sheets, instance_gain=gain, model_gain=values["xw"], contact=contact * 1e6,
-                tc1=values["tc1"], tc2=values["tc2"], contact_tc1=values["tc1rc"],
+    return Rppd(sheet=sheets, instance_gain=typical.instance_gain, model_gain=typical.model_gain,
+                contact=typical.contact, tc1=values["tc1"], tc2=values["tc2"], contact_tc1=values["tc1rc"],
                 mismatch_sheet=spreads["smm_rsh"], mismatch_width=spreads["smm_w"], mismatch_length=spreads["smm_l"])
 
 

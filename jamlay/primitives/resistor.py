@@ -4,7 +4,7 @@ import math
 import re
 from dataclasses import dataclass
 
-from .. import sizes, tech
+from .. import rppd, sizes, tech
 from ..sizes import SizeError
 from .guardring import GuardRing
 
@@ -55,8 +55,6 @@ class Serpentine:
             raise SizeError(f"dummy: {self.dummy!r} must be a net name of its own")
 
     def _size_from_target(self):
-        from .. import resistance
-
         if self.l is not None:
             raise SizeError("l: give r or l, not both")
         sizes.number("r", self.r)
@@ -66,7 +64,7 @@ class Serpentine:
         if self.longest < shortest:
             raise SizeError(f"longest: {self.longest} um is below the kit's minimum segment length of {shortest} um")
 
-        kit = resistance.read_rppd()
+        kit = rppd.read()
         count = self.segments or max(1, math.ceil(self.r / kit.segment(self.w, self.longest)))
         least = count * kit.segment(self.w, shortest)
         if self.r < least * (1 - 1e-9):
