@@ -4,7 +4,7 @@ import math
 import re
 from dataclasses import dataclass
 
-from .. import sizes, tech
+from .. import rppd, sizes, tech
 from ..sizes import SizeError
 from .guardring import GuardRing
 
@@ -41,6 +41,7 @@ class Serpentine:
 
     def __post_init__(self):
         sizes.rppd_width(self.w)
+        sizes.number("longest", self.longest)
         if self.segments is not None:
             sizes.count("segments", self.segments, 1)
         if self.r is None:
@@ -54,17 +55,16 @@ class Serpentine:
             raise SizeError(f"dummy: {self.dummy!r} must be a net name of its own")
 
     def _size_from_target(self):
-        from .. import resistance
-
         if self.l is not None:
             raise SizeError("l: give r or l, not both")
-        if isinstance(self.r, bool) or not isinstance(self.r, (int, float)) or not self.r > 0:
+        sizes.number("r", self.r)
+        if not self.r > 0:
             raise SizeError(f"r: {self.r!r} must be a resistance in Ohm above zero")
         shortest = tech.RULES["Rppd.e"]
         if self.longest < shortest:
             raise SizeError(f"longest: {self.longest} um is below the kit's minimum segment length of {shortest} um")
 
-        kit = resistance.read_rppd()
+        kit = rppd.read()
         count = self.segments or max(1, math.ceil(self.r / kit.segment(self.w, self.longest)))
         least = count * kit.segment(self.w, shortest)
         if self.r < least * (1 - 1e-9):
