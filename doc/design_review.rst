@@ -11,7 +11,9 @@ rerun, gave rows T1 to T3. A review of the schematic as built gave rows U1 to
 U7. Rows L1 to L6 come from a review of the plan for the search, the layout
 and the hand-over views. Rows E1 to E12 come from building the search's
 evaluator (see the note on the search's evaluator), its tests, and one fresh
-review of it as built, which changed the plan's view of the amplifier.
+review of it as built, which changed the plan's view of the amplifier. Rows P1 to P5 come from a review of the landed library of primitives and
+from drawing the group and the MIM array without dummies, which the amplifier's
+layout will place.
 
 The amplifier now exists as a schematic (see the note on the transimpedance
 amplifier). Its nine testbenches, five small-signal and four large-signal, run
@@ -558,6 +560,52 @@ them.
        primitives' netlist instead.
      - ``jamlay:misses:batch_cost``; the cost table in the note on the
        search's evaluator.
+   * - P1
+     - Units centred between grid points. A unit of one or three fingers at
+       a length that is an odd multiple of 5 nm has its gate centre on a
+       2.5 nm point, and the riser and via drawn about it had each edge
+       snapped on its own: ``Mirror(w=5.64, l=1.235, fingers=1, ratio=8)``
+       gave M1.a and V1.a errors in the kit's deck, NMOS and PMOS alike.
+     - high
+     - ``jamlay.route`` snaps a centred shape's low edge and adds its exact
+       size, in every via, via stack, wire and riser.
+     - ``odd_length_sweep`` in ``signoff run signoff/primitives.toml``,
+       ``make rules`` and ``make klvs``; ``tests/test_route.py``.
+   * - P2
+     - Sizes of the wrong kind. ``DiffPair(w="2")`` and ``l=None`` ended in a
+       TypeError, ``l=nan`` in a ValueError, ``l=inf`` in an OverflowError,
+       and ``w=True`` was drawn as 1 um. In ``design/tia.toml``, ``w =
+       "9.4"`` under ``[pair]`` gave a traceback.
+     - medium
+     - One check in ``jamlay.sizes`` refuses anything but a finite number,
+       naming the parameter, before any arithmetic, and the design file's
+       reader does the same, naming the block and key.
+     - ``tests/cases/sizes.toml``, ``tests/test_sizes.py``,
+       ``tests/cases/design_sizes.toml``.
+   * - P3
+     - Import circle. The resistor primitive read the characterisation module
+       to size a segment, which read the catalogue of reference cells, which
+       read the resistor.
+     - low
+     - The rppd figures at typ that a segment needs are read by
+       ``jamlay.rppd``, below the primitives, and the characterisation builds
+       on it.
+     - ``tests/test_layers.py``.
+   * - P4
+     - PCell library start-up. The kit's PCell library writes and deletes
+       ``/tmp/bondpad_code_pre.py`` as KLayout starts, and three pytest
+       workers starting KLayout together broke each other's runs.
+     - low
+     - Each KLayout run of the tests gets its own temporary folder.
+     - ``tests/conftest.py``.
+   * - P5
+     - A PMOS group with a drain on ``vss`` (the amplifier's
+       ``tia_vcp_follower``) can't stand in a sweep cell, because ``vss``
+       keeps its name there as the substrate and its strap joins no ring.
+     - low
+     - None in the library. In the amplifier ``vss`` is one net, and its
+       layout will join the strap to it.
+     - ``jamlay:klayout_lvs``, until the amplifier's layout passes LVS.
 
 Two smaller corrections came out of the review of the architecture as well. Rf
 is centred near 10.0 kOhm, because the slow corner left only 4% of margin to

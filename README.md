@@ -5,8 +5,10 @@ devices (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim), and a shunt-feedback
 transimpedance amplifier for an optical receiver built only from them. Each
 primitive draws its GDS on the PDK's SG13_dev PCells under `klayout -zz` and
 writes a matching SPICE subcircuit from the same parameters. The library
-holds the differential pair, the ratioed current mirror, the serpentine rppd
-array, the cap_cmim array and the substrate and well guard rings (see
+holds the differential pair, the ratioed current mirror, the group of matched
+transistors that share a bulk (cascode pairs, bias mirrors and single
+devices), the serpentine rppd array, the cap_cmim array with or without its
+ring of dummies, and the substrate and well guard rings (see
 `doc/primitives.rst`). The amplifier, a PMOS-input telescopic cascode with
 its own bias core, reference and input clamp, exists as a schematic
 (`doc/tia.rst`). `python -m jamlay.tia.netlist` writes it from the sizes in
