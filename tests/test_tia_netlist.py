@@ -125,6 +125,18 @@ def test_command_line_writes_the_netlist(tmp_path):
     assert not (tmp_path / "other.spice").exists()
 
 
+def test_view_refused_writes_neither_file(tmp_path, monkeypatch):
+    from jamlay.tia import view
+
+    def refuse(design, source):
+        raise view.ViewError("tia_pair: size key as is not carried over")
+
+    monkeypatch.setattr(view, "text", refuse)
+    out = tmp_path / "tia.spice"
+    assert netlist.main(["--out", str(out)]) == 1
+    assert list(tmp_path.iterdir()) == []
+
+
 # group primitive
 
 def test_group_ports_dummies_and_units():

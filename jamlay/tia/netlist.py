@@ -186,10 +186,14 @@ def main(argv=None):
     parser.add_argument("--design", default=str(DESIGN))
     parser.add_argument("--out", default=str(ROOT / "build" / "spice" / "tia.spice"))
     arguments = parser.parse_args(argv)
+    from .view import ViewError, text as view_text
+
+    # both texts are made before either file is written, so a refused size leaves nothing
     try:
         design = read(arguments.design)
         text = netlist(design)
-    except (DesignError, SizeError) as error:
+        written = view_text(design, arguments.design)
+    except (DesignError, SizeError, ViewError) as error:
         print(f"jamlay: {error}", file=sys.stderr)
         return 1
     out = Path(arguments.out)
@@ -198,13 +202,6 @@ def main(argv=None):
     print(f"wrote {out}")
 
     # the search's view of the same sizes, beside it
-    from .view import ViewError, text as view_text
-
-    try:
-        written = view_text(design, arguments.design)
-    except (DesignError, SizeError, ViewError) as error:
-        print(f"jamlay: {error}", file=sys.stderr)
-        return 1
     beside = out.with_name(out.stem + "_view.spice")
     beside.write_text(written)
     print(f"wrote {beside}")
