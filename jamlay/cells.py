@@ -103,6 +103,8 @@ GROUP_SWEEP = tuple(
         ("sg13_hv_pmos", 0.8, 5.0, 5, ("C",), {"C": ("c", "c", "vdd")}),
         ("sg13_hv_pmos", 1.5, 1.0, 7, ("DTBD", "DBTD"), {"T": ("sm", "vcl", "vdd"), "B": ("su", "vcl", "sm")}),
         ("sg13_hv_pmos", 3.0, 0.5, 6, ("DFDCD",), {"F": ("f", "g", "q"), "C": ("q", "q", "vdd")}),
+        ("sg13_hv_pmos", 7.5, 0.5, 1, ("F",), {"F": ("vss", "vref_f", "sf")}),
+        ("sg13_hv_pmos", 5.0, 0.4, 4, ("CC",), {"C": ("vss", "vcl", "in")}),
     ]))
 
 # Units whose gate centre lies between grid points: one or three fingers at an odd multiple of 5 nm

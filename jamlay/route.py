@@ -85,13 +85,14 @@ def stack(cell, lower, upper, x, y):
         centred(cell, name, x, y, side, side)
 
 
-def pin(prefix, net):
+def pin(prefix, net, substrate=True):
     """The label text of a net in a cell placed beside others, such as a sweep cell.
 
-    vss keeps its name because it is the substrate, which joins every ptap ring of the chip
-    anyway; a prefixed copy would give one net two names.
+    vss keeps its name where it is the substrate, which joins every ptap ring of the chip
+    anyway, since a prefixed copy would give one net two names. A cell whose vss is only a
+    wire (a PMOS drain in an ntap ring) passes substrate=False, and its vss is prefixed.
     """
-    return net if net == "vss" else prefix + net
+    return net if net == "vss" and substrate else prefix + net
 
 
 def label(cell, metal, text, x, y):

@@ -94,6 +94,7 @@ RULES = {
     "TGO.a": 0.27,    # ThickGateOx enclosure of Activ
     "TGO.c": 0.34,    # ThickGateOx enclosure of GatPoly
     "TGO.b": 0.27,    # ThickGateOx space to thin Activ
+    "LU.a": 20.0,     # P+ Activ in NWell to the nearest NWell tie
     "LU.b": 20.0,     # N+ Activ outside NWell to the nearest substrate tie
     "NBL.a": 1.0,     # ntap1 width for its nBuLay
     "Rppd.a": 0.50,   # rppd GatPoly width

@@ -367,3 +367,14 @@ def test_group_from_a_case_file(tmp_path):
     case.write_text(case.read_text().replace('B = ["d2", "g", "s"]', 'B = ["d2", "g"]'))
     with pytest.raises(cells.SizeError, match="kind B needs drain, gate and source"):
         cells.from_case(case, "g")
+
+
+def test_vss_of_a_pmos_group_is_its_own_in_a_sweep():
+    from jamlay.primitives.sweep import Sweep, on_substrate
+
+    nmos = Group("n", "sg13_hv_nmos", 0.3, 0.45, 1, ("S",), {"S": ("d", "g", "vss")})
+    pmos = Group("p", "sg13_hv_pmos", 0.3, 0.4, 1, ("F",), {"F": ("vss", "g", "s")})
+    assert on_substrate(nmos.subcircuit()) and not on_substrate(pmos.subcircuit())
+    for members, pins in (((nmos, pmos), ["m0_d", "m0_g", "vss", "m1_vss", "m1_g", "m1_s", "m1_vdd"]),
+                          ((pmos, nmos), ["m0_vss", "m0_g", "m0_s", "m0_vdd", "m1_d", "m1_g", "vss"])):
+        assert Sweep("both", members).pins() == pins

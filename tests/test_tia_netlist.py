@@ -161,6 +161,8 @@ def test_group_source_on_the_bulk_is_not_a_second_port():
     (("DAD",), {"a": ("a", "b", "c")}, "not a unit kind"),
     (("DAD",), {"A": ("a", "b")}, "needs drain, gate and source"),
     (("DAD",), {"A": ("a", "B", "c")}, "needs drain, gate and source"),
+    (("DABD",), {"A": ("out", "g", "vss"), "B": ("oUt", "g", "vss")}, "in lower case"),
+    (("DAD",), {"A": ("a-b", "g", "vss")}, "in lower case"),
     (("DABD",), {"A": ("a", "b", "c")}, "kinds B have no nets"),
     (("DAD",), {"A": ("a", "b", "c"), "B": ("d", "b", "c")}, "kinds B are not placed"),
     ((), {"A": ("a", "b", "c")}, "rows"),

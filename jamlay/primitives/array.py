@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from .. import tech
+from ..sizes import SizeError
 from . import unit
 from .guardring import GuardRing
 
@@ -59,6 +60,9 @@ class UnitArray:
     A dummy's drain and source sit on `dummy`. When that is the bulk, its gate joins its first
     column, so a dummy may stand anywhere in a row; otherwise the gate runs to the ring from the
     end of the row, where the dummy must then stand.
+
+    An array whose units would lie farther from the ring than the latch-up rules allow is
+    refused, naming `w` or `l` for one unit too large and `counted` for too many.
     """
 
     name: str
@@ -72,6 +76,7 @@ class UnitArray:
     above: list
     straps: dict
     dummy: str = "s"
+    counted: str = "rows"
 
     def build(self, layout, prefix=""):
         import klayout.db as db
@@ -87,6 +92,7 @@ class UnitArray:
         cell = layout.create_cell(self.name)
         device = pcells.transistor(layout, self.device, round(self.w * self.fingers, 4), self.l, self.fingers)
         columns, gates, width = unit.geometry(layout, device)
+        activ = pcells.bbox(device, layout.layer(*tech.LAYERS["Activ"]))
         height = self.w
         pitch = width + UNIT_GAP
 
@@ -112,6 +118,7 @@ class UnitArray:
         dummy_gates = []
         dummy_ties = []
         device_box = db.DBox()
+        actives = []
         offset = 0.0
         for row_number, row in enumerate(self.rows):
             gate_buses, drain_buses, _, row_bottom, bus_of, gate_bus_of = stacks[row_number]
@@ -120,6 +127,7 @@ class UnitArray:
                 x = shift + index * pitch
                 pcells.place(cell, device, x, offset)
                 device_box += db.DBox(x, offset, x + width, offset + height)
+                actives.append((x + activ.left, offset + activ.bottom, x + activ.right, offset + activ.top))
 
                 # gate strap and contacts
                 pad, top = unit.strap(cell, gates, x, offset, height)
@@ -169,6 +177,15 @@ class UnitArray:
         for name in ("Activ", "GatPoly", "ThickGateOx", "pSD", "NWell", "Metal1"):
             inner += pcells.bbox(cell, layout.layer(*tech.LAYERS[name]))
         hole = inner.enlarged(CLEARANCE, CLEARANCE)
+
+        # latch-up: the ring is the only tie, so every unit must lie within LU.a or LU.b of it
+        farthest, upright = unit.reach(actives, (hole.left, hole.bottom, hole.right, hole.top))
+        rule = "LU.a" if bulk == "vdd" else "LU.b"
+        if farthest > tech.RULES[rule] + 1e-9:
+            single = len(self.rows) == 1 if upright else max(len(row) for row in self.rows) == 1
+            parameter = self.counted if not single else "w" if upright else "l"
+            raise SizeError(f"{parameter}: the units' Activ lies up to {farthest:.3f} um from the ring, past the "
+                            f"{tech.RULES[rule]:g} um of {rule}; draw fewer or smaller units")
         ring = GuardRing(self.name + "_ring", "ptap" if bulk == "vss" else "ntap",
                          (hole.left, hole.bottom, hole.right, hole.top),
                          contents=(inner.left, inner.bottom, inner.right, inner.top))
@@ -206,5 +223,5 @@ class UnitArray:
                 for level in buses[net]:
                     route.via(cell, "Metal2", "Metal3", strap, level)
                 route.box(cell, "Metal3", strap - BUS_WIDTH / 2, low - BUS_WIDTH / 2, strap + BUS_WIDTH / 2, high + BUS_WIDTH / 2)
-                route.label(cell, "Metal3", route.pin(prefix, net), strap, (low + high) / 2)
+                route.label(cell, "Metal3", route.pin(prefix, net, bulk == "vss"), strap, (low + high) / 2)
         return cell

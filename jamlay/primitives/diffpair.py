@@ -56,5 +56,6 @@ class DiffPair:
         # on both sides.
         straps = {"d1": [("left", 1)], "d2": [("right", 1)], "g1": [("left", 2)], "g2": [("right", 2)],
                   "s": [("left", 0), ("right", 0)]}
-        units = array.UnitArray(self.name, self.device, self.w, self.l, self.fingers, self.rows(), NETS, below, above, straps)
+        units = array.UnitArray(self.name, self.device, self.w, self.l, self.fingers, self.rows(), NETS, below, above, straps,
+                                counted="units")
         return units.build(layout, prefix)

@@ -9,7 +9,7 @@ from . import array
 from .guardring import GuardRing
 
 KIND = re.compile(r"[A-Z]")
-NET = re.compile(r"[a-z]\w*")
+NET = re.compile(r"[a-z][a-z0-9_]*")
 
 
 @dataclass(frozen=True)
@@ -41,7 +41,7 @@ class Group:
                 raise SizeError(f"nets: {kind!r} is not a unit kind (one capital letter other than D)")
             if (not isinstance(terminals, (list, tuple)) or len(terminals) != 3
                     or not all(isinstance(net, str) and NET.fullmatch(net) for net in terminals)):
-                raise SizeError(f"nets: kind {kind} needs drain, gate and source net names, not {terminals!r}")
+                raise SizeError(f"nets: kind {kind} needs drain, gate and source net names in lower case, not {terminals!r}")
         rows = tuple(self.rows) if isinstance(self.rows, (list, tuple)) else ()
         if not rows or not all(isinstance(row, str) and row for row in rows):
             raise SizeError(f"rows: {self.rows!r} must be one or more strings of unit kinds")

@@ -55,5 +55,6 @@ class Mirror:
         # a source strap and a gate strap, so both run the same length past the ring.
         straps = {"dref": [("left", 1)], "dout": [("right", 1)], "g": [("left", 2), ("right", 2)],
                   "s": [("left", 0), ("right", 0)]}
-        units = array.UnitArray(self.name, self.device, self.w, self.l, self.fingers, self.rows(), NETS, below, above, straps)
+        units = array.UnitArray(self.name, self.device, self.w, self.l, self.fingers, self.rows(), NETS, below, above, straps,
+                                counted="ratio")
         return units.build(layout, prefix)

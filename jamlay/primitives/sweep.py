@@ -17,6 +17,15 @@ def ports(netlist):
     raise ValueError("sweep: a member's subcircuit has no .subckt line")
 
 
+def on_substrate(netlist):
+    """Whether a member's vss is the substrate: a ptap tie of its own sits on it."""
+    for line in netlist.splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0].startswith("X") and words[-1] == "ptap1" and "vss" in words[1:-1]:
+            return True
+    return False
+
+
 def lift_pins(layout, child, top, transform):
     """Move a member's labels and pin shapes into the top cell, where signoff looks for ports."""
     for name in tech.LAYERS:
@@ -56,8 +65,9 @@ class Sweep:
     def pins(self):
         every = []
         for index, member in enumerate(self.members):
-            for port in ports(member.subcircuit()):
-                name = route.pin(self.prefix(index), port)
+            netlist = member.subcircuit()
+            for port in ports(netlist):
+                name = route.pin(self.prefix(index), port, on_substrate(netlist))
                 if name not in every:
                     every.append(name)
         return every
@@ -66,7 +76,8 @@ class Sweep:
         children = "".join(member.subcircuit() for member in self.members)
         lines = [f".subckt {self.name} {' '.join(self.pins())}"]
         for index, member in enumerate(self.members):
-            nets = [route.pin(self.prefix(index), port) for port in ports(member.subcircuit())]
+            netlist = member.subcircuit()
+            nets = [route.pin(self.prefix(index), port, on_substrate(netlist)) for port in ports(netlist)]
             lines.append(f"X{index} {' '.join(nets)} {member.name}")
         return children + "\n".join(lines) + f"\n.ends {self.name}\n"
 

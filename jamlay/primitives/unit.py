@@ -44,3 +44,26 @@ def strap(cell, gates, x, y, height):
     pad = tuple(pad)
     route.box(cell, "Metal1", *pad)
     return pad, top
+
+
+def reach(boxes, hole):
+    """How far any point of the boxes lies from the nearest side of the hole, in um, at the farthest,
+    and whether that distance runs up or down (True) rather than sideways.
+
+    Across a box, the distance to the nearest side is the least of a term in x and one in y, so the
+    farthest point takes each term at its own greatest.
+    """
+    if not boxes:
+        raise ValueError("reach: no boxes to measure")
+    left, bottom, right, top = hole
+
+    def greatest(low, high, start, end):
+        point = min(max((start + end) / 2, low), high)
+        return min(point - start, end - point)
+
+    found = (0.0, False)
+    for box in boxes:
+        sideways = greatest(box[0], box[2], left, right)
+        upright = greatest(box[1], box[3], bottom, top)
+        found = max(found, (min(sideways, upright), upright < sideways))
+    return found
