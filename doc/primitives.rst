@@ -448,7 +448,7 @@ The sizes are checked as for the mirror.
 
 The reference cells are ``group_core_n``, shaped like the bias core's NMOS,
 and ``group_cascode_p``, shaped like the pair's cascodes (see their
-characterisation below). The sweep cell ``group_sweep`` holds the 14 groups
+characterisation below). The sweep cell ``group_sweep`` holds the 16 groups
 below (``GROUP_SWEEP`` in ``jamlay/cells.py``). ``odd_length_sweep`` also
 holds three groups of one-finger units at odd multiples of 5 nm: an NMOS
 group of 5.64/1.235 um in two unequal rows with a diode, a PMOS cascode pair
@@ -563,6 +563,44 @@ of 0.3/0.405 um and a single NMOS of 1/0.455 um.
      - 6
      - ``DFDCD``
      - F's source on the diode C
+   * - 14
+     - PMOS
+     - 7.5
+     - 0.5
+     - 1
+     - ``F``
+     - the follower, drain on ``vss``, source on its own well
+   * - 15
+     - PMOS
+     - 5.0
+     - 0.4
+     - 4
+     - ``CC``
+     - the input clamp, drain on ``vss``, source on ``in``
+
+A fresh probe drew every group of the amplifier alone, C_filt and Cf without
+dummies, and about 60 groups of held-out shapes (one to eight fingers, odd
+5 nm lengths, rows of 1 to 62 units, dummies in mid-row, up to 12 kinds,
+stacked kinds, cross-coupled gates), and ran the kit's DRC decks, its KLayout
+LVS deck and ``signoff run --only drc,lvs`` on them (2026-12-25, scratch runs
+outside the repository). All of the amplifier's groups and MIM arrays were
+clean. It found three faults, all mended:
+
+- A group, pair or mirror whose units lie more than 20 um from its ring
+  breaks LU.a (PMOS, found by the kit's deck) or LU.b (NMOS, found only by
+  ``make rules``), because the ring is the array's only tie. A single
+  unit of 40/38 um lies 20.14 um from it. The array now measures the
+  farthest Activ from the ring's hole as it is drawn and refuses the size,
+  naming ``w`` or ``l`` for one unit too large and ``rows``, ``ratio`` or
+  ``units`` for too many (``tests/cases/latchup.toml``). The measure agrees
+  with ``make rules`` within 5 nm on three cells up to 19.92 um
+  (``tests/test_latchup.py``). ``RingedTransistor`` makes the same check.
+- Net names that differ only in case (``out`` and ``oUt``) gave two nets in
+  the layout and one in the kit's LVS deck. Net names are now refused unless
+  they are lower case.
+- A PMOS group with a drain on ``vss`` failed LVS inside a sweep cell, since
+  its ``vss`` strap was labelled as the substrate (see Size sweeps). Members
+  14 and 15 hold that case now.
 
 
 
@@ -865,6 +903,20 @@ limit, and ``tests/test_sizes.py`` builds every one of them through ``klayout
 the parameter and its limit and write no file. The accepted sizes are drawn
 together in one run, because every run spends about 2 s starting KLayout.
 
+A size of the wrong kind is refused the same way before any arithmetic is
+done on it. Every length, width, resistance and count goes through
+``jamlay.sizes.number``, which takes only a finite real number and never a
+string, a truth value, ``None``, nan or inf (``w: '2' is not a number``), and
+counts must be whole numbers. The amplifier's size file is read with the same
+check, and a refusal names the block and key (``design: [pair] w: '9.4' is
+not a number``). ``tests/cases/design_sizes.toml`` holds such edits of
+``design/tia.toml``, each run through the netlist generator, the bias rules
+and the search's evaluator, which must all refuse it and write nothing.
+
+The latch-up limit can only be judged once the array is drawn, so it is
+measured in ``build`` and refused there, still before any file is written
+(see Group of matched transistors).
+
 
 Size sweeps
 -----------
@@ -876,7 +928,10 @@ same DRC, LVS and extraction as the reference cells. Member ``i`` keeps its
 own subcircuit, and its pins are renamed ``mi_PIN`` in the sweep's
 subcircuit and labels. The labels are lifted into the sweep's top cell,
 where signoff looks for ports. ``vss`` keeps its name because it is the
-substrate, which joins every ptap ring anyway.
+substrate, which joins every ptap ring anyway. That holds only for a member
+with a ptap tie on ``vss``. In a PMOS group whose drain is on ``vss`` the net
+is a wire of its own, so there it is renamed like any other pin
+(``jamlay.primitives.sweep.on_substrate``).
 
 .. list-table:: Sweep cells of the pair and the ring
    :header-rows: 1
@@ -906,7 +961,7 @@ in the kit's deck. ``jamlay.route`` now places a centred shape by snapping its
 low edge and adding its exact size (``route.span``), in every via, via stack,
 wire and riser. ``odd_length_sweep`` holds such units for every primitive that
 draws transistor units: five mirrors of one and three fingers at 0.405, 0.455
-and 1.235 um, two pairs and two ringed transistors
+and 1.235 um, two pairs, two ringed transistors and three groups
 (``ODD_LENGTH_SWEEP``). ``tests/test_route.py`` holds the sizes of vias and
 wires centred between grid points.
 
