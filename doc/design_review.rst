@@ -11,9 +11,9 @@ rerun, gave rows T1 to T3. A review of the schematic as built gave rows U1 to
 U7. Rows L1 to L6 come from a review of the plan for the search, the layout
 and the hand-over views. Rows E1 to E12 come from building the search's
 evaluator (see the note on the search's evaluator), its tests, and one fresh
-review of it as built, which changed the plan's view of the amplifier. Rows P1 to P5 come from a review of the landed library of primitives and
+review of it as built, which changed the plan's view of the amplifier. Rows P1 to P7 come from a review of the landed library of primitives and
 from drawing the group and the MIM array without dummies, which the amplifier's
-layout will place.
+layout will place, and a fresh probe of both with held-out shapes.
 
 The amplifier now exists as a schematic (see the note on the transimpedance
 amplifier). Its nine testbenches, five small-signal and four large-signal, run
@@ -599,13 +599,31 @@ them.
      - Each KLayout run of the tests gets its own temporary folder.
      - ``tests/conftest.py``.
    * - P5
-     - A PMOS group with a drain on ``vss`` (the amplifier's
-       ``tia_vcp_follower``) can't stand in a sweep cell, because ``vss``
-       keeps its name there as the substrate and its strap joins no ring.
+     - A PMOS group with a drain on ``vss`` (the amplifier's follower and
+       clamp) failed LVS inside a sweep cell, because ``vss`` kept its name
+       there as the substrate and its strap joined no ring.
      - low
-     - None in the library. In the amplifier ``vss`` is one net, and its
-       layout will join the strap to it.
-     - ``jamlay:klayout_lvs``, until the amplifier's layout passes LVS.
+     - A sweep keeps ``vss`` only for a member with a ptap tie on it and
+       renames it in the others.
+     - ``group_sweep`` members 14 and 15 in ``signoff run
+       signoff/primitives.toml``; ``tests/test_group.py``.
+   * - P6
+     - Latch-up in large arrays. A group, pair or mirror is tied only by its
+       ring, and a unit of 40/38 um lies 20.14 um from it (LU.b, seen only
+       by ``make rules``; 20.36 um and LU.a for PMOS in the kit's deck), as
+       do four rows of 18 units of 10 um (24.1 um).
+     - medium
+     - The array measures its farthest Activ from the ring as it is drawn
+       and refuses the size, naming it. The amplifier's groups lie well
+       inside.
+     - ``tests/cases/latchup.toml``, ``tests/test_latchup.py``.
+   * - P7
+     - Net names of a group that differ only in case (``out`` and ``oUt``)
+       were taken, and gave two nets in the layout and one in the kit's LVS
+       deck.
+     - low
+     - Net names must be lower case.
+     - ``tests/test_tia_netlist.py``.
 
 Two smaller corrections came out of the review of the architecture as well. Rf
 is centred near 10.0 kOhm, because the slow corner left only 4% of margin to
