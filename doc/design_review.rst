@@ -11,9 +11,10 @@ rerun, gave rows T1 to T3. A review of the schematic as built gave rows U1 to
 U7. Rows L1 to L6 come from a review of the plan for the search, the layout
 and the hand-over views. Rows E1 to E12 come from building the search's
 evaluator (see the note on the search's evaluator), its tests, and one fresh
-review of it as built, which changed the plan's view of the amplifier. Rows P1 to P7 come from a review of the landed library of primitives and
-from drawing the group and the MIM array without dummies, which the amplifier's
-layout will place, and a fresh probe of both with held-out shapes.
+review of it as built, which changed the plan's view of the amplifier. Rows P1
+to P7 come from a review of the landed library of primitives and from drawing
+the group and the MIM array without dummies, which the amplifier's layout will
+place, and a fresh probe of both with held-out shapes.
 
 The amplifier now exists as a schematic (see the note on the transimpedance
 amplifier). Its nine testbenches, five small-signal and four large-signal, run
