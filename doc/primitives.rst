@@ -579,12 +579,12 @@ of 0.3/0.405 um and a single NMOS of 1/0.455 um.
      - the input clamp, drain on ``vss``, source on ``in``
 
 A fresh probe drew every group of the amplifier alone, C_filt and Cf without
-dummies, and about 60 groups of held-out shapes (one to eight fingers, odd
-5 nm lengths, rows of 1 to 62 units, dummies in mid-row, up to 12 kinds,
-stacked kinds, cross-coupled gates), and ran the kit's DRC decks, its KLayout
-LVS deck and ``signoff run --only drc,lvs`` on them (2026-12-25, scratch runs
-outside the repository). All of the amplifier's groups and MIM arrays were
-clean. It found three faults, all mended:
+dummies, and about 60 groups of shapes that no sweep cell held (one to eight
+fingers, odd 5 nm lengths, rows of 1 to 62 units, dummies in mid-row, up to 12
+kinds, stacked kinds, cross-coupled gates), and ran the kit's DRC decks, its
+KLayout LVS deck and ``signoff run --only drc,lvs`` on them (2026-12-25,
+scratch runs outside the repository). All of the amplifier's groups and MIM
+arrays were clean. It found three faults, all mended:
 
 - A group, pair or mirror whose units lie more than 20 um from its ring
   breaks LU.a (PMOS, found by the kit's deck) or LU.b (NMOS, found only by
