@@ -14,7 +14,7 @@ evaluator (see the note on the search's evaluator), its tests, and one fresh
 review of it as built, which changed the plan's view of the amplifier. Rows P1
 to P7 come from a review of the landed library of primitives and from drawing
 the group and the MIM array without dummies, which the amplifier's layout will
-place, and a fresh probe of both with held-out shapes.
+place, and a fresh probe of both with shapes that no sweep cell holds.
 
 The amplifier now exists as a schematic (see the note on the transimpedance
 amplifier). Its nine testbenches, five small-signal and four large-signal, run
