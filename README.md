@@ -82,13 +82,13 @@ KLayout, and pytest-xdist, which runs pytest in two processes.
 folder.
 
 On 2026-12-25, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean
-clone of commit 897f36d took 11 min 38 s on this machine (Debian 13, pinned to
+clone of commit 32d20d2 took 13 min 49 s on this machine (Debian 13, pinned to
 two of its cores), the install of the virtual environment included. pytest
-runs in two worker processes (pytest-xdist) and took 181 s of that, ending
-with 1386 passed and 1 expected failure, the listed miss
+runs in two worker processes (pytest-xdist) and took 269 s of that, ending
+with 1738 passed and 1 expected failure, the listed miss
 `jamlay:misses:score_noise_factor`. The own rules and the kit's LVS deck
-passed on all 12 cells, `signoff run signoff/primitives.toml` ended `SIGNOFF
-PASS`, and `signoff run signoff/tia.toml` ended `SIGNOFF OPEN` after 198 s of
-testbenches and 230 s of fault entries, with only rows of `signoff/pending`
+passed on all 18 cells, `signoff run signoff/primitives.toml` ended `SIGNOFF
+PASS`, and `signoff run signoff/tia.toml` ended `SIGNOFF OPEN` after 208 s of
+testbenches and 227 s of fault entries, with only rows of `signoff/pending`
 open. The lock check reads N/A in such a clone, because the clone has no
 locked files beside it. In the checkout, `signoff lock` passes.
