@@ -1,16 +1,17 @@
 """rppd at tt and 27 C from the kit's model files, as the serpentine sizes a segment."""
 
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from . import ngspice
+
+KIT = ngspice.KIT
 CORNERS_FILE = "cornerRES.lib"
 MODELS_FILE = "resistors_mod.lib"
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = ngspice.NUMBER
 
 # The hand model rests on exactly these forms in the kit's rppd subcircuit: a straight segment
 # (b = 0) is l long, the instance is drawn w plus a fixed gain wide, and each end adds rzspec/w.
@@ -52,13 +53,10 @@ class Typical:
 
 
 def models_folder(kit=KIT):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set, so the kit's model folder can't be found")
-    folder = Path(root) / kit / "libs.tech" / "ngspice" / "models"
-    if not folder.is_dir():
-        raise KitError(f"{folder} does not exist")
-    return folder
+    try:
+        return ngspice.kit_models(kit)
+    except ngspice.NgspiceError as error:
+        raise KitError(str(error)) from error
 
 
 # Reading the kit's files

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 # what a primitive may reach in jamlay besides the package itself and the other primitives
-BELOW = {"jamlay.tech", "jamlay.sizes", "jamlay.route", "jamlay.pcells", "jamlay.rppd"}
+BELOW = {"jamlay.tech", "jamlay.sizes", "jamlay.route", "jamlay.pcells", "jamlay.rppd", "jamlay.ngspice"}
 
 
 def source(root, name):

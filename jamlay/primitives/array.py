@@ -3,7 +3,6 @@
 from dataclasses import dataclass
 
 from .. import tech
-from ..sizes import SizeError
 from . import unit
 from .guardring import GuardRing
 
@@ -179,13 +178,8 @@ class UnitArray:
         hole = inner.enlarged(CLEARANCE, CLEARANCE)
 
         # latch-up: the ring is the only tie, so every unit must lie within LU.a or LU.b of it
-        farthest, upright = unit.reach(actives, (hole.left, hole.bottom, hole.right, hole.top))
-        rule = "LU.a" if bulk == "vdd" else "LU.b"
-        if farthest > tech.RULES[rule] + 1e-9:
-            single = len(self.rows) == 1 if upright else max(len(row) for row in self.rows) == 1
-            parameter = self.counted if not single else "w" if upright else "l"
-            raise SizeError(f"{parameter}: the units' Activ lies up to {farthest:.3f} um from the ring, past the "
-                            f"{tech.RULES[rule]:g} um of {rule}; draw fewer or smaller units")
+        unit.within_reach(actives, (hole.left, hole.bottom, hole.right, hole.top), bulk,
+                          len(self.rows), max(len(row) for row in self.rows), self.counted)
         ring = GuardRing(self.name + "_ring", "ptap" if bulk == "vss" else "ntap",
                          (hole.left, hole.bottom, hole.right, hole.top),
                          contents=(inner.left, inner.bottom, inner.right, inner.top))

@@ -208,11 +208,7 @@ class RingedTransistor:
 
         # latch-up: the ring is the only tie
         active = pcells.bbox(device, layout.layer(*tech.LAYERS["Activ"]))
-        farthest, upright = unit.reach([(active.left, active.bottom, active.right, active.top)],
-                                       (hole.left, hole.bottom, hole.right, hole.top))
-        rule = "LU.b" if self.kind == "ptap" else "LU.a"
-        if farthest > tech.RULES[rule] + 1e-9:
-            raise SizeError(f"{'w' if upright else 'l'}: the Activ lies up to {farthest:.3f} um from the ring, past the "
-                            f"{tech.RULES[rule]:g} um of {rule}")
+        unit.within_reach([(active.left, active.bottom, active.right, active.top)],
+                          (hole.left, hole.bottom, hole.right, hole.top), KINDS[self.kind][1], 1, 1, "w")
         GuardRing(self.name + "_ring", self.kind, (hole.left, hole.bottom, hole.right, hole.top)).draw(cell, prefix=prefix)
         return cell

@@ -1,6 +1,7 @@
 """One transistor PCell with its gates strapped above the active and contacted on Metal1."""
 
 from .. import pcells, route, tech
+from ..sizes import SizeError
 
 STRAP_HEIGHT = 0.30
 
@@ -67,3 +68,18 @@ def reach(boxes, hole):
         upright = greatest(box[1], box[3], bottom, top)
         found = max(found, (min(sideways, upright), upright < sideways))
     return found
+
+
+def within_reach(boxes, hole, bulk, rows, longest, counted):
+    """Refuse units that lie farther from their ring than LU.a (PMOS) or LU.b (NMOS) allows.
+
+    The refusal names `w` or `l` when one unit is too large across or along, and `counted`
+    (the parameter that sets the number of rows or units) when there are too many.
+    """
+    farthest, upright = reach(boxes, hole)
+    rule = "LU.a" if bulk == "vdd" else "LU.b"
+    if farthest > tech.RULES[rule] + 1e-9:
+        single = rows == 1 if upright else longest == 1
+        parameter = counted if not single else "w" if upright else "l"
+        raise SizeError(f"{parameter}: the units' Activ lies up to {farthest:.3f} um from the ring, past the "
+                        f"{tech.RULES[rule]:g} um of {rule}; draw fewer or smaller units")
